@@ -1,5 +1,6 @@
 * cap_array charge-redistribution testbench
 .include ../cells/cap_array.spice
+.include ../cells/cdac_reset.spice
 .param vdd=1.8 vref=1.2 vcm=0.6
 
 * supplies and reset
@@ -52,7 +53,8 @@ Vcd5_1 cd5_1 0 0
 Vct7 ct7 0 {vcm}
 Vct6 ct6 0 {vcm}
 
-Xarray top bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpd cd8_5 cd8_4 cd8_3 cd8_2 cd8_1 cd8_0 cd7_5 cd7_4 cd7_3 cd7_2 cd7_1 cd7_0 cd6_5 cd6_4 cd6_3 cd6_2 cd6_1 cd6_0 cd5_5 cd5_4 cd5_3 cd5_2 cd5_1 cd5_0 ct8 ct7 ct6 ct5 rst vcm 0 cap_array
+Xarray top bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpd cd8_5 cd8_4 cd8_3 cd8_2 cd8_1 cd8_0 cd7_5 cd7_4 cd7_3 cd7_2 cd7_1 cd7_0 cd6_5 cd6_4 cd6_3 cd6_2 cd6_1 cd6_0 cd5_5 cd5_4 cd5_3 cd5_2 cd5_1 cd5_0 ct8 ct7 ct6 ct5 x8 x7 x6 x5 0 cap_array
+Xreset x8 x7 x6 x5 rst vcm 0 cdac_reset
 
 .control
 save v(top)

@@ -5,6 +5,7 @@
 .include ../cells/main_driver.spice
 .include ../cells/cdac_driver.spice
 .include ../cells/cap_array.spice
+.include ../cells/cdac_reset.spice
 .include convert_io.inc
 
 .param vdd=1.8 vref=1.2 vcm=0.6

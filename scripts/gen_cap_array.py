@@ -3,16 +3,12 @@
 
 import os
 
-UNIT_FF = 9.25
 UNIT = "sky130_fd_pr__cap_mim_m3_1 w=2 l=2"
 MAIN = [("8", 256), ("7", 128), ("6", 64), ("5", 32), ("4", 16), ("3", 8),
         ("2", 4), ("1", 2), ("0", 1), ("d", 1)]
 CDACS = ["8", "7", "6", "5"]
 BITS = [5, 4, 3, 2, 1, 0]
 BRIDGE_UNITS = 16
-LINE_FF_PER_UNIT = 0.2
-TOP_WIRE_FRACTION = 0.05
-NODE_FF = 3.0
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUTPUT = os.path.join(ROOT, "cells", "cap_array.spice")
@@ -23,17 +19,14 @@ def ports():
     for k in CDACS:
         names += ["cd%s_%d" % (k, bit) for bit in BITS]
     names += ["ct" + k for k in CDACS]
-    return names + ["rst", "vcm", "vss"]
+    names += ["x" + k for k in CDACS]
+    return names + ["vss"]
 
 
 def units(prefix, count, plate, line):
     digits = max(2, len(str(count - 1)))
     return ["%s_%0*d %s %s %s" % (prefix, digits, index, plate, line, UNIT)
             for index in range(count)]
-
-
-def wire(name, node, femto):
-    return "%s %s vss %gf" % (name, node, round(femto, 3))
 
 
 def netlist():
@@ -47,7 +40,7 @@ def netlist():
         lines += units("XC" + name, count, "top", "bp" + name)
         lines.append("")
 
-    # Place each calibration DAC with its bridge and reset switch
+    # Place each calibration DAC with its bridge
     for k in CDACS:
         node = "x" + k
         lines.append("* CDAC%s" % k)
@@ -55,23 +48,8 @@ def netlist():
             lines += units("XK%s_%d" % (k, bit), 2 ** bit, node, "cd%s_%d" % (k, bit))
         lines.append("XT%s_0 %s ct%s %s" % (k, node, k, UNIT))
         lines += units("XB" + k, BRIDGE_UNITS, "top", node)
-        lines.append("XR%s %s rst vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 "
-                     "ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small and long for low leakage "
-                     "and injection" % (k, node))
         lines.append("")
 
-    # Add the estimated wire loads, top plate as 5% of what it touches directly
-    top_units = sum(count for _, count in MAIN) + BRIDGE_UNITS * len(CDACS)
-    lines.append("* wire loads")
-    lines.append(wire("CWtop", "top", TOP_WIRE_FRACTION * top_units * UNIT_FF))
-    for name, count in MAIN:
-        lines.append(wire("CWbp" + name, "bp" + name, LINE_FF_PER_UNIT * count))
-    for k in CDACS:
-        for bit in BITS:
-            lines.append(wire("CWcd%s_%d" % (k, bit), "cd%s_%d" % (k, bit),
-                              LINE_FF_PER_UNIT * 2 ** bit))
-        lines.append(wire("CWct" + k, "ct" + k, LINE_FF_PER_UNIT))
-        lines.append(wire("CWx" + k, "x" + k, NODE_FF))
     lines += [".ends", ""]
     return "\n".join(lines)
 

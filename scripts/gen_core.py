@@ -58,13 +58,16 @@ def core():
     out += wrap(core_ports(), ".subckt daecal_core")
     for half in HALVES:
         vin = f"vin{half}"
-        out += ["", f"* {half} half: sampler and array"]
+        out += ["", f"* {half} half: sampler, array and CDAC reset"]
         out.append(f"xsamp_{half} {vin} bst_{half} top_{half} trk pre vcm vdd vss sampler")
         array = [f"top_{half}", *(line_node(half, line) for line in LINES)]
         array += [f"cd{cdac}_{bit}_{half}" for cdac in CDACS for bit in range(5, -1, -1)]
-        array += [f"ct{cdac}_{half}" for cdac in CDACS] + ["pre", "vcm", "vss"]
+        array += [f"ct{cdac}_{half}" for cdac in CDACS]
+        array += [f"x{cdac}_{half}" for cdac in CDACS] + ["vss"]
         out += wrap(array, f"xarr_{half}")
         out[-1] += " cap_array"
+        nodes = " ".join(f"x{cdac}_{half}" for cdac in CDACS)
+        out.append(f"xrst_{half} {nodes} pre vcm vss cdac_reset")
 
         out += ["", f"* {half} half: main bottom-plate drivers",
                 "* C8 and C7 take drivers four and two times the unit's width, so that the comparator's",
