@@ -12,19 +12,26 @@
 .param tclk=1428.6n t0=1u
 .param tmode_on={t0+150.6*tclk} tmode_off={t0+198.6*tclk}
 .param tfirst={t0+202*tclk} tconv={14*tclk}
-.csparam tstop={t0+314*tclk}
+.csparam tstop={t0+328*tclk}
 
-* eight differential inputs, each 16 codes from a C5 transition
+* eight differential inputs, each 16 codes from a C5 transition, then a step to near -full scale
 .param vd1=-0.86133 vd2=-0.63633 vd3=-0.41133 vd4=-0.18633
-.param vd5=0.18867 vd6=0.41367 vd7=0.63867 vd8=0.86367
+.param vd5=0.18867 vd6=0.41367 vd7=0.63867 vd8=0.86367 vd9=-1.19
 
 * supplies and references
 * The nodes are not named after the parameters, because ngspice replaces such names
 * on long instance lines.
 vvdd avdd 0 {vdd}
-vvref avref 0 {vref}
-vvcm avcm 0 {vcm}
 vvdl dvdd 0 {vdd}
+
+* Vref and Vcm from an on-chip reference of 1 kOhm output impedance, with the 20 pF that the
+* converter needs at each pin (kit MIM, 100 um x 100 um)
+vvref refsrc 0 {vref}
+vvcm cmsrc 0 {vcm}
+rref refsrc avref 1k
+rcm cmsrc avcm 1k
+xdecref avref 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xdeccm avcm 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * clock, reset and test mode, 2 ns edges
 vclk clk_a 0 pulse(0 {vdd} {t0} 2n 2n {tclk/2-2n} {tclk})
@@ -33,13 +40,15 @@ vtmode tmode_a 0 pwl(0 0 {tmode_on} 0 {tmode_on+2n} {vdd} {tmode_off} {vdd} {tmo
 
 * input, each level changed halfway through a conversion, 1 kOhm source
 .param tc1={tfirst+7*tclk} tc2={tc1+tconv} tc3={tc2+tconv} tc4={tc3+tconv}
-.param tc5={tc4+tconv} tc6={tc5+tconv} tc7={tc6+tconv} tr=100n
+.param tc5={tc4+tconv} tc6={tc5+tconv} tc7={tc6+tconv} tc8={tc7+tconv} tr=100n
 vsp sp 0 pwl(0 {vcm+vd1/2} {tc1} {vcm+vd1/2} {tc1+tr} {vcm+vd2/2} {tc2} {vcm+vd2/2} {tc2+tr} {vcm+vd3/2}
 + {tc3} {vcm+vd3/2} {tc3+tr} {vcm+vd4/2} {tc4} {vcm+vd4/2} {tc4+tr} {vcm+vd5/2} {tc5} {vcm+vd5/2}
-+ {tc5+tr} {vcm+vd6/2} {tc6} {vcm+vd6/2} {tc6+tr} {vcm+vd7/2} {tc7} {vcm+vd7/2} {tc7+tr} {vcm+vd8/2})
++ {tc5+tr} {vcm+vd6/2} {tc6} {vcm+vd6/2} {tc6+tr} {vcm+vd7/2} {tc7} {vcm+vd7/2} {tc7+tr} {vcm+vd8/2}
++ {tc8} {vcm+vd8/2} {tc8+tr} {vcm+vd9/2})
 vsn sn 0 pwl(0 {vcm-vd1/2} {tc1} {vcm-vd1/2} {tc1+tr} {vcm-vd2/2} {tc2} {vcm-vd2/2} {tc2+tr} {vcm-vd3/2}
 + {tc3} {vcm-vd3/2} {tc3+tr} {vcm-vd4/2} {tc4} {vcm-vd4/2} {tc4+tr} {vcm-vd5/2} {tc5} {vcm-vd5/2}
-+ {tc5+tr} {vcm-vd6/2} {tc6} {vcm-vd6/2} {tc6+tr} {vcm-vd7/2} {tc7} {vcm-vd7/2} {tc7+tr} {vcm-vd8/2})
++ {tc5+tr} {vcm-vd6/2} {tc6} {vcm-vd6/2} {tc6+tr} {vcm-vd7/2} {tc7} {vcm-vd7/2} {tc7+tr} {vcm-vd8/2}
++ {tc8} {vcm-vd8/2} {tc8+tr} {vcm-vd9/2})
 rsp sp vinp 1k
 rsn sn vinn 1k
 
@@ -70,6 +79,8 @@ let pre = v(pre)
 let tmode = v(tmode_a)
 let vd = v(vinp) - v(vinn)
 let topd = v(top_p) - v(top_n)
+let topp = v(top_p)
+let topn = v(top_n)
 let vdd = v(avdd)
 let vref = v(avref)
 let vcm = v(avcm)
@@ -78,7 +89,7 @@ let ivref = -i(vvref)
 let ivcm = -i(vvcm)
 let cmpclk = v(cmpclk)
 let compp = v(comp_p)
-wrdata convert.dat clk pre caldone tmode valid vd topd cmpclk compp vdd ivdd vref ivref vcm ivcm
+wrdata convert.dat clk pre caldone tmode valid vd topd topp topn cmpclk compp vdd ivdd vref ivref vcm ivcm
 + d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
 .endc
 .end

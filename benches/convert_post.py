@@ -10,6 +10,8 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
 INPUTS = 8
+# one more conversion after the eight, on a step to near negative full scale
+CONVERSIONS = INPUTS + 1
 REPLAYS = ["c8", "c7", "c6", "c5", "c0"]
 BITS = [f"d{bit}" for bit in range(9, -1, -1)]
 # at least the check phase's replays and ten decisions in each of the eight conversions
@@ -22,7 +24,8 @@ def figures(folder):
         raise measure.MeasureError(f"{log} is missing")
     measure.check_log(log.read_text(errors="replace"))
     table = measure.read_table(folder / "convert.dat")
-    needed = ["clk", "pre", "caldone", "tmode", "valid", "vd", "topd", "cmpclk", "compp", "vdd", "ivdd",
+    needed = ["clk", "pre", "caldone", "tmode", "valid", "vd", "topd", "topp", "topn", "cmpclk", "compp",
+              "vdd", "ivdd",
               "vref", "ivref", "vcm", "ivcm", *BITS]
     if missing := [name for name in needed if name not in table]:
         raise measure.MeasureError(f"convert.dat lacks {', '.join(missing)}")
@@ -85,16 +88,22 @@ def figures(folder):
         inputs.append(level)
         codes.append(measure.bits_to_code([measure.value_at(time, table[bit], read) for bit in BITS], logic))
         finished.append(strobe)
-    if len(codes) != INPUTS:
-        raise measure.MeasureError(f"{len(codes)} conversions after test mode, {INPUTS} expected")
-    out["inl_lsb"] = measure.endpoint_inl(inputs, codes)
-    out["lsb_mv"] = 1e3 * measure.endpoint_lsb(inputs, codes)
+    if len(codes) != CONVERSIONS:
+        raise measure.MeasureError(f"{len(codes)} conversions after test mode, {CONVERSIONS} expected")
+    out["inl_lsb"] = measure.endpoint_inl(inputs[:INPUTS], codes[:INPUTS])
+    out["lsb_mv"] = 1e3 * measure.endpoint_lsb(inputs[:INPUTS], codes[:INPUTS])
     out |= {f"code{index + 1}": code for index, code in enumerate(codes)}
 
+    # top plates inside the rails through every conversion, the full-scale step among them
+    out["step_mv"] = 1e3 * (inputs[-1] - inputs[-2])
+    first_track = finished[0] - (finished[1] - finished[0])
+    margin = measure.rail_margin(time, [table["topp"], table["topn"]], table["vdd"], first_track, finished[-1])
+    out["top_rail_margin_mv"] = 1e3 * margin
+
     # supply, Vref and Vcm power over the eight conversions
-    spacing = (finished[-1] - finished[0]) / (INPUTS - 1)
+    spacing = (finished[INPUTS - 1] - finished[0]) / (INPUTS - 1)
     rails = [(table[name], table["i" + name]) for name in ("vdd", "vref", "vcm")]
-    out["power_uw"] = 1e6 * measure.average_power(time, rails, finished[0] - spacing, finished[-1])
+    out["power_uw"] = 1e6 * measure.average_power(time, rails, finished[0] - spacing, finished[INPUTS - 1])
     return out
 
 

@@ -169,6 +169,29 @@ def decision_error(levels, decisions):
     return max(wrong, default=0.0)
 
 
+def rail_margin(time, waveforms, rail, start, stop):
+    """Smallest distance of the waveforms from ground and from the rail within a window, in volts.
+
+    Negative where a waveform leaves the rails. rail: the rail's waveform, sampled with time.
+    """
+    time = _finite(time, "time")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s is not inside the run")
+    rail = _finite(rail, "rail")
+    if not waveforms:
+        raise MeasureError("no waveforms given")
+    margin = math.inf
+    for values in waveforms:
+        values = _finite(values, "waveform")
+        if not len(values) == len(rail) == len(time):
+            raise MeasureError("waveforms and time differ in length")
+        inside = [(v, r) for t, v, r in zip(time, values, rail) if start <= t <= stop]
+        if not inside:
+            raise MeasureError("the window holds no samples")
+        margin = min(margin, min(min(v, r - v) for v, r in inside))
+    return margin
+
+
 def bits_to_code(levels, threshold):
     """Unsigned code from bit voltages, most significant first."""
     levels = _finite(levels, "bit levels")

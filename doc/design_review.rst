@@ -97,3 +97,71 @@ for none, and the test or run that covers it. A test marked *later* comes with t
      - serious
      - Bottom-plate sampling: top plates held at Vcm, all 512 main units on the input.
      - ``lsb_size`` row (convert, measured LSB).
+   * - T1
+     - The drawn array was to hold only MIM units, while the schematic array held the four CDAC
+       reset switches, so LVS would find four transistors with no layout and the extracted CDAC
+       nodes x8..x5 would have no DC path.
+     - serious
+     - The reset switches are a leaf of their own (``cdac_reset``), the array is capacitors only,
+       and x8..x5 are ports of the array.
+     - ``lvs`` of ``signoff/cap_array.toml``; the extracted runs of ``convert`` and ``cap_array``,
+       which fail on a singular matrix or a transient operating point.
+   * - T2
+     - The model's parameter decks run at the plain corner sections, where the mismatch switch is
+       0, so the spreads of the units and the comparator offset come out zero and ``sndr`` passes
+       whatever the matching.
+     - serious
+     - The spread decks load the corner's mismatch section with fixed seeds, print both spreads,
+       and fail when either is zero.
+     - *Later:* the model bench's printed spreads, and the CDAC8 bit-swap fault failing ``sndr``.
+   * - T3
+     - A model drawing its offset from the 3 mV spread sits about 1.5 LSB away from transistor runs
+       that have no mismatch, so half of the eight inputs differ by two codes.
+     - serious
+     - In the convert bench the model takes that run's own values: nominal units, zero random
+       offset, the forced codes.
+     - *Later:* ``model_agreement`` at every corner.
+   * - T4
+     - One CDAC step moves the loaded top plate by about 0.39 mV, so the null range is about
+       +-12 mV, not 14 mV, and a +12 mV offset saturates the null.
+     - minor
+     - The null range is stated from the extracted top plate with the comparator load.
+     - *Later:* the logic-bench case at +12 mV, checked against its expected saturated code.
+   * - T5
+     - C8 is matched to the corrected sum below it, which carries up to seven inherited search
+       steps, so a 2 % MSB error can saturate CDAC8 on adverse draws.
+     - minor
+     - The range budget counts the inherited steps; a seventh bit on CDAC8 and CDAC7 if the case
+       saturates.
+     - *Later:* the logic-bench case with C8 2 % large and adverse lower errors, and the model's
+       count of searches that end at 0 or 63.
+   * - T6
+     - Read literally, the plan raised CDAC8 with a code above 32 when C8 rose, which doubles the
+       error instead of cancelling it.
+     - minor
+     - The CDAC moves by half of (32 - c) in its capacitor's direction, as the controller's
+       ``moved()`` does; the README states it so.
+     - ``residual`` and ``residual_mismatch`` (the check phase replays each move with the stored
+       code); the conversion-move check of ``tests/rtl/tb_sar_ctrl.sv``.
+   * - T7
+     - With the extracted array and the model, the configurations run one after another need more
+       than the 30 minutes that CI aims at.
+     - minor
+     - ``make test`` runs the configurations side by side, sharing the cores.
+     - The CI duration recorded in the README, measured with the stock ngspice build.
+   * - U1
+     - A conversion started tracking at a falling edge and closed the top-plate switch half a cycle
+       later, so the floating top plates followed the bottom plates onto the input (the
+       differential top plate jumped about 200 mV at tt).
+     - minor
+     - Tracking starts half a cycle after the top-plate switch closes, so the input switches see
+       held top plates.
+     - ``top_plate_rails`` (convert, a step to near negative full scale between the eighth and
+       ninth samples); the track-start check of ``tests/rtl/tb_sar_ctrl.sv``.
+   * - U2
+     - Vref and Vcm reached the converter from ideal sources, so the charge drawn by each decision
+       never moved them.
+     - minor
+     - The convert bench feeds both through 1 kOhm with 20 pF at each pin, which the README
+       states as the converter's requirement on its reference.
+     - Every row of the convert bench.

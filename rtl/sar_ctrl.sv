@@ -329,9 +329,11 @@ module sar_ctrl (
              ctu_n_next[cap_index - 4'd6], ctd_n_next[cap_index - 4'd6]} = move;
           end
         end else begin
+          // Start tracking half a cycle after the top-plate switch closes, so that the
+          // floating top plates never follow the bottom plates onto the input.
           if (count == LAST_DECIDE) decisions_next[0] = comp_n;
           go_idle     = 1'b1;
-          trk_next    = 1'b1;
+          trk_next    = (count >= TRACK_START);
           cmp_en_next = 1'b0;
         end
 

@@ -209,19 +209,23 @@ PERIOD = 1e-6
 
 
 def synthetic_run(folder, replay_steps, codes, log="Initial Transient Solution\n", drop=None, disturb=None,
-                  wrong=None):
+                  wrong=None, swing=None):
     """A convert.dat with known replays, codes and power; one row every tenth of a period.
 
     The comparator fires at every rising clock edge and decides on the sign of topd just before it,
-    except in the cycle of wrong=(cycle, level), where it decides against a topd of level.
+    except in the cycle of wrong=(cycle, level), where it decides against a topd of level. The eight
+    conversions are followed by a ninth at -1.19 V, which gives code 4. swing=(cycle, topp, topn) sets
+    the top plates through one cycle.
     """
-    rows, names = [], ["time", "clk", "pre", "caldone", "tmode", "valid", "vd", "topd", "cmpclk", "compp",
+    codes = list(codes) + [4]
+    rows, names = [], ["time", "clk", "pre", "caldone", "tmode", "valid", "vd", "topd", "topp", "topn",
+                       "cmpclk", "compp",
                        "vdd", "ivdd", "vref", "ivref", "vcm", "ivcm", *[f"d{b}" for b in range(9, -1, -1)]]
     before = 0.0                                        # topd just before this cycle's edge
     releases = [10 + 2 * k for k in range(5)]           # replay releases at these cycles
     done, mode_end = 21, 30
-    strobes = [40 + 14 * k for k in range(8)]           # valid rises here; sampling 10 cycles before
-    inputs = [-0.9 + 0.25 * k for k in range(8)]
+    strobes = [40 + 14 * k for k in range(9)]           # valid rises here; sampling 10 cycles before
+    inputs = [-0.9 + 0.25 * k for k in range(8)] + [-1.19]
     steps = 10 * (strobes[-1] + 5)
     for step in range(steps + 1):
         t = step * PERIOD / 10
@@ -251,8 +255,11 @@ def synthetic_run(folder, replay_steps, codes, log="Initial Transient Solution\n
         code = codes[finished] if cycle >= strobes[0] else 0
         bits = [1.8 * ((code >> b) & 1) for b in range(9, -1, -1)]
         ivdd = 2e-6 if cycle >= strobes[0] - 16 else 50e-6
+        topp, topn = 0.6 + topd / 2, 0.6 - topd / 2
+        if swing and cycle == swing[0]:
+            topp, topn = swing[1], swing[2]
         row = [t, 1.8 * (phase < 5), pre, 1.8 * (cycle >= done), 1.8 * (25 <= cycle < mode_end), valid,
-               vd, topd, 1.8 * (phase < 5), 1.8 * decided, 1.8, ivdd, 1.2, 1e-6, 0.6, 0.0, *bits]
+               vd, topd, topp, topn, 1.8 * (phase < 5), 1.8 * decided, 1.8, ivdd, 1.2, 1e-6, 0.6, 0.0, *bits]
         rows.append(row)
     if drop:
         index = names.index(drop)
@@ -270,7 +277,9 @@ def test_post_reads_known_run(tmp_path):
     found = convert_post.figures(tmp_path)
     assert found["residual_lsb"] == pytest.approx(0.45, rel=1e-3)
     assert found["residual_c7_lsb"] == pytest.approx(-0.45, rel=1e-3)
-    assert [found[f"code{k}"] for k in range(1, 9)] == codes
+    assert [found[f"code{k}"] for k in range(1, 10)] == codes + [4]
+    assert found["step_mv"] == pytest.approx(1e3 * (-1.19 - 0.85), rel=1e-6)
+    assert found["top_rail_margin_mv"] == pytest.approx(600, abs=1e-6)
     assert found["power_uw"] == pytest.approx(1.8 * 2 + 1.2 * 1, rel=1e-3)
     line = [128 + (877 - 128) * k / 7 for k in range(8)]
     assert found["inl_lsb"] == pytest.approx(max(abs(c - l) for c, l in zip(codes, line)), rel=1e-6)
@@ -335,3 +344,42 @@ def test_post_fails_when_the_input_moves_before_sampling(tmp_path):
     synthetic_run(tmp_path, [0, 0, 0, 0, 2e-3], list(range(100, 900, 100)), disturb=(11, 5e-3))
     with pytest.raises(MeasureError):
         convert_post.figures(tmp_path)
+
+
+@pytest.mark.parametrize("topp, topn, margin", [(1.75, 0.6, 50), (0.6, 1.75, 50), (0.03, 1.2, 30),
+                                                (1.2, -0.02, -20), (1.9, 0.6, -100)])
+def test_post_takes_the_top_plate_nearest_a_rail(tmp_path, topp, topn, margin):
+    synthetic_run(tmp_path, [0, 0, 0, 0, 2e-3], list(range(100, 900, 100)), swing=(130, topp, topn))
+    found = convert_post.figures(tmp_path)
+    assert found["top_rail_margin_mv"] == pytest.approx(margin, abs=1e-6)
+
+
+def test_post_ignores_top_plates_before_the_conversions(tmp_path):
+    synthetic_run(tmp_path, [0, 0, 0, 0, 2e-3], list(range(100, 900, 100)), swing=(12, 1.9, -0.5))
+    found = convert_post.figures(tmp_path)
+    assert found["top_rail_margin_mv"] > 500
+
+
+def test_post_fails_without_a_top_plate(tmp_path):
+    synthetic_run(tmp_path, [0, 0, 0, 0, 2e-3], list(range(100, 900, 100)), drop="topn")
+    with pytest.raises(MeasureError):
+        convert_post.figures(tmp_path)
+
+
+def test_rail_margin_known_values_in_either_order():
+    time = [0.0, 1.0, 2.0, 3.0]
+    rail = [1.8] * 4
+    near_ground, near_rail = [0.6, 0.1, 0.6, 0.6], [0.6, 0.6, 1.6, 0.6]
+    assert measure.rail_margin(time, [near_ground, near_rail], rail, 0.0, 3.0) == pytest.approx(0.1)
+    assert measure.rail_margin(time, [near_rail, near_ground], rail, 0.0, 3.0) == pytest.approx(0.1)
+    assert measure.rail_margin(time, [near_rail], rail, 0.0, 3.0) == pytest.approx(0.2)
+    assert measure.rail_margin(time, [[0.6, -0.3, 0.6, 0.6]], rail, 0.0, 3.0) == pytest.approx(-0.3)
+    assert measure.rail_margin(time, [near_ground], rail, 1.5, 3.0) == pytest.approx(0.6)
+
+
+@pytest.mark.parametrize("waveforms, start, stop", [([], 0.0, 3.0), ([[0.6, 0.6]], 0.0, 3.0),
+                                                    ([[0.6, float("nan"), 0.6, 0.6]], 0.0, 3.0),
+                                                    ([[0.6] * 4], 2.0, 5.0), ([[0.6] * 4], 1.2, 1.4)])
+def test_rail_margin_refuses_bad_input(waveforms, start, stop):
+    with pytest.raises(MeasureError):
+        measure.rail_margin([0.0, 1.0, 2.0, 3.0], waveforms, [1.8] * 4, start, stop)

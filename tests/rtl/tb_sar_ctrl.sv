@@ -243,8 +243,12 @@ module tb_sar_ctrl;
 
   always @(outputs) if ($realtime > 0.0 && ^outputs === 1'bx) unknown_errors++;
 
-  // Hold each conversion sample to 3 cycles of precharge and 2 of input tracking
-  always @(posedge trk) track_start = $realtime;
+  // Hold each conversion sample to 3 cycles of precharge and 2 of input tracking, with the
+  // top plates held whenever tracking starts
+  always @(posedge trk) begin
+    track_start = $realtime;
+    if (pre !== 1'b1) track_errors++;
+  end
   always @(posedge pre) pre_start = $realtime;
   always @(negedge pre) if (cal_done) begin
     if (!trk || $realtime - track_start < 4.0 * HALF_PERIOD - 1.0) track_errors++;
@@ -304,7 +308,7 @@ module tb_sar_ctrl;
         if (trk !== 1'b0) move_errors++;
       end else begin
         decisions_seen[0] = decision;
-        expect_idle(1'b1);
+        expect_idle(1'b0);
         if (cmp_pulses - pulses_at_sample != 10) move_errors++;
       end
       if ({up_p, dn_p, up_n, dn_n} !== {up_p_exp, dn_p_exp, up_n_exp, dn_n_exp} ||
@@ -547,7 +551,7 @@ module tb_sar_ctrl;
     check(overlap_errors == 0, $sformatf("up and dn never together (%0d)", overlap_errors));
     check(gate_errors == 0, $sformatf("cmp_clk rises only with clk (%0d)", gate_errors));
     check(unknown_errors == 0, $sformatf("no unknown output (%0d)", unknown_errors));
-    check(track_errors == 0, $sformatf("3 cycles of precharge and 2 of tracking per sample (%0d)", track_errors));
+    check(track_errors == 0, $sformatf("3 cycles of precharge and 2 of tracking per sample, top plates held at each track start (%0d)", track_errors));
     check(move_errors == 0, $sformatf("conversion moves follow the stored codes (%0d)", move_errors));
     check(word_errors == 0, $sformatf("dout equals the decisions (%0d of %0d words)", word_errors, conversions));
 
