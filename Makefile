@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all netlists convert test pytest signoff pending clean
+.PHONY: all netlists convert test pytest signoff pending crossings clean
 
 all: convert
 
@@ -48,6 +48,33 @@ signoff: rtl
 pending:
 	@echo "== open items (signoff/pending)"
 	@grep -v '^[[:space:]]*\(#\|$$\)' signoff/pending
+
+# Block benches at the corner crossings that the specification's ranges allow, and one convert
+# run at the crossing where the blocks had the least margin. They run once, outside CI, before
+# the corners count as closed, so `make test` leaves them out. The configuration stands outside
+# signoff/, which CI runs whole. Logs, the row tables (spec/table.md, spec/values.csv) and each
+# run's deck land in build/crossings/. The target fails where a row failed, where the convert run
+# printed no codes, or where it failed any row but model_agreement, which has no model to measure
+# yet (signoff/pending).
+CROSSINGS_CONFIG := crossings/daecal_crossings.toml
+CROSSING_CORNERS := ss_cold_rc_typ,ff_hot_1v62,ss_cold_rc_low,ff_hot_rc_high
+CROSSING_BENCHES := comparator_delay comparator_hold comparator_noise sampler main_driver cap_array
+CROSSING_CONVERT := ss_cold_rc_typ
+
+crossings: SHELL := /bin/bash
+crossings: .SHELLFLAGS := -o pipefail -c
+crossings: rtl
+	@mkdir -p build/crossings; status=0; \
+	echo "== block benches at $(CROSSING_CORNERS)"; \
+	$(SIGNOFF) sim $(CROSSINGS_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 3 \
+	  --out build/crossings/blocks | tee build/crossings/blocks.log || status=1; \
+	echo "== convert at $(CROSSING_CONVERT)"; \
+	$(SIGNOFF) sim $(CROSSINGS_CONFIG) convert --corner $(CROSSING_CONVERT) --samples 0 -j 1 \
+	  --out build/crossings/convert | tee build/crossings/convert.log; \
+	grep -q '^convert $(CROSSING_CONVERT): .*code8=' build/crossings/convert.log || status=1; \
+	if grep '^row ' build/crossings/convert.log | grep -v '^row model_agreement' | grep -v ', met on '; then \
+	  status=1; fi; \
+	date -u '+run on %Y-%m-%d' | tee build/crossings/date.log; exit $$status
 
 test: netlists rtl pytest rtl-test signoff
 

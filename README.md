@@ -115,6 +115,11 @@ of its trip point. The comparator's energy is 1.15 pJ a decision at ss_cold and 
 (comparator_hold). SNDR, the model's agreement with the transistors and the controller's
 routed timing are not measured yet, because the model and the flow are not built.
 
+The block benches also ran once, outside CI, at the crossings of the supply, temperature and
+process ranges (slow and cold, fast and hot at 1.62 V, slow transistors with low passives, fast
+ones with high passives), with one convert run at slow and cold with typical passives; every row
+was met. The document *Corner crossings* gives those figures and what was not run.
+
 The offset is untrimmed. Rows still open, with their best figures and reasons, are listed in
 `signoff/pending`.
 
@@ -131,6 +136,7 @@ project's machines. Only a last line of `SIGNOFF PASS` from `signoff run` is sig
 | `make test` | regenerates the netlists, runs the measurement and controller tests, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 | `make rtl-test` | the controller's self-checking testbench in Icarus |
 | `signoff sim signoff/daecal.toml BENCH --corner tt` | one bench at one corner while you work |
+| `make crossings` | the block benches at the corner crossings and one convert run, outside CI (*Corner crossings*) |
 
 CI runs `.ci/run`, which checks the tools and calls `make test`; `make test` installs pytest from
 PyPI where it is missing, and ends by repeating any item that failed outside `signoff/pending`.
@@ -149,5 +155,6 @@ With the development build a convert run takes about 2.5 minutes.
 | `benches/` | ngspice benches and the measurement code of the convert bench |
 | `tests/` | measurement tests (pytest) and the controller testbench |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
+| `crossings/` | configuration of the corner crossings, kept out of CI |
 | `doc/` | design review table and notes on design failures |
 | `scripts/` | netlist generators |
