@@ -44,7 +44,7 @@ signoff: rtl layout
 	done; wait; status=0; for config in $(RUN_CONFIGS); do \
 	  name=$$(basename $$config .toml); echo "== signoff run $$config"; cat build/signoff_$$name.log; \
 	  [ "$$(cat build/signoff_$$name.status 2>/dev/null)" = 0 ] || status=1; \
-	done; $(MAKE) --no-print-directory pending; \
+	done; echo "== open items (signoff/pending)"; grep -v '^[[:space:]]*\(#\|$$\)' signoff/pending; \
 	if [ $$status != 0 ]; then \
 	  echo "== failed outside signoff/pending"; \
 	  grep -h -E '^(FAIL|ERROR) |^ +fail |^SIGNOFF ' $(SIGNOFF_LOGS) | grep -v '\[open: '; \
