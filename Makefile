@@ -10,6 +10,7 @@ LIMITS := $(wildcard signoff/*.limits.toml)
 all: convert
 
 include rtl.mk
+include layout.mk
 
 # generated netlists
 netlists:
