@@ -20,7 +20,7 @@ netlists:
 # whole converter at typical
 # signoff sim also exits non-zero for rows not measured yet (the model's agreement), so the
 # target succeeds when the run printed its eight codes, and fails otherwise.
-convert: rtl
+convert: rtl layout
 	@mkdir -p build
 	$(SIGNOFF) sim signoff/daecal.toml convert --corner tt --samples 0 | tee build/convert_tt.log
 	@grep -q '^convert tt: .*code8=' build/convert_tt.log
@@ -36,7 +36,7 @@ SIGNOFF_LOGS := $(patsubst signoff/%.toml,build/signoff_%.log,$(filter-out $(LIM
 
 signoff: SHELL := /bin/bash
 signoff: .SHELLFLAGS := -o pipefail -c
-signoff: rtl
+signoff: rtl layout
 	@mkdir -p build; status=0; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config | tee build/signoff_$$(basename $$config .toml).log || status=1; \
