@@ -130,6 +130,9 @@ project's machines. Only a last line of `SIGNOFF PASS` from `signoff run` is sig
 | `make` | builds the controller and runs the whole converter at typical, printing the codes, residual and power |
 | `make test` | regenerates the netlists, runs the measurement and controller tests, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 | `make rtl-test` | the controller's self-checking testbench in Icarus |
+| `make layout` | draws the capacitor array in Magic (`layout/cap_array.tcl`) into `build/layout/cap_array.gds` |
+| `make layout-png` | redraws `doc/cap_array.png` from that GDS |
+| `signoff extract signoff/cap_array.toml`, then `python3 layout/extraction_table.py` | the array's extracted netlist, and its parasitics and ratio errors beside the schematic's |
 | `signoff sim signoff/daecal.toml BENCH --corner tt` | one bench at one corner while you work |
 
 CI runs `.ci/run`, which checks the tools and calls `make test`; `make test` installs pytest from
@@ -151,3 +154,4 @@ With the development build a convert run takes about 2.5 minutes.
 | `signoff/` | sign-off configuration, the locked limits and the open items |
 | `doc/` | design review table and notes on design failures |
 | `scripts/` | netlist generators |
+| `layout/` | the capacitor array's Magic script, its PNG renderer and its extraction figures (`doc/cap_array_layout.md`) |
