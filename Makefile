@@ -10,6 +10,7 @@ LIMITS := $(wildcard signoff/*.limits.toml)
 all: convert
 
 include rtl.mk
+include layout.mk
 
 # generated netlists
 netlists:
@@ -62,17 +63,21 @@ pending:
 # printed no codes, or where it failed any row but model_agreement, which has no model to measure
 # yet (signoff/pending).
 CROSSINGS_CONFIG := crossings/daecal_crossings.toml
+ARRAY_CROSSINGS_CONFIG := crossings/cap_array_crossings.toml
 CROSSING_CORNERS := ss_cold_rc_typ,ff_hot_1v62,ss_cold_rc_low,ff_hot_rc_high
-CROSSING_BENCHES := comparator_delay comparator_hold comparator_noise sampler main_driver cap_array
+CROSSING_BENCHES := comparator_delay comparator_hold comparator_noise sampler main_driver
 CROSSING_CONVERT := ss_cold_rc_typ
 
 crossings: SHELL := /bin/bash
 crossings: .SHELLFLAGS := -o pipefail -c
-crossings: rtl
+crossings: rtl layout
 	@mkdir -p build/crossings; status=0; \
 	echo "== block benches at $(CROSSING_CORNERS)"; \
 	$(SIGNOFF) sim $(CROSSINGS_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 3 \
 	  --out build/crossings/blocks | tee build/crossings/blocks.log || status=1; \
+	echo "== extracted capacitor array at $(CROSSING_CORNERS)"; \
+	$(SIGNOFF) sim $(ARRAY_CROSSINGS_CONFIG) cap_array --corner $(CROSSING_CORNERS) -j 3 \
+	  --out build/crossings/array | tee build/crossings/array.log || status=1; \
 	echo "== convert at $(CROSSING_CONVERT)"; \
 	$(SIGNOFF) sim $(CROSSINGS_CONFIG) convert --corner $(CROSSING_CONVERT) --samples 0 -j 1 \
 	  --out build/crossings/convert | tee build/crossings/convert.log; \
