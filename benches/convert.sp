@@ -16,7 +16,7 @@
 
 * eight differential inputs, each 16 codes from a C5 transition, then a step to near -full scale
 .param vd1=-0.86133 vd2=-0.63633 vd3=-0.41133 vd4=-0.18633
-.param vd5=0.18867 vd6=0.41367 vd7=0.63867 vd8=0.86367 vd9=-1.19
+.param vd5=0.18867 vd6=0.41367 vd7=0.63867 vd8=0.86367 vd9=-1.17
 
 * supplies and references
 * The nodes are not named after the parameters, because ngspice replaces such names

@@ -146,3 +146,38 @@ The convert measurement refused the ff_hot run because the input appeared to mov
 instant. The top-plate switch's turn-off disturbs the input nodes for a few nanoseconds through
 the tracking bottom plates. The measurement now reads the input 5 % of a cycle before the sampling
 instant and checks it against the value one cycle earlier.
+
+## Array layout against Magic's MiM spacing
+
+The first drafts of the array (`signoff run signoff/cap_array.toml --only drc`) passed KLayout's
+deck and failed Magic's full rules, once with a 5.6 um column pitch and once with the generator's
+own 3.2 um row pitch.
+
+Cause: Magic keeps met3 1.34 um from any MiM capacitor that the met3 does not surround (capm.11),
+where KLayout's deck asks 0.5 um. A unit's met3 reaches out to the outer tracks of its channel.
+
+Fix: the column pitch is 6.8 um and the row pitch 3.6 um. The cell is 188.6 um x 135.8 um.
+
+## Extracted array on a floating substrate
+
+The first extraction of the drawn array put every capacitance to ground on a node named
+`untied_substrate`, 130 fF of it from the C8 line, and that node floated in simulation.
+
+Cause: the array holds no device that ties the substrate, so Magic gave the substrate a node of its
+own instead of vss.
+
+Fix: a substrate tap under each corner dummy ties the substrate to vss, the dummies' net.
+
+## No comparator slip that fails the noise row
+
+The planned noise fault, a slip in the comparator that fails `comparator_noise` (0.5 mV), was not
+found. On scratch copies (`signoff sim signoff/daecal.toml comparator_noise`, schematic) the
+integration capacitors at w=2 l=2 gave 0.19 to 0.20 mV at tt, ss_cold and ff_hot, tied across the
+drains or left out 0.20 to 0.22 mV, a tenth-width pair 0.17 to 0.23 mV, and the tail at l=0.15 or
+ten times its width 0.12 to 0.15 mV. A tenth-width pair with no capacitors, two slips at once, gave
+0.48 to 0.52 mV and failed only at ff_hot.
+
+Cause: the figure goes as kT over the drain-node capacitance and the pair's gm/I. Without the
+integration capacitors the drains keep 20 fF or more of device capacitance, and a slip that adds
+current shortens the window and raises gm alike, so one slip moves the figure by less than a factor
+of two. It stands open in `signoff/pending`.
