@@ -24,14 +24,14 @@
 vvdd avdd 0 {vdd}
 vvdl dvdd 0 {vdd}
 
-* Vref and Vcm from an on-chip reference of 1 kOhm output impedance, with the 20 pF that the
-* converter needs at each pin (kit MIM, 100 um x 100 um)
+* Vref and Vcm from an on-chip reference of 1 kOhm output impedance, with the 100 pF that the
+* converter needs at each pin (kit MIM, 223 um x 223 um)
 vvref refsrc 0 {vref}
 vvcm cmsrc 0 {vcm}
 rref refsrc avref 1k
 rcm cmsrc avcm 1k
-xdecref avref 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xdeccm avcm 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xdecref avref 0 sky130_fd_pr__cap_mim_m3_1 w=223 l=223
+xdeccm avcm 0 sky130_fd_pr__cap_mim_m3_1 w=223 l=223
 
 * clock, reset and test mode, 2 ns edges
 vclk clk_a 0 pulse(0 {vdd} {t0} 2n 2n {tclk/2-2n} {tclk})

@@ -162,6 +162,6 @@ for none, and the test or run that covers it. A test marked *later* comes with t
      - Vref and Vcm reached the converter from ideal sources, so the charge drawn by each decision
        never moved them.
      - minor
-     - The convert bench feeds both through 1 kOhm with 20 pF at each pin, which the README
+     - The convert bench feeds both through 1 kOhm with 100 pF at each pin, which the README
        states as the converter's requirement on its reference.
      - Every row of the convert bench.

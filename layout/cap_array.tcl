@@ -1,25 +1,4 @@
-# One half of the daecal capacitor array (cell cap_array), drawn in Magic.
-#
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/cap_array.tcl
-#
-# Run from the project's root. Writes build/layout/cap_array.gds (or $CAP_ARRAY_OUT/cap_array.gds).
-# The unit is the kit generator's sky130_fd_pr__cap_mim_m3_1 of 2 um x 2 um, placed at every site
-# of the map below. Sites are columns c = 0..27 and rows r = 0..33; the outer ring holds dummies.
-#
-# Map (core column j = c - 1, core row i = r - 1):
-#   j 0..4    CDAC8 (i >= 16) and CDAC7 (i < 16), each with its bridge in the middle column j = 2
-#   j 5..20   main DAC, one group per column pair mirrored about the centre; C5..C0 and Cd share
-#             the two centre columns, point-mirrored, with C0 and Cd the pair at the centre
-#   j 21..25  CDAC6 (i >= 16) and CDAC5 (i < 16), the mirror image of the left side
-#
-# Wiring:
-#   bottom plates  each unit's met3 drops through via2 to its line, a met2 track in the channel on
-#                  its right; upper CDAC lines leave at the top edge, all others at the bottom edge,
-#                  where met1 buses join a line's tracks and one track runs on to the port label
-#   top plates     met4 straps over the columns; `top` joins its straps with a met4 bar between core
-#                  rows 15 and 16, each CDAC node xk with a met4 bar between its group and the ring
-#   bridges        a bridge unit's met3 reaches xk through the generator's own via3 and met4 tab
-#   dummies        top plate tied to the met4 tab (both plates on vss), ring joined on met3
+# daecal capacitor array half
 
 set out [expr {[info exists env(CAP_ARRAY_OUT)] ? $env(CAP_ARRAY_OUT) : "build/layout"}]
 file mkdir $out

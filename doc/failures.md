@@ -181,3 +181,23 @@ Cause: the figure goes as kT over the drain-node capacitance and the pair's gm/I
 integration capacitors the drains keep 20 fF or more of device capacitance, and a slip that adds
 current shortens the window and raises gm alike, so one slip moves the figure by less than a factor
 of two. It stands open in `signoff/pending`.
+
+## Comparator decisions moved by the reference's bounce
+
+With Vref and Vcm fed through 1 kOhm and 20 pF at each pin, the convert run on the extracted
+array (`make signoff`, 2026-12-22) took decisions against their sign at up to 0.66 mV at ff_hot
+(row `decision_accuracy`, 0.5 mV) and 0.33 mV at tt, and the C7 and C8 residuals at ff_hot rose to
+0.49 LSB (limit 0.5). At tt the calibration also moved the converter's gain by 1.1 %: the LSB read
+2.312 mV instead of 2.337 mV. With ideal sources the same run gave 0.0003 mV and 2.337 mV.
+
+Cause: when the comparator's clock rises, its input pair kicks both top plates, and the kick flows
+through the array into the lines and on into the reference pins. 20 pF let Vcm jump 0.65 mV at tt
+and 1.9 mV at ff_hot within 5 ns, and Vref 0.3 to 0.5 mV. During a search one half holds its
+lines at Vcm and the other at Vref and ground, so the bounce reached the two top plates
+differently and put a few tenths of a millivolt across them inside the comparator's integration
+window.
+
+Fix: the converter needs 100 pF on each of Vref and Vcm at its pins, stated with the reference
+impedance in the README. With 100 pF the worst decision error fell to 0.03 mV at ff_hot and
+0.10 mV at tt, the residual at ff_hot to 0.22 LSB, and the LSB at tt returned to 2.337 mV
+(`signoff sim signoff/daecal.toml convert --corner ff_hot,tt --samples 0`, extracted array).
