@@ -1,7 +1,7 @@
 # daecal
 
 daecal is a 10-bit, 50 kS/s fully differential SAR ADC hard IP for SKY130 (sky130A). It is the
-readout converter of low-power sensor chips and draws about 1.1 µW at typical (figure below). At power-up it
+readout converter of low-power sensor chips and draws about 1.2 µW at typical (figure below). At power-up it
 measures its four most significant capacitors against the capacitors below them (Lee-Hodges
 self-calibration) and stores one 6-bit code per capacitor and half. Each code drives a small
 calibration DAC (CDAC) that is coupled to the top plate through a bridge capacitor and moves with
@@ -24,6 +24,53 @@ conversion takes 14 cycles of the 700 kHz clock.
  vref, vcm ── main_driver (3 levels), cdac_driver, terminating-unit drivers ◄── up/dn, cd, ctu/ctd ◄─────────────────┘
 ```
 
+## Results
+
+The figures below come from one run of `.ci/run` on a clean clone (`signoff run` on
+`signoff/daecal.toml` and `signoff/cap_array.toml`), on @DATE@. The capacitor array is the drawn
+layout, extracted by Magic (capacitance only), in every bench; the other blocks are schematics
+with junction areas. The whole-converter figures come from the `convert` bench: the controller in
+d_cosim (Icarus), every analog block as transistors, C8 of both halves made 1.5 % large, the codes
+shifted out and back in through test mode, eight DC inputs converted and then a ninth after a step
+to -1.17 V. Corners: tt (1.8 V, 27 °C), ss_cold (1.62 V, −40 °C, passives high), ff_hot (1.98 V,
+85 °C, passives low); mismatch is five fixed-seed samples at tt.
+
+@TABLE@
+
+A blank cell is a corner that the row does not run. Rows marked (own) are the project's; the others
+are the specification's. @CODES@ SNDR, the model's agreement with the transistors and the
+controller's routed timing are not measured yet, because the model and the flow are not built.
+
+The offset is untrimmed. Rows still open, with their best figures and reasons, are listed in
+`signoff/pending`.
+
+### Reference
+
+The converter needs Vref and Vcm from a source of at most 1 kOhm, decoupled by at least 100 pF on
+each pin next to the converter. The convert bench feeds both so, through 1 kOhm from ideal sources
+with a 100 pF kit MIM capacitor on each pin. The decoupling keeps the comparator's kick off the
+references: with 20 pF the kick moved Vcm by 1.9 mV at ff_hot and turned comparator decisions at
+0.66 mV.
+
+### Capacitor array
+
+![drawn capacitor array](doc/cap_array.png)
+
+One half of the array is drawn by `layout/cap_array.tcl` and used for both halves: 832 units of
+2 um x 2 um in a 28 x 34 map with a ring of 120 dummies, 188.6 um x 135.8 um. The document
+*Capacitor array layout* describes the placement and wiring. The table below comes from the
+extracted netlist (`python3 layout/extraction_table.py` after `signoff extract
+signoff/cap_array.toml`). The schematic array holds only the MIM units, so every figure is zero
+there; before the layout it carried estimated loads of 5 % of the array on the top plate and
+0.2 fF a unit on each line.
+
+@EXTRACT@
+
+A main capacitor's weight is its units plus its line's coupling to the top plate, and the ratio
+error is C8, C7, C6 or C5 over the sum of everything below it, Cd included. These errors, with the
+1.5 % MIM on C8, are what the calibration must absorb; the residual after calibration (first row of
+the results) shows that it does.
+
 ## Blocks
 
 | block | file | contents |
@@ -32,7 +79,8 @@ conversion takes 14 cycles of the 700 kHz clock.
 | comparator | `cells/comparator.spice` | StrongARM with a `pfet_01v8_lvt` input pair, NOR latch |
 | main_driver | `cells/main_driver.spice` | bottom-plate driver to Vref, Vcm or ground, input switch; k widens every device for the C8 and C7 lines |
 | cdac_driver | `cells/cdac_driver.spice` | inverter from Vref to ground |
-| cap_array | `cells/cap_array.spice` | one half: 512 main units, four CDACs with 16-unit bridges, CDAC reset switches |
+| cap_array | `cells/cap_array.spice`, `layout/cap_array.tcl` | one half: 512 main units, four CDACs with 16-unit bridges; drawn and extracted |
+| cdac_reset | `cells/cdac_reset.spice` | the four switches from the CDAC nodes x8..x5 to Vcm, closed with `pre` |
 | daecal_core | `cells/daecal_core.spice` | both halves, 28 main and terminating-unit drivers (the C8 and C7 drivers four and two times the unit width), 48 CDAC drivers, comparator |
 | sar_ctrl | `rtl/sar_ctrl.sv` | conversion, calibration, check phase, code registers, test mode |
 
@@ -71,9 +119,10 @@ decisions are taken at the falling edge, and `pre` changes at the rising edge.
 | check phase | 10 | conversion moves of C8, C7, C6, C5 and C0 replayed with the stored codes |
 | total | 132 | `cal_done` rises at the 133rd rising edge after reset release |
 
-A conversion tracks for 3 cycles, opens the top-plate switch at a rising edge (the sampling
-instant), returns the bottom plates to Vcm half a cycle later, makes 10 decisions and registers the
-word with a one-cycle `valid`. Each CDAC moves by half its code, and the half unit of an odd code
+A conversion closes the top-plate switch at a rising edge and starts tracking half a cycle later,
+so that the top plates are held whenever the bottom plates slew to the input. It opens the
+top-plate switch 3 cycles after closing it (the sampling instant), returns the bottom plates to Vcm
+half a cycle later, makes 10 decisions and registers the word with a one-cycle `valid`. Each CDAC moves by half its code, and the half unit of an odd code
 goes to the terminating unit, which swings Vref/2.
 
 In test mode, which is honoured only after `cal_done`, the 48 code bits form one shift register
@@ -81,59 +130,17 @@ clocked at the falling edge. `test_out` carries the p half's C8 bit 5 first, the
 half (C8 to C5, bit 5 first) and the n half. `test_in` enters at the far end. A conversion in flight
 is aborted, and the first conversion after test mode starts with a fresh track.
 
-## Results
-
-Figures from `signoff run signoff/daecal.toml` on the schematic netlists (no layout yet). The
-whole-converter figures come from the `convert` bench: the controller in d_cosim (Icarus), every
-analog block as transistors, C8 of both halves made 1.5 % large, the codes shifted out and back in
-through test mode, and eight DC inputs converted.
-
-The figures below come from one run of `signoff run signoff/daecal.toml` on the schematic
-netlists, within `.ci/run` on a clean clone with the stock ngspice build, on 2026-12-21. Corners: tt (1.8 V, 27 °C), ss_cold (1.62 V, −40 °C, passives
-high), ff_hot (1.98 V, 85 °C, passives low); mismatch is five fixed-seed samples at tt.
-
-| figure | tt | ss_cold | ff_hot | mismatch, worst of 5 | limit | bench |
-|---|---|---|---|---|---|---|
-| MSB residual after calibration (LSB) | 0.199 | 0.100 | 0.032 | 0.087 | 0.5 | convert |
-| INL of eight DC inputs, endpoint line (LSB) | 0.74 | 0.52 | 0.44 | 0.70 | 1 at tt, 2 elsewhere | convert |
-| input step of one code (mV) | 2.337 | 2.331 | 2.325 | | 2.30 to 2.39 (own) | convert |
-| supply, Vref and Vcm power, logic excluded (µW) | 1.14 | 0.86 | 2.10 | 1.10 | 10 at tt (5 stretch) | convert |
-| worst input decided against its sign, all 190 decisions (mV) | 0.0003 | 0.0002 | 0.061 | | 0.5 (own) | convert |
-| comparator noise at 85 °C, .noise estimate (mV) | 0.123 | 0.108 | 0.135 | | 0.5 | comparator_noise |
-| comparator decision at 0.5 mV (ns) | | 112.8 | | | 350 (own) | comparator_delay |
-| latch errors in the reset half | | 0 | 0 | | 0 (own) | comparator_hold |
-| C8 line settling to 1/8 LSB (ns) | | 200 | | | 714 (own) | main_driver |
-| bottom-plate tracking error (mV) | | | 0.007 | | 0.59 (own) | sampler |
-| CDAC step at the top plate (LSB) | | 0.199 | | | 0.25 (own) | cap_array |
-| calibration length (cycles) | 132 | | | | 160 | logic (RTL) |
-| test-mode readout errors (bits) | 0 | | | | 0 | logic (RTL) |
-
-A blank cell is a corner that the row does not run. The eight codes at tt are 143, 240, 336,
-432, 592, 688, 784 and 881 for inputs of −0.861 to +0.864 V differential, each 16 codes away from
-a C5 transition. The residual at tt is one CDAC step (0.2 LSB): each search ends within one step
-of its trip point. The comparator's energy is 1.15 pJ a decision at ss_cold and 2.57 pJ at ff_hot
-(comparator_hold). SNDR, the model's agreement with the transistors and the controller's
-routed timing are not measured yet, because the model and the flow are not built.
-
-The block benches also ran once, outside CI, at the crossings of the supply, temperature and
-process ranges (slow and cold, fast and hot at 1.62 V, slow transistors with low passives, fast
-ones with high passives), with one convert run at slow and cold with typical passives; every row
-was met. The document *Corner crossings* gives those figures and what was not run.
-
-The offset is untrimmed. Rows still open, with their best figures and reasons, are listed in
-`signoff/pending`.
-
 ## Using the project
 
 You need the SKY130 kit in `$PDK_ROOT` (sky130A), ngspice 45 with the Icarus d_cosim shim,
-Icarus Verilog, Python 3 with pytest, and `signoff`, the sign-off command installed on the
+Icarus Verilog, Magic, Netgen, KLayout, Python 3 with pytest, and `signoff`, the sign-off command installed on the
 project's machines. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off;
 `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
 | command | what it does |
 |---|---|
 | `make` | builds the controller and runs the whole converter at typical, printing the codes, residual and power |
-| `make test` | regenerates the netlists, runs the measurement and controller tests, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+| `make test` | regenerates the netlists, draws the array, runs the measurement and controller tests, runs `signoff run` on every configuration in `signoff/` side by side, and prints `signoff/pending` |
 | `make rtl-test` | the controller's self-checking testbench in Icarus |
 | `make layout` | draws the capacitor array in Magic (`layout/cap_array.tcl`) into `build/layout/cap_array.gds` |
 | `make layout-png` | redraws `doc/cap_array.png` from that GDS |
@@ -143,11 +150,7 @@ project's machines. Only a last line of `SIGNOFF PASS` from `signoff run` is sig
 
 CI runs `.ci/run`, which checks the tools and calls `make test`; `make test` installs pytest from
 PyPI where it is missing, and ends by repeating any item that failed outside `signoff/pending`.
-CI runs the stock ngspice 45 build, which takes 4.4 times as long as the faster build on the
-development machines. With that build (`FARM_NGSPICE=0` there), `.ci/run` on a clean clone took
-574 s (72 CPU minutes) on an 8-core machine on 2026-12-21, almost all of it in the eight convert
-runs, which take about 9 minutes each side by side; the convert bench is allowed 60 minutes a run.
-With the development build a convert run takes about 2.5 minutes.
+@CITIME@
 
 ## Repository
 
@@ -159,6 +162,6 @@ With the development build a convert run takes about 2.5 minutes.
 | `tests/` | measurement tests (pytest) and the controller testbench |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
 | `crossings/` | configuration of the corner crossings, kept out of CI |
-| `doc/` | design review table and notes on design failures |
+| `doc/` | design review table, notes on design failures, the corner crossings and the array layout |
 | `scripts/` | netlist generators |
-| `layout/` | the capacitor array's Magic script, its PNG renderer and its extraction figures (`doc/cap_array_layout.md`) |
+| `layout/` | the capacitor array's Magic script, its PNG renderer and its extraction figures |

@@ -1,11 +1,9 @@
 # Capacitor array layout
 
-![cap_array](cap_array.png)
-
 `layout/cap_array.tcl` draws one half of the array, which is used for both halves. It places
 the kit generator's 2 um x 2 um `sky130_fd_pr__cap_mim_m3_1` at all 952 sites of a 28 x 34 map:
 832 active units and a ring of 120 dummies. It then wires the units. `make layout` writes
-`build/layout/cap_array.gds` in about a second, and `make layout-png` redraws the picture above
+`build/layout/cap_array.gds` in about a second, and `make layout-png` redraws the picture in the README
 (`layout/render.py`). The cell is 188.6 um x 135.8 um (25,612 um2).
 
 | core columns | contents |
@@ -50,48 +48,11 @@ The met2 lines of the main DAC pass under the `top` bar in the middle. Each CDAC
 under its xk bar. Each xk bar passes over its own bridge column, so that crossing adds to the
 bridge. No line crosses another group's top plate. Lines beside another group's column couple
 to it sideways: bp8 has 0.9 fF to x6 and to x5, and cd8_5 and cd7_5 have 1.35 fF to `top`. The
-extraction figures below give these couplings with the rest.
+extracted netlist gives these couplings with the rest.
 
 ## Extraction figures
 
-`python3 layout/extraction_table.py` reads `build/extracted/cap_array.spice` (from `signoff
-extract signoff/cap_array.toml`) and `cells/cap_array.spice`. Magic extracts 0.51 fF between the
-plates of even a lone generator unit, and the strap and neighbours add about 0.28 fF more. So every
-main line couples about 0.79 fF a unit to `top`, and the ratios move much less than the
-couplings. Lines with one or two units and a long track couple a little more: bp0 gives 1.07 fF
-and bpd 1.21 fF. The weight of a main capacitor is its units plus its line's coupling to `top`.
-
-| figure | schematic | extracted |
-|---|---|---|
-| top to ground (fF) | 0.00 | 55.66 |
-| C8 / (C7 + ... + C0 + Cd) - 1 (%) | 0.000 | -0.143 |
-| C7 / (C6 + ... + Cd) - 1 (%) | 0.000 | -0.143 |
-| C6 / (C5 + ... + Cd) - 1 (%) | 0.000 | -0.287 |
-| C5 / (C4 + ... + Cd) - 1 (%) | 0.000 | -0.359 |
-
-| line | to ground (fF) | to top (fF) |
-|---|---|---|
-| bp8 | 137.30 | 202.38 |
-| bp7 | 67.19 | 102.11 |
-| bp6 | 37.74 | 51.05 |
-| bp5 | 16.07 | 25.87 |
-| bp4 | 7.42 | 12.73 |
-| bp3 | 5.71 | 6.66 |
-| bp2 | 3.90 | 3.55 |
-| bp1 | 5.85 | 1.82 |
-| bp0 | 0.96 | 1.07 |
-| bpd | 2.90 | 1.21 |
-| cd8_5 / cd7_5 / cd6_5 / cd5_5 | 20.55 / 20.62 / 21.34 / 21.41 | 1.35 / 1.35 / 0.42 / 0.42 |
-| cd8_4 / cd7_4 / cd6_4 / cd5_4 | 10.11 / 10.17 / 10.11 / 10.17 | 0.87 / 0.87 / 0.87 / 0.87 |
-| cd8_3 / cd7_3 / cd6_3 / cd5_3 | 4.53 / 4.55 / 4.53 / 4.55 | 0.25 / 0.25 / 0.25 / 0.25 |
-| cd8_2 / cd7_2 / cd6_2 / cd5_2 | 3.94 / 3.93 / 3.93 / 3.93 | 0.18 / 0.18 / 0.18 / 0.18 |
-| cd8_1 / cd7_1 / cd6_1 / cd5_1 | 3.62 / 3.62 / 3.08 / 3.13 | 0.15 / 0.14 / 0.09 / 0.10 |
-| cd8_0 / cd7_0 / cd6_0 / cd5_0 | 0.71 / 0.89 / 0.86 / 1.13 | 0.09 / 0.10 / 0.00 / 0.00 |
-| ct8 / ct7 / ct6 / ct5 | 1.84 / 1.85 / 2.26 / 2.14 | 0.00 / 0.00 / 0.15 / 0.14 |
-| x8 / x7 / x6 / x5 | 15.34 / 15.35 / 14.65 / 14.65 | 13.80 each |
-
-In the schematic every one of these is zero. The top plate's 55.7 fF to ground is 1.0% of the
-5.3 pF on `top`, within the 5% budget. The CDAC nodes' 13.8 fF to `top` adds 9% to the 148 fF
-bridges. Their 15 fF to ground is 2% of the 740 fF on each node. On the extracted array the
-CDAC8 step is 0.201 to 0.202 units over the three corners (limit 0.25), its range 6.16 to 6.20
-units (at least 5.12), and the terminating unit 0.097 to 0.098 units (0.09 to 0.11).
+The README (Results, Capacitor array) gives the extracted parasitics and ratio errors. Magic extracts 0.51 fF between
+the plates of even a lone generator unit, and the strap and neighbours add about 0.28 fF more, so
+every main line couples about 0.79 fF a unit to `top` and the ratios move much less than the
+couplings. Lines with one or two units and a long track couple a little more.
