@@ -201,3 +201,16 @@ Fix: the converter needs 100 pF on each of Vref and Vcm at its pins, stated with
 impedance in the README. With 100 pF the worst decision error fell to 0.03 mV at ff_hot and
 0.10 mV at tt, the residual at ff_hot to 0.22 LSB, and the LSB at tt returned to 2.337 mV
 (`signoff sim signoff/daecal.toml convert --corner ff_hot,tt --samples 0`, extracted array).
+
+## Top plates below ground at the start of tracking
+
+The controller raised `trk` at the falling edge and closed the top-plate switch half a cycle later,
+so for half a cycle the floating top plates followed the bottom plates onto the input. The convert
+deck at tt, with a ninth conversion after a step to -1.19 V, run once by hand with the earlier
+controller image (schematic array, not kept), took a top plate 360 mV below ground
+(`top_rail_margin_mv = -359.9`), enough to open the junctions of the top-plate switch.
+
+Fix: tracking starts half a cycle after the top-plate switch closes, so the top plates are held at
+Vcm while the bottom plates slew. The controller's testbench counts every rise of `trk` while
+`pre` is low as an error, and the row `top_plate_rails` holds both top plates inside the rails
+through all nine conversions of the convert bench.
