@@ -117,8 +117,9 @@ routed timing are not measured yet, because the model and the flow are not built
 
 The block benches also ran once, outside CI, at the crossings of the supply, temperature and
 process ranges (slow and cold, fast and hot at 1.62 V, slow transistors with low passives, fast
-ones with high passives), with one convert run at slow and cold with typical passives; every row
-was met. The document *Corner crossings* gives those figures and what was not run.
+ones with high passives), on the extracted capacitor array, with convert runs at slow and cold
+with typical and with low passives. Every row was met. The document *Corner crossings* gives
+those figures and what was not run.
 
 The offset is untrimmed. Rows still open, with their best figures and reasons, are listed in
 `signoff/pending`.
