@@ -56,7 +56,7 @@ pending:
 	@grep -v '^[[:space:]]*\(#\|$$\)' signoff/pending
 
 # Block benches at the corner crossings that the specification's ranges allow, and one convert
-# run at the crossing where the blocks had the least margin. They run once, outside CI, before
+# run at slow and cold with typical passives. They run once, outside CI, before
 # the corners count as closed, so `make test` leaves them out. The configuration stands outside
 # signoff/, which CI runs whole. Logs, the row tables (spec/table.md, spec/values.csv) and each
 # run's deck land in build/crossings/. The target fails where a row failed, where the convert run
