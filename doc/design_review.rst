@@ -81,8 +81,11 @@ for none, and the test or run that covers it. A test marked *later* comes with t
    * - R12
      - Two planted faults might not fail their rows.
      - minor
-     - CDAC8 bits 4 and 5 swapped; a first-order noise slip.
-     - *Later:* ``faults`` check.
+     - CDAC8 bits 4 and 5 swapped. No single slip that only raises the comparator's noise failed
+       ``comparator_noise``, so the comparator fault crosses the pair's second fingers onto the
+       other input, which cancels the pair's gain.
+     - ``faults`` check of ``signoff/daecal.toml`` (comparator fault). *Later:* the CDAC8 fault,
+       which comes with the model.
    * - S1
      - Conversion applies (c - 32)/2, but the CDAC has no half unit, so odd codes left up to 0.6 LSB at
        C8's transition.

@@ -180,7 +180,14 @@ ten times its width 0.12 to 0.15 mV. A tenth-width pair with no capacitors, two 
 Cause: the figure goes as kT over the drain-node capacitance and the pair's gm/I. Without the
 integration capacitors the drains keep 20 fF or more of device capacitance, and a slip that adds
 current shortens the window and raises gm alike, so one slip moves the figure by less than a factor
-of two. It stands open in `signoff/pending`.
+of two.
+
+Fix: the planted comparator fault is a wiring slip of the two-finger pair instead. The second
+finger of each input device sits on the other input, so each side has one finger on each input and
+the pair's differential gain cancels. The noise referred to the input then has no bound, and
+`comparator_noise` reads about 3e9 mV at tt, ss_cold and ff_hot (a scratch copy, `signoff sim
+signoff/daecal.toml comparator_noise`, schematic). No slip that leaves the comparator working and
+only raises its noise past the row was found.
 
 ## Comparator decisions moved by the reference's bounce
 
