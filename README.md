@@ -27,19 +27,39 @@ conversion takes 14 cycles of the 700 kHz clock.
 ## Results
 
 The figures below come from one run of `.ci/run` on a clean clone (`signoff run` on
-`signoff/daecal.toml` and `signoff/cap_array.toml`), on @DATE@. The capacitor array is the drawn
-layout, extracted by Magic (capacitance only), in every bench; the other blocks are schematics
-with junction areas. The whole-converter figures come from the `convert` bench: the controller in
+`signoff/daecal.toml` and `signoff/cap_array.toml`), on 2026-12-22. The capacitor array is the drawn
+layout, extracted by Magic (capacitance only), in every bench that holds it; the other blocks are
+schematics with junction areas. The whole-converter figures come from the `convert` bench: the controller in
 d_cosim (Icarus), every analog block as transistors, C8 of both halves made 1.5 % large, the codes
 shifted out and back in through test mode, eight DC inputs converted and then a ninth after a step
-to -1.17 V. Corners: tt (1.8 V, 27 °C), ss_cold (1.62 V, −40 °C, passives high), ff_hot (1.98 V,
+to −1.17 V. Corners: tt (1.8 V, 27 °C), ss_cold (1.62 V, −40 °C, passives high), ff_hot (1.98 V,
 85 °C, passives low); mismatch is five fixed-seed samples at tt.
 
-@TABLE@
+| figure | tt | ss_cold | ff_hot | mismatch, worst of 5 | limit | bench |
+|---|---|---|---|---|---|---|
+| MSB residual after calibration (LSB) | 0.298 | 0.208 | 0.215 | 0.360 | 0.5 | convert |
+| INL of eight DC inputs, endpoint line (LSB) | 0.74 | 0.74 | 0.52 | 0.83 | 1 at tt, 2 elsewhere | convert |
+| input step of one code (mV) | 2.337 | 2.337 | 2.331 |  | 2.30 to 2.39 (own) | convert |
+| supply, Vref and Vcm power, logic excluded (µW) | 1.19 |  |  |  | 10 at tt (5 stretch) | convert |
+| worst input decided against its sign, all 200 decisions (mV) | 0.097 | 0.0004 | 0.028 |  | 0.5 (own) | convert |
+| top plates' distance from the rails, nine conversions (mV) | 61 | 58 | 75 |  | at least 0 (own) | convert |
+| comparator noise at 85 °C, .noise estimate (mV) | 0.123 | 0.108 | 0.135 |  | 0.5 | comparator_noise |
+| comparator decision at 0.5 mV (ns) |  | 112.7 |  |  | 350 (own) | comparator_delay |
+| latch errors in the reset half |  | 0 | 0 |  | 0 (own) | comparator_hold |
+| C8 line settling to 1/8 LSB (ns) | 75 | 200 | 57 |  | 714 (own) | main_driver |
+| bottom-plate tracking error (mV) | 0.0001 | 0.00001 | 0.007 |  | 0.59 (own) | sampler |
+| CDAC8 step at the top plate, extracted array (LSB) | 0.202 | 0.201 | 0.202 |  | 0.25 | cap_array |
+| CDAC8 range, extracted array (units) | 6.19 | 6.20 | 6.16 |  | at least 5.12 | cap_array |
+| terminating-unit step, extracted array (units) | 0.0976 | 0.0979 | 0.0971 |  | 0.09 to 0.11 (own) | cap_array |
+| calibration length (cycles) | 132 |  |  |  | 160 | logic (RTL) |
+| test-mode readout errors (bits) | 0 |  |  |  | 0 | logic (RTL) |
 
 A blank cell is a corner that the row does not run. Rows marked (own) are the project's; the others
-are the specification's. @CODES@ SNDR, the model's agreement with the transistors and the
-controller's routed timing are not measured yet, because the model and the flow are not built.
+are the specification's. The codes at tt are 143, 239, 335, 432, 592, 688, 784 and 881 for the
+eight inputs of −0.861 to +0.864 V differential, each 16 codes away from a C5 transition, and 11
+for the ninth, −1.17 V, after a step of −2.03 V. SNDR, the model's agreement with the transistors
+and the controller's routed timing are not measured yet, because the model and the flow are not
+built.
 
 The block benches also ran once, outside CI, at the crossings of the supply, temperature and
 process ranges (slow and cold, fast and hot at 1.62 V, slow transistors with low passives, fast
@@ -55,8 +75,8 @@ The offset is untrimmed. Rows still open, with their best figures and reasons, a
 The converter needs Vref and Vcm from a source of at most 1 kOhm, decoupled by at least 100 pF on
 each pin next to the converter. The convert bench feeds both so, through 1 kOhm from ideal sources
 with a 100 pF kit MIM capacitor on each pin. The decoupling keeps the comparator's kick off the
-references: with 20 pF the kick moved Vcm by 1.9 mV at ff_hot and turned comparator decisions at
-0.66 mV.
+references. With 20 pF the kick moved Vcm by 1.9 mV at ff_hot, and comparator decisions went
+against inputs of up to 0.66 mV.
 
 ### Capacitor array
 
@@ -70,7 +90,34 @@ signoff/cap_array.toml`). The schematic array holds only the MIM units, so every
 there; before the layout it carried estimated loads of 5 % of the array on the top plate and
 0.2 fF a unit on each line.
 
-@EXTRACT@
+| figure | schematic | extracted |
+|---|---|---|
+| top plate to ground (fF) | 0 | 55.66 |
+| C8 over the sum of the capacitors below it, error (%) | 0 | -0.143 |
+| C7 over the sum of the capacitors below it, error (%) | 0 | -0.143 |
+| C6 over the sum of the capacitors below it, error (%) | 0 | -0.287 |
+| C5 over the sum of the capacitors below it, error (%) | 0 | -0.359 |
+
+| line | to ground (fF) | to top (fF) |
+|---|---|---|
+| bp8 | 137.30 | 202.38 |
+| bp7 | 67.19 | 102.11 |
+| bp6 | 37.74 | 51.05 |
+| bp5 | 16.07 | 25.87 |
+| bp4 | 7.42 | 12.73 |
+| bp3 | 5.71 | 6.66 |
+| bp2 | 3.90 | 3.55 |
+| bp1 | 5.85 | 1.82 |
+| bp0 | 0.96 | 1.07 |
+| bpd | 2.90 | 1.21 |
+| cd8_5 / cd7_5 / cd6_5 / cd5_5 | 20.55 / 20.62 / 21.34 / 21.41 | 1.35 / 1.35 / 0.42 / 0.42 |
+| cd8_4 / cd7_4 / cd6_4 / cd5_4 | 10.11 / 10.17 / 10.11 / 10.17 | 0.87 / 0.87 / 0.87 / 0.87 |
+| cd8_3 / cd7_3 / cd6_3 / cd5_3 | 4.53 / 4.55 / 4.53 / 4.55 | 0.25 / 0.25 / 0.25 / 0.25 |
+| cd8_2 / cd7_2 / cd6_2 / cd5_2 | 3.94 / 3.93 / 3.93 / 3.93 | 0.18 / 0.18 / 0.18 / 0.18 |
+| cd8_1 / cd7_1 / cd6_1 / cd5_1 | 3.62 / 3.62 / 3.08 / 3.13 | 0.15 / 0.14 / 0.09 / 0.10 |
+| cd8_0 / cd7_0 / cd6_0 / cd5_0 | 0.71 / 0.89 / 0.86 / 1.13 | 0.09 / 0.10 / 0.00 / 0.00 |
+| ct8 / ct7 / ct6 / ct5 | 1.84 / 1.85 / 2.26 / 2.14 | 0.00 / 0.00 / 0.15 / 0.14 |
+| x8 / x7 / x6 / x5 | 15.34 / 15.35 / 14.65 / 14.65 | 13.80 / 13.80 / 13.80 / 13.80 |
 
 A main capacitor's weight is its units plus its line's coupling to the top plate, and the ratio
 error is C8, C7, C6 or C5 over the sum of everything below it, Cd included. These errors, with the
@@ -107,7 +154,7 @@ the results) shows that it does.
 | cd_p/n[23:0] | in | CDAC8..CDAC5 bits, active low (the capacitor sits at Vref while its bit is 0) |
 | ctu_p/n[3:0], ctd_p/n[3:0] | in | CDAC terminating units to Vref or ground; neither means Vcm |
 | comp_p, comp_n | out | comparator decision through a `sky130_fd_sc_hd__buf_1` (comp_p high: top_p above top_n) |
-| vdd, vref, vcm | supply | 1.8 V analog supply, 1.2 V reference, 0.6 V common mode |
+| vdd, vref, vcm | supply | 1.8 V analog supply, 1.2 V reference, 0.6 V common mode (Vref and Vcm as in *Reference* above) |
 | vdl, vss | supply | logic supply of the kit cells, ground |
 
 ### Controller
@@ -156,7 +203,7 @@ project's machines. Only a last line of `SIGNOFF PASS` from `signoff run` is sig
 
 CI runs `.ci/run`, which checks the tools and calls `make test`; `make test` installs pytest from
 PyPI where it is missing, and ends by repeating any item that failed outside `signoff/pending`.
-@CITIME@
+On a clean clone with an empty HOME, `.ci/run` took 660 s (84 CPU minutes) on an 8-core development machine on 2026-12-22, with that machine's ngspice 45 build. The two configurations run side by side: the eight convert runs of `signoff/daecal.toml` take about 11 minutes together, and `signoff/cap_array.toml` (DRC, LVS, extraction, its bench at three corners and the layout fault) under 30 s. The convert bench is allowed 60 minutes a run. The previous landing's CI run, on the schematic array, took 595 s.
 
 ## Repository
 
