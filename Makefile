@@ -34,6 +34,7 @@ pytest:
 # and printed when all have ended, and the items that failed outside signoff/pending are printed
 # again last, so that the end of a long CI log names them.
 RUN_CONFIGS := $(filter-out $(LIMITS),$(CONFIGS))
+LIST_PENDING := echo "== open items (signoff/pending)"; grep -v '^[[:space:]]*\(\#\|$$\)' signoff/pending
 SIGNOFF_LOGS := $(patsubst signoff/%.toml,build/signoff_%.log,$(RUN_CONFIGS))
 
 signoff: SHELL := /bin/bash
@@ -45,15 +46,14 @@ signoff: rtl layout
 	done; wait; status=0; for config in $(RUN_CONFIGS); do \
 	  name=$$(basename $$config .toml); echo "== signoff run $$config"; cat build/signoff_$$name.log; \
 	  [ "$$(cat build/signoff_$$name.status 2>/dev/null)" = 0 ] || status=1; \
-	done; echo "== open items (signoff/pending)"; grep -v '^[[:space:]]*\(#\|$$\)' signoff/pending; \
+	done; $(LIST_PENDING); \
 	if [ $$status != 0 ]; then \
 	  echo "== failed outside signoff/pending"; \
 	  grep -h -E '^(FAIL|ERROR) |^ +fail |^SIGNOFF ' $(SIGNOFF_LOGS) | grep -v '\[open: '; \
 	fi; exit $$status
 
 pending:
-	@echo "== open items (signoff/pending)"
-	@grep -v '^[[:space:]]*\(#\|$$\)' signoff/pending
+	@$(LIST_PENDING)
 
 # Block benches at the corner crossings that the specification's ranges allow, and one convert
 # run at slow and cold with typical passives. They run once, outside CI, before

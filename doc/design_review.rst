@@ -151,7 +151,7 @@ for none, and the test or run that covers it. A test marked *later* comes with t
        than the 30 minutes that CI aims at.
      - minor
      - ``make test`` runs the configurations side by side, sharing the cores.
-     - The CI duration recorded in the README, measured with the stock ngspice build.
+     - The CI duration recorded in the README, measured by ``.ci/run`` on a clean clone.
    * - U1
      - A conversion started tracking at a falling edge and closed the top-plate switch half a cycle
        later, so the floating top plates followed the bottom plates onto the input (the

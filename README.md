@@ -76,7 +76,8 @@ The converter needs Vref and Vcm from a source of at most 1 kOhm, decoupled by a
 each pin next to the converter. The convert bench feeds both so, through 1 kOhm from ideal sources
 with a 100 pF kit MIM capacitor on each pin. The decoupling keeps the comparator's kick off the
 references. With 20 pF the kick moved Vcm by 1.9 mV at ff_hot, and comparator decisions went
-against inputs of up to 0.66 mV.
+against inputs of up to 0.66 mV (`make signoff` on the extracted array, 2026-12-22; the document
+*Design failures* gives the run at 100 pF).
 
 ### Capacitor array
 

@@ -4,7 +4,8 @@
 the kit generator's 2 um x 2 um `sky130_fd_pr__cap_mim_m3_1` at all 952 sites of a 28 x 34 map:
 832 active units and a ring of 120 dummies. It then wires the units. `make layout` writes
 `build/layout/cap_array.gds` in about a second, and `make layout-png` redraws the picture in the README
-(`layout/render.py`). The cell is 188.6 um x 135.8 um (25,612 um2).
+(`layout/render.py`). The cell is 188.6 um x 135.8 um (25,612 um2, the figure `cap_array.area_um2`
+of `signoff run signoff/cap_array.toml`).
 
 | core columns | contents |
 |---|---|
@@ -47,12 +48,14 @@ columns then moves C8 and C7 alike.
 The met2 lines of the main DAC pass under the `top` bar in the middle. Each CDAC's own lines pass
 under its xk bar. Each xk bar passes over its own bridge column, so that crossing adds to the
 bridge. No line crosses another group's top plate. Lines beside another group's column couple
-to it sideways: bp8 has 0.9 fF to x6 and to x5, and cd8_5 and cd7_5 have 1.35 fF to `top`. The
-extracted netlist gives these couplings with the rest.
+to it sideways: bp8 has 0.9 fF to x6 and to x5, and cd8_5 and cd7_5 have 1.35 fF to `top`
+(extracted layout, `signoff extract signoff/cap_array.toml`, 2026-12-22). The extracted netlist
+gives these couplings with the rest.
 
 ## Extraction figures
 
-The README (Results, Capacitor array) gives the extracted parasitics and ratio errors. Magic extracts 0.51 fF between
-the plates of even a lone generator unit, and the strap and neighbours add about 0.28 fF more, so
-every main line couples about 0.79 fF a unit to `top` and the ratios move much less than the
-couplings. Lines with one or two units and a long track couple a little more.
+The overview's Results section (*daecal*, Capacitor array) gives the extracted parasitics and
+ratio errors, from the same extraction. Magic extracted 0.51 fF between the plates of a lone
+generator unit (an extraction of that unit alone, made outside the project and not kept), and in
+the array the strap and neighbours add about 0.28 fF more, so every main line couples about
+0.79 fF a unit to `top` and the ratios move much less than the couplings. Lines with one or two units and a long track couple a little more.

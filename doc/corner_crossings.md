@@ -19,8 +19,8 @@ The configurations are `crossings/daecal_crossings.toml` and, for the array,
 `crossings/cap_array_crossings.toml`. They stand outside `signoff/`, because CI runs every
 configuration there. Each includes its sign-off configuration whole (`signoff/daecal.toml` or
 `signoff/cap_array.toml`), and through it the locked limits, so the cells, layout, benches, spice
-options and rows are the sign-off's own and no limit is restated or eased. Each adds only the
-four corners below. With `--corner`, `signoff sim` judges each row at the corners it is given in
+options and rows are the sign-off's own and no limit is restated or eased. Both add only the
+four corners below, which stand once in `crossings/corners.toml`. With `--corner`, `signoff sim` judges each row at the corners it is given in
 place of the row's own, so rows that the sign-off holds at ss_cold, ff_hot or tt alone are judged
 at every crossing too.
 

@@ -160,8 +160,9 @@ Fix: the column pitch is 6.8 um and the row pitch 3.6 um. The cell is 188.6 um x
 
 ## Extracted array on a floating substrate
 
-The first extraction of the drawn array put every capacitance to ground on a node named
-`untied_substrate`, 130 fF of it from the C8 line, and that node floated in simulation.
+The first extraction of the drawn array (`signoff extract signoff/cap_array.toml`) put every
+capacitance to ground on a node named `untied_substrate`, 130 fF of it from the C8 line, and that
+node floated in simulation.
 
 Cause: the array holds no device that ties the substrate, so Magic gave the substrate a node of its
 own instead of vss.
