@@ -204,7 +204,7 @@ project's machines. Only a last line of `SIGNOFF PASS` from `signoff run` is sig
 
 CI runs `.ci/run`, which checks the tools and calls `make test`; `make test` installs pytest from
 PyPI where it is missing, and ends by repeating any item that failed outside `signoff/pending`.
-On a clean clone with an empty HOME, `.ci/run` took 660 s (84 CPU minutes) on an 8-core development machine on 2026-12-22, with that machine's ngspice 45 build. The two configurations run side by side: the eight convert runs of `signoff/daecal.toml` take about 11 minutes together, and `signoff/cap_array.toml` (DRC, LVS, extraction, its bench at three corners and the layout fault) under 30 s. The convert bench is allowed 60 minutes a run. The previous landing's CI run, on the schematic array, took 595 s.
+On a clean clone with an empty HOME, `.ci/run` took 660 s (84 CPU minutes) on an 8-core development machine on 2026-12-22, and 725 s on the next commit, with the same figures, with that machine's ngspice 45 build. The two configurations run side by side: the eight convert runs of `signoff/daecal.toml` take about 11 minutes together, and `signoff/cap_array.toml` (DRC, LVS, extraction, its bench at three corners and the layout fault) under 30 s. The convert bench is allowed 60 minutes a run. The previous landing's CI run, on the schematic array, took 595 s.
 
 ## Repository
 
