@@ -11,6 +11,7 @@ all: convert
 
 include rtl.mk
 include layout.mk
+include model.mk
 
 # generated netlists
 netlists:

@@ -68,7 +68,7 @@ xmsb_n top_n c8_n sky130_fd_pr__cap_mim_m3_1 w=4.06 l=4.06
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk_a) v(pre) v(tmode_a) v(valid) v(caldone) v(vinp) v(vinn) v(top_p) v(top_n) v(cmpclk) v(comp_p)
+save v(clk_a) v(pre) v(tmode_a) v(valid) v(caldone) v(testout) v(vinp) v(vinn) v(top_p) v(top_n) v(cmpclk) v(comp_p)
 + v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 + v(avdd) v(avref) v(avcm) i(vvdd) i(vvref) i(vvcm)
 echo "convert: calibrating, shifting the codes and converting"
@@ -89,7 +89,8 @@ let ivref = -i(vvref)
 let ivcm = -i(vvcm)
 let cmpclk = v(cmpclk)
 let compp = v(comp_p)
-wrdata convert.dat clk pre caldone tmode valid vd topd topp topn cmpclk compp vdd ivdd vref ivref vcm ivcm
+let testout = v(testout)
+wrdata convert.dat clk pre caldone tmode testout valid vd topd topp topn cmpclk compp vdd ivdd vref ivref vcm ivcm
 + d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
 .endc
 .end

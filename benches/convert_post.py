@@ -91,6 +91,9 @@ def figures(folder):
     if len(codes) != CONVERSIONS:
         raise measure.MeasureError(f"{len(codes)} conversions after test mode, {CONVERSIONS} expected")
     out["inl_lsb"] = measure.endpoint_inl(inputs[:INPUTS], codes[:INPUTS])
+    out["_inputs"], out["_codes"] = inputs[:INPUTS], codes[:INPUTS]
+    if "testout" in table:
+        out["_stored"] = measure.shifted_out(time, table["clk"], table["tmode"], table["testout"], logic)
     out["lsb_mv"] = 1e3 * measure.endpoint_lsb(inputs[:INPUTS], codes[:INPUTS])
     out |= {f"code{index + 1}": code for index, code in enumerate(codes)}
 
@@ -104,7 +107,21 @@ def figures(folder):
     spacing = (finished[INPUTS - 1] - finished[0]) / (INPUTS - 1)
     rails = [(table[name], table["i" + name]) for name in ("vdd", "vref", "vcm")]
     out["power_uw"] = 1e6 * measure.average_power(time, rails, finished[0] - spacing, finished[INPUTS - 1])
+    for name, rail in zip(("vdd", "vref", "vcm"), rails):
+        out[f"power_{name}_uw"] = 1e6 * measure.average_power(time, [rail], finished[0] - spacing, finished[INPUTS - 1])
     return out
+
+
+def model_figures(folder, found):
+    """The model on the same inputs, with this corner's nominal parameters and the stored codes."""
+    sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "model"))
+    import run_model
+    if "_stored" not in found:
+        raise measure.MeasureError("convert.dat lacks testout, so the stored codes are unknown")
+    try:
+        return run_model.agreement(folder, found["_inputs"], found["_codes"], found["_stored"])
+    except run_model.ModelError as error:
+        raise measure.MeasureError(str(error)) from None
 
 
 def main():
@@ -112,9 +129,16 @@ def main():
     print(f"convert_post: reading {folder}", file=sys.stderr)
     try:
         found = figures(folder)
+        # A mismatch sample's comparator has an offset that the nominal model lacks, and
+        # model_agreement is held at the corners alone, so sample runs skip the model.
+        if os.environ.get("SIGNOFF_SEED"):
+            print("convert_post: mismatch sample, model comparison not run", file=sys.stderr)
+        else:
+            found |= model_figures(folder, found)
     except measure.MeasureError as error:
         print(f"convert_post: error: {error}", file=sys.stderr)
         return 1
+    found = {name: value for name, value in found.items() if not name.startswith("_")}
     for name, value in found.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0

@@ -199,3 +199,27 @@ def bits_to_code(levels, threshold):
     for level in levels:
         code = 2 * code + (level > threshold)
     return code
+
+
+def shifted_out(time, clock, mode, data, threshold, bits=48):
+    """Bits read on a serial output at each rising clock edge while the mode line is high.
+
+    The value is sampled a quarter period after each edge, ahead of the shift at the falling
+    edge, and the first bit read is the most significant.
+    """
+    time = _finite(time, "time")
+    starts = crossings(time, mode, threshold, "rise")
+    ends = crossings(time, mode, threshold, "fall")
+    if len(starts) != 1 or len(ends) != 1 or ends[0] <= starts[0]:
+        raise MeasureError("the mode line must rise once and fall once after it")
+    edges = crossings(time, clock, threshold, "rise")
+    if len(edges) < 2:
+        raise MeasureError("the clock has too few edges")
+    period = edges[1] - edges[0]
+    inside = [t for t in edges if starts[0] < t < ends[0]]
+    if len(inside) != bits:
+        raise MeasureError(f"{len(inside)} clock edges while shifting, {bits} expected")
+    value = 0
+    for edge in inside:
+        value = 2 * value + (value_at(time, data, edge + 0.25 * period) > threshold)
+    return value

@@ -129,8 +129,8 @@ def io():
     out[-1] += " ] line_bridge"
     out += [f"rl_{name} {name}_b {name} {LINE_OHMS}" for name in names]
 
-    out += ["", "* result and flags for the measurement"]
-    flags = bus("dout", 10) + ["valid", "caldone"]
+    out += ["", "* result, flags and the code chain for the measurement"]
+    flags = bus("dout", 10) + ["valid", "caldone", "testout"]
     out += wrap([f"{name}_d" for name in flags], "aflags [")
     out[-1] += " ]"
     out += wrap([name.replace("dout", "d") for name in flags], "+ [")

@@ -281,6 +281,9 @@ def test_post_reads_known_run(tmp_path):
     assert found["step_mv"] == pytest.approx(1e3 * (-1.19 - 0.85), rel=1e-6)
     assert found["top_rail_margin_mv"] == pytest.approx(600, abs=1e-6)
     assert found["power_uw"] == pytest.approx(1.8 * 2 + 1.2 * 1, rel=1e-3)
+    assert found["power_vdd_uw"] == pytest.approx(1.8 * 2, rel=1e-3)
+    assert found["power_vref_uw"] == pytest.approx(1.2 * 1, rel=1e-3)
+    assert found["power_vcm_uw"] == pytest.approx(0.0, abs=1e-9)
     line = [128 + (877 - 128) * k / 7 for k in range(8)]
     assert found["inl_lsb"] == pytest.approx(max(abs(c - l) for c, l in zip(codes, line)), rel=1e-6)
     assert found["lsb_mv"] == pytest.approx(1e3 * 0.25 * 7 / (877 - 128), rel=1e-6)
@@ -383,3 +386,40 @@ def test_rail_margin_known_values_in_either_order():
 def test_rail_margin_refuses_bad_input(waveforms, start, stop):
     with pytest.raises(MeasureError):
         measure.rail_margin([0.0, 1.0, 2.0, 3.0], waveforms, [1.8] * 4, start, stop)
+
+
+# serial read of the code chain
+
+def chain_run(pattern, bits=48, edges_inside=None):
+    """Clock of period 1, mode high from 2.6 to 2.6 + bits, data bit k held from edge 3 + k."""
+    edges_inside = bits if edges_inside is None else edges_inside
+    time, clock, mode, data = [], [], [], []
+    for step in range(10 * (bits + 6)):
+        t = step / 10
+        cycle, phase = divmod(step, 10)
+        time.append(t)
+        clock.append(1.8 * (phase < 5))
+        mode.append(1.8 * (2.6 <= t < 2.6 + edges_inside))
+        index = cycle - 3
+        bit = (pattern >> (bits - 1 - index)) & 1 if 0 <= index < bits else 0
+        data.append(1.8 * bit)
+    return time, clock, mode, data
+
+
+def test_shifted_out_reads_msb_first():
+    pattern = 0xCE0820D20820
+    assert measure.shifted_out(*chain_run(pattern), 0.9) == pattern
+    assert measure.shifted_out(*chain_run(0x000000000001), 0.9) == 1
+    assert measure.shifted_out(*chain_run(0x800000000000), 0.9) == 0x800000000000
+
+
+def test_shifted_out_refuses_a_short_shift():
+    with pytest.raises(MeasureError):
+        measure.shifted_out(*chain_run(0x123, edges_inside=47), 0.9)
+
+
+def test_shifted_out_refuses_a_mode_line_that_never_falls():
+    time, clock, mode, data = chain_run(0x123)
+    mode = [1.8 if t > 2.6 else 0.0 for t in time]
+    with pytest.raises(MeasureError):
+        measure.shifted_out(time, clock, mode, data, 0.9)

@@ -1,61 +1,51 @@
-// sar_ctrl testbench with a charge model of both arrays
+// sar_ctrl testbench around the real-number model
 
 `timescale 1ns/1ps
 
 module tb_sar_ctrl;
 
   localparam real HALF_PERIOD = 714.3;
-  localparam real VREF        = 1.2;
-  localparam real VCM         = 0.6;
-  localparam real BRIDGE      = 16.0;
-  localparam real NODE_WIRE   = 0.3;   // CDAC node wiring, units
-  localparam real TOP_WIRE    = 30.0;  // top-plate wiring, switches and comparator, units
-  localparam real CDAC_WEIGHT = BRIDGE / (64.0 + BRIDGE + NODE_WIRE);
 
-  // Clock and controller
+  // Clock and model
   logic clk = 1'b0;
   logic rst_n;
-  logic comp_p = 1'b0;
-  logic comp_n = 1'b0;
   logic test_mode = 1'b0;
   logic loop_back = 1'b0;
   logic forced_in = 1'b0;
   wire  test_in;
-
-  wire        cmp_clk, trk, pre, valid, cal_done, test_out;
-  wire [9:0]  up_p, dn_p, up_n, dn_n, dout;
-  wire [23:0] cd_p, cd_n;
-  wire [3:0]  ctu_p, ctd_p, ctu_n, ctd_n;
+  wire  [9:0] dout;
+  wire  valid, cal_done, test_out;
 
   always #(HALF_PERIOD) clk = ~clk;
 
   assign test_in = loop_back ? test_out : forced_in;
 
-  sar_ctrl dut (
+  daecal_model model (
     .clk       (clk),
     .rst_n     (rst_n),
-    .comp_p    (comp_p),
-    .comp_n    (comp_n),
     .test_mode (test_mode),
     .test_in   (test_in),
-    .cmp_clk   (cmp_clk),
-    .trk       (trk),
-    .pre       (pre),
-    .up_p      (up_p),
-    .dn_p      (dn_p),
-    .up_n      (up_n),
-    .dn_n      (dn_n),
-    .cd_p      (cd_p),
-    .cd_n      (cd_n),
-    .ctu_p     (ctu_p),
-    .ctd_p     (ctd_p),
-    .ctu_n     (ctu_n),
-    .ctd_n     (ctd_n),
     .dout      (dout),
     .valid     (valid),
     .cal_done  (cal_done),
     .test_out  (test_out)
   );
+
+  // Controller outputs inside the model
+  wire        cmp_clk = model.cmp_clk;
+  wire        trk     = model.trk;
+  wire        pre     = model.pre;
+  wire [9:0]  up_p    = model.up_p;
+  wire [9:0]  dn_p    = model.dn_p;
+  wire [9:0]  up_n    = model.up_n;
+  wire [9:0]  dn_n    = model.dn_n;
+  wire [23:0] cd_p    = model.cd_p;
+  wire [23:0] cd_n    = model.cd_n;
+  wire [3:0]  ctu_p   = model.ctu_p;
+  wire [3:0]  ctd_p   = model.ctd_p;
+  wire [3:0]  ctu_n   = model.ctu_n;
+  wire [3:0]  ctd_n   = model.ctd_n;
+  wire        comp_n  = model.comp_n;
 
   wire [119:0] outputs = {cmp_clk, trk, pre, up_p, dn_p, up_n, dn_n, cd_p, cd_n,
                           ctu_p, ctd_p, ctu_n, ctd_n, dout, valid, cal_done, test_out};
@@ -90,108 +80,78 @@ module tb_sar_ctrl;
     end
   endtask
 
-  // Array model, capacitors in units with Cd at index 0 and C0..C8 at 1..9
-  real cap_p [0:9];
-  real cap_n [0:9];
-  real offset;
-  real vin_p = VCM;
-  real vin_n = VCM;
-  real total_p, total_n;
-  real frozen_p, frozen_n;
-  logic [47:0] expected_codes;
-
-  task automatic set_model(input real c8_p, input real c8_n, input real offset_volts);
-    for (int i = 0; i < 10; i++) begin
-      cap_p[i] = (i == 0) ? 1.0 : real'(1 << (i - 1));
-      cap_n[i] = cap_p[i];
-    end
-    cap_p[9] = 256.0 * (1.0 + c8_p);
-    cap_n[9] = 256.0 * (1.0 + c8_n);
-    offset = offset_volts;
-    update_totals();
-  endtask
-
-  task automatic update_totals();
-    total_p = TOP_WIRE + 4.0 * BRIDGE * (1.0 - CDAC_WEIGHT);
-    total_n = total_p;
-    for (int i = 0; i < 10; i++) begin
-      total_p += cap_p[i];
-      total_n += cap_n[i];
-    end
-  endtask
-
-  function automatic real line(input logic up, input logic dn, input logic track, input real vin);
-    if (track) return vin;
-    if (up) return VREF;
-    if (dn) return 0.0;
-    return VCM;
-  endfunction
-
-  function automatic real cdac_charge(input logic [23:0] cd, input logic [3:0] ctu, input logic [3:0] ctd);
-    real sum = 0.0;
-    for (int b = 0; b < 24; b++)
-      if (!cd[b]) sum += VREF * real'(1 << (b % 6));
-    for (int k = 0; k < 4; k++)
-      sum += ctu[k] ? VREF : ctd[k] ? 0.0 : VCM;
-    return CDAC_WEIGHT * sum;
-  endfunction
-
-  function automatic real charge(input bit n_half);
-    real sum = 0.0;
-    for (int i = 0; i < 10; i++)
-      if (n_half) sum += cap_n[i] * line(up_n[i], dn_n[i], trk, vin_n);
-      else        sum += cap_p[i] * line(up_p[i], dn_p[i], trk, vin_p);
-    return sum + (n_half ? cdac_charge(cd_n, ctu_n, ctd_n) : cdac_charge(cd_p, ctu_p, ctd_p));
-  endfunction
-
-  function automatic real top(input bit n_half);
-    if (pre) return VCM;
-    if (n_half) return VCM + (charge(1) - frozen_n) / total_n;
-    return VCM + (charge(0) - frozen_p) / total_p;
-  endfunction
-
-  // Freeze the top-plate and CDAC node charges when the precharge switches open
-  always @(negedge pre) begin
-    frozen_p = charge(0);
-    frozen_n = charge(1);
-  end
-
-  // Evaluate the comparator in the high half, the latch holds through the low half
-  always @(posedge cmp_clk) begin
-    #100;
-    comp_n = (top(1) - top(0) + offset) > 0.0;
-    comp_p = !comp_n;
-  end
-
-  // Expected results
   function automatic real magnitude(input real value);
     return value < 0.0 ? -value : value;
   endfunction
 
+  // Model set-up: nominal array, C8 of each half scaled, and a comparator offset
+  logic [47:0] expected_codes;
+
+  task automatic set_model(input real c8_p, input real c8_n, input real offset_volts);
+    model.draw(0);
+    model.scale_line(0, 9, 1.0 + c8_p);
+    model.scale_line(1, 9, 1.0 + c8_n);
+    model.offset = offset_volts;
+  endtask
+
+  function automatic real top(input bit n_half);
+    return model.top(n_half);
+  endfunction
+
+  // Expected results, in fF and volts of the model
   function automatic logic [5:0] code_of(input logic [47:0] codes, input bit n_half, input int cap);
     return n_half ? codes[6*(cap - 5) +: 6] : codes[24 + 6*(cap - 5) +: 6];
   endfunction
 
   function automatic real capacitor(input bit n_half, input int index);
-    return n_half ? cap_n[index] : cap_p[index];
+    return model.line_cap[n_half][index];
   endfunction
 
-  function automatic real ideal_level(input bit n_half, input int cap, input logic [47:0] codes);
+  // Charge of one CDAC step at the top plate, as a main capacitance
+  function automatic real cdac_step(input bit n_half, input int cap);
+    real bits = 0.0;
+    for (int b = 0; b < 6; b++) bits += model.cdac_cap[n_half][cap - 5][b];
+    return model.bridge_cap[n_half][cap - 5] / model.node_total[n_half][cap - 5] * bits / 63.0;
+  endfunction
+
+  // Top-plate move of a CDAC8 null code away from the middle
+  function automatic real null_move(input bit n_half, input logic [5:0] code);
+    return cdac_step(n_half, 8) * (real'(code) - 32.0) * model.vref / model.effective[n_half];
+  endfunction
+
+  // Comparator threshold left over by the other half's held null, as top-plate volts
+  function automatic real leftover(input bit n_half, input logic [5:0] null_p, input logic [5:0] null_n);
+    if (n_half) return null_move(0, null_p) - model.offset;
+    return model.offset + null_move(1, null_n);
+  endfunction
+
+  function automatic real ideal_level(input bit n_half, input int cap, input logic [47:0] codes,
+                                      input real threshold);
     real lower = 0.0;
     for (int i = 0; i <= cap; i++) lower += capacitor(n_half, i);
-    for (int j = 5; j < cap; j++) lower -= CDAC_WEIGHT * (real'(code_of(codes, n_half, j)) - 32.0);
-    return 32.0 + (capacitor(n_half, cap + 1) - lower) / CDAC_WEIGHT;
+    for (int j = 5; j < cap; j++) lower -= cdac_step(n_half, j) * (real'(code_of(codes, n_half, j)) - 32.0);
+    return 32.0 + (capacitor(n_half, cap + 1) - lower) / cdac_step(n_half, cap)
+           + threshold * model.effective[n_half] / (cdac_step(n_half, cap) * model.vref);
   endfunction
 
+  // Null code without saturation, and as the controller holds it: one above the search, within 1..63
   function automatic real ideal_null(input bit n_half);
-    if (n_half) return 32.0 - offset * total_n / (CDAC_WEIGHT * VREF);
-    return 32.0 + offset * total_p / (CDAC_WEIGHT * VREF);
+    real level;
+    level = model.offset * model.effective[n_half] / (cdac_step(n_half, 8) * model.vref);
+    return n_half ? 32.0 - level : 32.0 + level;
+  endfunction
+
+  function automatic int held_null(input bit n_half);
+    real level = ideal_null(n_half);
+    if (level >= 63.0) return 63;
+    if (level < 0.0) return 1;
+    return -1;
   endfunction
 
   // Weight of a capacitor in conversion, with its CDAC moving half the code
   function automatic real weight(input bit n_half, input int index, input logic [47:0] codes);
     real value = capacitor(n_half, index);
-    if (index >= 6) value -= CDAC_WEIGHT * (real'(code_of(codes, n_half, index - 1)) - 32.0);
+    if (index >= 6) value -= cdac_step(n_half, index - 1) * (real'(code_of(codes, n_half, index - 1)) - 32.0);
     return value;
   endfunction
 
@@ -199,13 +159,14 @@ module tb_sar_ctrl;
   function automatic int ideal_code(input real vd);
     real main_p = 0.0, main_n = 0.0, residue, lsb = 0.0;
     for (int i = 0; i < 10; i++) begin
-      main_p += cap_p[i];
-      main_n += cap_n[i];
+      main_p += capacitor(0, i);
+      main_n += capacitor(1, i);
     end
     for (int i = 1; i < 10; i++)
-      lsb += VREF / 2.0 * (weight(0, i, expected_codes) / total_p + weight(1, i, expected_codes) / total_n);
+      lsb += model.vref / 2.0 * (weight(0, i, expected_codes) / model.effective[0] +
+                                 weight(1, i, expected_codes) / model.effective[1]);
     lsb = lsb / 511.0;
-    residue = vd / 2.0 * (main_p / total_p + main_n / total_n) + offset;
+    residue = vd / 2.0 * (main_p / model.effective[0] + main_n / model.effective[1]) + model.offset;
     return $rtoi($floor(residue / lsb + 512.0));
   endfunction
 
@@ -337,11 +298,14 @@ module tb_sar_ctrl;
 
   // Calibrate from reset and check the codes against the model
   logic [47:0] calibrated;
+  real         worst_residual;
 
-  task automatic calibrate(input string name, input int disturb_from, input int disturb_to);
-    int pulses_before, pulses_in_check, cal_cycles;
+  task automatic calibrate(input string name, input int disturb_from, input int disturb_to,
+                           input int reset_at = -1);
+    int pulses_before, pulses_in_check, cal_cycles, expected_null;
     logic [47:0] stored;
-    real level, error_steps, worst, residue;
+    logic [5:0]  null_p, null_n;
+    real level, error_steps, worst, residue, threshold;
 
     $display("[tb] %s: calibrating", name);
     rst_n = 1'b0;
@@ -354,12 +318,27 @@ module tb_sar_ctrl;
     cycle = 0;
     pulses_before = cmp_pulses;
 
+    // Reset again in mid-calibration, which must start it over
+    if (reset_at >= 0) begin
+      while (cycle < reset_at) @(posedge clk);
+      #200 rst_n = 1'b0;
+      #300;
+      reset_unknowns += unknown_bits(outputs);
+      check(unknown_bits(outputs) == 0, {name, ": no unknown output after a reset in mid-calibration"});
+      check(pre && !trk && !cmp_clk && !cal_done && !valid, {name, ": reset state in mid-calibration"});
+      @(negedge clk);
+      #100 rst_n = 1'b1;
+      cycle = 0;
+      pulses_before = cmp_pulses;
+    end
+
     while (!cal_done) begin
       @(posedge clk);
       #1;
       if (cycle == disturb_from) test_mode = 1'b1;
       if (cycle == disturb_to) test_mode = 1'b0;
       if (cycle == 123) pulses_in_check = cmp_pulses;
+      if (cycle > 400) break;
     end
     cal_cycles = cycle - 1;
     if (cal_cycles > cal_cycles_worst) cal_cycles_worst = cal_cycles;
@@ -369,23 +348,34 @@ module tb_sar_ctrl;
     check(cmp_pulses - pulses_before == 100, {name, ": 100 comparisons in calibration"});
     check(cmp_pulses == pulses_in_check, {name, ": comparator idle in the check phase"});
 
-    stored = dut.codes;
+    // Null codes, saturated where the offset lies beyond the null range
+    null_p = model.ctrl.null_p;
+    null_n = model.ctrl.null_n;
+    for (int h = 0; h < 2; h++) begin
+      level = ideal_null(h);
+      expected_null = held_null(h);
+      $display("[tb] %s: null %s %0d (unsaturated ideal %0.2f)", name, h ? "n" : "p", h ? null_n : null_p, level);
+      if (expected_null >= 0)
+        check((h ? null_n : null_p) == expected_null,
+              $sformatf("%s: null %s saturated at %0d", name, h ? "n" : "p", expected_null));
+      else
+        check(magnitude(real'(h ? null_n : null_p) - level - 0.5) <= 0.5,
+              $sformatf("%s: null %s held within one step above the null", name, h ? "n" : "p"));
+    end
+
+    // Stored codes against the ideal with that null held
+    stored = model.ctrl.codes;
     worst = 0.0;
-    for (int h = 0; h < 2; h++)
+    for (int h = 0; h < 2; h++) begin
+      threshold = leftover(h, null_p, null_n);
       for (int cap = 5; cap <= 8; cap++) begin
-        level = ideal_level(h, cap, stored);
-        error_steps = real'(code_of(stored, h, cap)) - level;
-        if (error_steps < 0.0) error_steps = -error_steps;
+        level = ideal_level(h, cap, stored, threshold);
+        error_steps = magnitude(real'(code_of(stored, h, cap)) - level);
         if (error_steps > worst) worst = error_steps;
-        $display("[tb] %s: C%0d %s code %0d, ideal %0.2f", name, cap, h ? "n" : "p",
-                 code_of(stored, h, cap), level);
+        $display("[tb] %s: C%0d %s code %0d, ideal %0.2f", name, cap, h ? "n" : "p", code_of(stored, h, cap), level);
       end
+    end
     check(worst <= 1.0, $sformatf("%s: every code within one step of ideal (worst %0.2f)", name, worst));
-    $display("[tb] %s: null p %0d (ideal %0.2f), null n %0d (ideal %0.2f)", name,
-             dut.null_p, ideal_null(0), dut.null_n, ideal_null(1));
-    check(magnitude(real'(dut.null_p) - ideal_null(0) - 0.5) <= 0.5 &&
-          magnitude(real'(dut.null_n) - ideal_null(1) - 0.5) <= 0.5,
-          {name, ": null codes held within one step above the null"});
 
     worst = 0.0;
     for (int i = 0; i < 4; i++) begin
@@ -395,14 +385,15 @@ module tb_sar_ctrl;
     end
     check(check_step[4] > 0.0, {name, ": C0 replay moves the top plates apart"});
     check(worst <= 0.5, $sformatf("%s: check-phase residual %0.3f LSB within 0.5", name, worst));
+    worst_residual = worst;
     calibrated = stored;
     expected_codes = stored;
   endtask
 
   // Convert a DC input and return the code of a sample taken after it settled
   task automatic convert(input real vd, output int code);
-    vin_p = VCM + vd / 2.0;
-    vin_n = VCM - vd / 2.0;
+    model.vin_p = model.vcm + vd / 2.0;
+    model.vin_n = model.vcm - vd / 2.0;
     repeat (2) begin
       word_ready = 1'b0;
       wait (word_ready);
@@ -450,13 +441,31 @@ module tb_sar_ctrl;
     check(valid_seen == 0, "test mode: no valid strobe");
   endtask
 
+  // Lower capacitors whose searches each leave almost a whole step below their ideal,
+  // which all pushes C8's code down
+  task automatic adverse_lower_errors(input bit n_half);
+    real level, target;
+    logic [47:0] predicted;
+    predicted = {8{6'd32}};
+    for (int cap = 5; cap <= 7; cap++) begin
+      level = ideal_level(n_half, cap, predicted, 0.0);
+      target = $floor(level) + 0.95;
+      model.scale_line(n_half, cap + 1, 1.0 + (target - level) * cdac_step(n_half, cap) / capacitor(n_half, cap + 1));
+      if (n_half) predicted[6*(cap - 5) +: 6] = 6'($rtoi($floor(target)));
+      else        predicted[24 + 6*(cap - 5) +: 6] = 6'($rtoi($floor(target)));
+    end
+  endtask
+
   // Sequence
   initial begin
     int code;
     logic [47:0] read, pattern, nominal;
     real sample_time, exit_time;
+    string params;
 
     rst_n = 1'b0;
+    if (!$value$plusargs("params=%s", params)) params = "tests/cases/model_typical.txt";
+    model.load(params);
     set_model(0.015, 0.015, 3.0e-3);
     #1;
     reset_unknowns += unknown_bits(outputs);
@@ -464,14 +473,20 @@ module tb_sar_ctrl;
 
     // Nominal array with C8 1.5% large
     calibrate("nominal", -1, -1);
-    check(code_of(calibrated, 0, 8) >= 49 && code_of(calibrated, 0, 8) <= 53, "nominal: C8 p code about 51");
-    check(code_of(calibrated, 1, 8) >= 49 && code_of(calibrated, 1, 8) <= 53, "nominal: C8 n code about 51");
+    check(code_of(calibrated, 0, 8) >= 48 && code_of(calibrated, 0, 8) <= 56, "nominal: C8 p code about 52");
+    check(code_of(calibrated, 1, 8) >= 48 && code_of(calibrated, 1, 8) <= 56, "nominal: C8 n code about 52");
     for (int i = 0; i < 7; i++) convert_and_check("nominal", test_points[i]);
+
+    // Inputs beyond full scale
+    convert(1.5, code);
+    check(code == 1023, $sformatf("overrange: +1.5 V gives 1023 (%0d)", code));
+    convert(-1.5, code);
+    check(code == 0, $sformatf("overrange: -1.5 V gives 0 (%0d)", code));
 
     // Read the codes while a conversion is in flight, with test_out looped to test_in
     $display("[tb] test mode: abort at decision 5 and read the codes");
-    vin_p = VCM + 0.2;
-    vin_n = VCM - 0.2;
+    model.vin_p = model.vcm + 0.2;
+    model.vin_n = model.vcm - 0.2;
     @(negedge pre);
     repeat (5) @(negedge clk);
     shift_chain(1'b1, '0, read, 1'b1);
@@ -479,7 +494,7 @@ module tb_sar_ctrl;
     exit_time = $realtime;
     readout_errors += differing_bits(read, calibrated);
     check(read === calibrated, "test mode: readout equals the stored codes");
-    check(dut.codes === calibrated, "test mode: 48 looped shifts leave the codes unchanged");
+    check(model.ctrl.codes === calibrated, "test mode: 48 looped shifts leave the codes unchanged");
     @(negedge pre);
     sample_time = $realtime;
     check(magnitude(sample_time - exit_time - 6.0 * HALF_PERIOD) < 1.0,
@@ -495,7 +510,7 @@ module tb_sar_ctrl;
     shift_chain(1'b0, pattern, read, 1'b0);
     readout_errors += differing_bits(read, calibrated);
     check(read === calibrated, "test mode: shifting in a pattern reads out the old codes");
-    check(dut.codes === pattern, "test mode: pattern stored");
+    check(model.ctrl.codes === pattern, "test mode: pattern stored");
     expected_codes = pattern;
     convert(0.3, code);
     convert(-0.6, code);
@@ -513,7 +528,7 @@ module tb_sar_ctrl;
     // Restore the calibrated codes
     shift_chain(1'b0, calibrated, read, 1'b0);
     expected_codes = calibrated;
-    check(dut.codes === calibrated, "test mode: calibrated codes restored");
+    check(model.ctrl.codes === calibrated, "test mode: calibrated codes restored");
     convert_and_check("restored", 0.004);
 
     // Test mode raised during a search is ignored
@@ -522,7 +537,12 @@ module tb_sar_ctrl;
     check(calibrated === nominal, "test_mode in search: codes as before");
     convert_and_check("test_mode in search", -0.25);
 
-    // Large offsets and C8 errors of opposite sign on the two halves
+    // Reset in mid-calibration starts it over
+    calibrate("reset in mid-calibration", -1, -1, 60);
+    check(calibrated === nominal, "reset in mid-calibration: codes as before");
+    convert_and_check("reset in mid-calibration", 0.35);
+
+    // Large offsets and C8 errors of opposite sign on the two halves; at 12 mV the null can saturate
     set_model(0.02, -0.02, 12.0e-3);
     calibrate("offset +12 mV, C8 +2%/-2%", -1, -1);
     convert_and_check("offset +12 mV, C8 +2%/-2%", 0.5);
@@ -535,13 +555,21 @@ module tb_sar_ctrl;
 
     // Errors on the lower capacitors as well
     set_model(0.015, 0.015, -3.0e-3);
-    cap_p[8] = 128.0 * 0.995;
-    cap_n[7] = 64.0 * 1.006;
-    cap_p[6] = 32.0 * 1.01;
-    cap_n[6] = 32.0 * 0.99;
-    update_totals();
+    model.scale_line(0, 8, 0.995);
+    model.scale_line(1, 7, 1.006);
+    model.scale_line(0, 6, 1.01);
+    model.scale_line(1, 6, 0.99);
     calibrate("lower errors", -1, -1);
     for (int i = 0; i < 7; i++) convert_and_check("lower errors", test_points[i]);
+
+    // C8 2% small with every lower search leaving almost a step: CDAC8's range at its limit
+    set_model(-0.02, -0.02, 0.0);
+    adverse_lower_errors(0);
+    adverse_lower_errors(1);
+    calibrate("C8 -2%, adverse lower searches", -1, -1);
+    $display("[tb] C8 -2%%, adverse lower searches: C8 codes %0d and %0d, residual %0.3f LSB",
+             code_of(calibrated, 0, 8), code_of(calibrated, 1, 8), worst_residual);
+    convert_and_check("C8 -2%, adverse lower searches", -0.45);
 
     // Rules checked throughout
     $display("[tb] %0d conversions checked move by move", conversions);
@@ -557,7 +585,7 @@ module tb_sar_ctrl;
 
     $display("cal_cycles = %0d", cal_cycles_worst);
     $display("readout_errors = %0d", readout_errors);
-    $display("reset_unknowns = %0d", reset_unknowns);
+    $display("reset_unknowns_in_bench = %0d", reset_unknowns);
     $display("failures = %0d", failed);
     $display("%0d passed, %0d failed", passed, failed);
     $finish(0);
@@ -565,7 +593,7 @@ module tb_sar_ctrl;
 
   // Stop a hung run
   initial begin
-    #60ms;
+    #80ms;
     $display("[tb] FAIL timeout");
     $display("failures = %0d", failed + 1);
     $display("%0d passed, %0d failed", passed, failed + 1);
