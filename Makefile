@@ -21,7 +21,7 @@ netlists:
 # whole converter at typical
 # signoff sim also exits non-zero for rows not measured yet (the model's agreement), so the
 # target succeeds when the run printed its eight codes, and fails otherwise.
-convert: rtl layout
+convert: rtl layout model
 	@mkdir -p build
 	$(SIGNOFF) sim signoff/daecal.toml convert --corner tt --samples 0 | tee build/convert_tt.log
 	@grep -q '^convert tt: .*code8=' build/convert_tt.log
@@ -39,7 +39,7 @@ LIST_PENDING := echo "== open items (signoff/pending)"; grep -v '^[[:space:]]*\(
 SIGNOFF_LOGS := $(patsubst signoff/%.toml,build/signoff_%.log,$(RUN_CONFIGS))
 
 signoff: SHELL := /bin/bash
-signoff: rtl layout
+signoff: rtl layout model
 	@mkdir -p build; for config in $(RUN_CONFIGS); do \
 	  name=$$(basename $$config .toml); rm -f build/signoff_$$name.status; \
 	  echo "== signoff run $$config started"; \
@@ -71,7 +71,7 @@ CROSSING_CONVERT := ss_cold_rc_typ
 
 crossings: SHELL := /bin/bash
 crossings: .SHELLFLAGS := -o pipefail -c
-crossings: rtl layout
+crossings: rtl layout model
 	@mkdir -p build/crossings; status=0; \
 	echo "== block benches at $(CROSSING_CORNERS)"; \
 	$(SIGNOFF) sim $(CROSSINGS_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 3 \

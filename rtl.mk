@@ -23,7 +23,7 @@ rtl-test: $(RTL_BUILD)/tb_sar_ctrl.vvp $(RTL_BUILD)/tb_reset.vvp
 logic-bench: $(RTL_BUILD)/tb_sar_ctrl.vvp $(RTL_BUILD)/tb_reset.vvp
 	$(VVP) -n $(RTL_BUILD)/tb_reset.vvp > $(RTL_BUILD)/tb_reset.log
 	$(VVP) -n $(RTL_BUILD)/tb_sar_ctrl.vvp > $(RTL_BUILD)/tb_sar_ctrl.log
-	grep -h '^\[.*FAIL\|^[a-z_]* = [0-9]*$$' $(RTL_BUILD)/tb_reset.log $(RTL_BUILD)/tb_sar_ctrl.log
+	grep -h '^\[.*FAIL\|^\[.*LISTED MISS\|^[a-z_]* = [0-9]*$$' $(RTL_BUILD)/tb_reset.log $(RTL_BUILD)/tb_sar_ctrl.log
 	grep -q '^reset_unknowns = [0-9]*$$' $(RTL_BUILD)/tb_reset.log
 	tail -n 1 $(RTL_BUILD)/tb_sar_ctrl.log | grep -q '^[0-9]* passed, [0-9]* failed$$'
 

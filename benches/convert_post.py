@@ -112,12 +112,32 @@ def figures(folder):
     return out
 
 
+def corner_header(folder):
+    """Make sure that $SIGNOFF_HEADER exists, taking it from the head of the run's deck if not.
+
+    A deck bench's run gets the corner's models inlined ahead of `.include cells.spice`, with no
+    header file of its own, while the model's parameter decks include the header by name."""
+    header = pathlib.Path(os.environ.get("SIGNOFF_HEADER") or folder / "header.spice")
+    if header.is_file():
+        return
+    deck = folder / "run.sp"
+    if not deck.is_file():
+        raise measure.MeasureError(f"neither {header} nor {deck} exists")
+    lines = deck.read_text().splitlines()
+    ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".include cells.spice"]
+    if not ends or not any(line.lower().startswith(".temp") for line in lines[:ends[0]]):
+        raise measure.MeasureError(f"{deck} has no corner header ahead of its cells")
+    header.write_text("\n".join(lines[:ends[0]]) + "\n")
+    os.environ["SIGNOFF_HEADER"] = str(header)
+
+
 def model_figures(folder, found):
     """The model on the same inputs, with this corner's nominal parameters and the stored codes."""
     sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "model"))
     import run_model
     if "_stored" not in found:
         raise measure.MeasureError("convert.dat lacks testout, so the stored codes are unknown")
+    corner_header(folder)
     try:
         return run_model.agreement(folder, found["_inputs"], found["_codes"], found["_stored"])
     except run_model.ModelError as error:

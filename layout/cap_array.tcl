@@ -42,8 +42,12 @@ proc centre {i} {
     return [expr {$o == 7 ? 0 : 1}]
 }
 
+# C8's unit above binary sits in the bottom ring, below a C8 column near the centre
+set EXTRA_C8 12
+
 # Site -> {kind line plate}: kind is unit, bridge or dummy; line is the bottom plate's net
 proc site {c r} {
+    if {$c == $::EXTRA_C8 && $r == 0} { return {unit bp8 top} }
     if {$c == 0 || $c == $::NC - 1 || $r == 0 || $r == $::NR - 1} { return {dummy vss vss} }
     set j [expr {$c - 1}]
     set i [expr {$r - 1}]
@@ -158,7 +162,8 @@ set XMAX [expr {[X [expr {$NC - 1}]] + 2.5}]
 for {set c 1} {$c < $NC - 1} {incr c} {
     set kind [lindex $S($c,1) 0]
     if {$kind eq "bridge" || [lindex $S($c,1) 2] eq "top"} {
-        rect m4 [expr {[X $c] - 1.535}] [expr {[Y 1] - 0.805}] [expr {[X $c] + 0.075}] [expr {[Y 32] + 0.805}]
+        set first [expr {$c == $EXTRA_C8 ? 0 : 1}]
+        rect m4 [expr {[X $c] - 1.535}] [expr {[Y $first] - 0.805}] [expr {[X $c] + 0.075}] [expr {[Y 32] + 0.805}]
     } else {
         rect m4 [expr {[X $c] - 1.535}] [expr {[Y 0] + 1.5}] [expr {[X $c] + 0.075}] [expr {[Y 16] + 0.805}]
         rect m4 [expr {[X $c] - 1.535}] [expr {[Y 17] - 0.805}] [expr {[X $c] + 0.075}] [expr {[Y 33] - 1.5}]

@@ -89,7 +89,6 @@ def sine_figures(runs, draws):
         "sndr_median_db": statistics.median(sndr),
         "sndr_worst_db": min(sndr),
         "saturated_searches": sum(run["saturated"] for run in runs),
-        "calibration_cycles": max(run["cycles"] for run in runs),
         "offset_mean_lsb": statistics.fmean(offsets),
         "offset_sigma_lsb": statistics.stdev(offsets),
     }, sndr

@@ -4,7 +4,9 @@
 import os
 
 UNIT = "sky130_fd_pr__cap_mim_m3_1 w=2 l=2"
-MAIN = [("8", 256), ("7", 128), ("6", 64), ("5", 32), ("4", 16), ("3", 8),
+# C8 carries one unit above binary. The drawn array's wiring makes the corrected sum below C8
+# about 1.5 units heavier than C8, which would otherwise take 7 of CDAC8's 32 steps downwards.
+MAIN = [("8", 257), ("7", 128), ("6", 64), ("5", 32), ("4", 16), ("3", 8),
         ("2", 4), ("1", 2), ("0", 1), ("d", 1)]
 CDACS = ["8", "7", "6", "5"]
 BITS = [5, 4, 3, 2, 1, 0]

@@ -2,7 +2,7 @@
 
 `layout/cap_array.tcl` draws one half of the array, which is used for both halves. It places
 the kit generator's 2 um x 2 um `sky130_fd_pr__cap_mim_m3_1` at all 952 sites of a 28 x 34 map:
-832 active units and a ring of 120 dummies. It then wires the units. `make layout` writes
+833 active units, a ring of 118 dummies and one C8 unit in the ring (below). It then wires the units. `make layout` writes
 `build/layout/cap_array.gds` in about a second, and `make layout-png` redraws the picture in the README
 (`layout/render.py`). The cell is 188.6 um x 135.8 um (25,612 um2, the figure `cap_array.area_um2`
 of `signoff run signoff/cap_array.toml`).
@@ -16,6 +16,16 @@ of `signoff run signoff/cap_array.toml`).
 The C8 pairs sit 1.5, 2.5, 4.5 and 7.5 columns from the centre and the C7 pairs 3.5 and 5.5, so
 both have the same mean square distance from the centre. A second-order gradient across the
 columns then moves C8 and C7 alike.
+
+C8 has one unit above binary, 257 in all. The extracted wiring makes the small lines couple a
+little more per unit to `top` than the large ones, so that each of C5, C6 and C7 comes out light
+against the sum below it and needs its CDAC to add to it. The calibration matches C8 to the
+corrected sum below it, which inherits those corrections, and with 256 units C8 needed about 7
+steps of CDAC8 below the middle before any error of its own. Then an MSB 2 % small saturated
+CDAC8 (the logic bench's cases with a 12 mV offset). The added unit gives back 5 of those steps.
+It sits in the bottom ring below main column 7 (map column 12), where the column's `top` strap
+and its bp8 track are simply extended. One unit at that distance moves C8's centroid by a
+negligible amount, since it is 1/257 of the group.
 
 ## Wiring
 

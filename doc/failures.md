@@ -222,3 +222,34 @@ Fix: tracking starts half a cycle after the top-plate switch closes, so the top 
 Vcm while the bottom plates slew. The controller's testbench counts every rise of `trk` while
 `pre` is low as an error, and the row `top_plate_rails` holds both top plates inside the rails
 through all nine conversions of the convert bench.
+
+## CDAC8 saturated by the drawn array's own ratio errors
+
+The logic bench around the model, run with the parameters that the model bench measured at tt on
+the extracted array, failed its case of a 12 mV offset with C8 2 % small on one half. C8's code
+stopped at 0 where the search needed about 3 steps below it, and with C8 2 % small and every lower
+search leaving almost a step, 7 steps below it (check-phase residual 1.13 LSB).
+
+Cause: the small lines (Cd to C4) couple a little more per unit to `top` than the large ones, so
+C5, C6 and C7 each come out 0.14 % to 0.36 % light against the sum below them and their codes sit
+below 32. C8 is matched to the corrected sum below it, which carries all three corrections, and
+with 256 units it needed about 7 of CDAC8's 32 steps downwards before any error of its own. The
+model saw it because it takes every line's weight from the steps of the core on the extracted
+array, and it reproduced the transistors' conversion codes exactly at tt.
+
+Fix: C8 has 257 units. The added unit sits in the bottom ring of the array and gives back about 5
+steps, so C8's own code sits about 2 steps below the middle. The 12 mV cases now pass. The case
+with C8 2 % small and adverse lower searches is printed by the logic bench and recorded in the
+review table (T5).
+
+## Expected codes of the logic bench off by up to 1.7 steps
+
+With the measured parameters, the logic bench's expected codes differed from the stored codes by
+up to 1.7 steps, while the check phase showed the stored codes right (0.004 LSB at C8).
+
+Cause: the expected codes assumed equal CDAC steps. The measured CDAC bits are not binary (CDAC5's
+bit 5 is 31.63 units against 31.37 for bits 4 to 0), so the step from code 31 to 32 is a quarter
+of the mean and a search truncates to a code one lower than the mean step predicts.
+
+Fix: the bench takes each code's level from its bits' own capacitances and expects the code that
+a search truncates to, so the stored codes now match it exactly in every case.
