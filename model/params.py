@@ -1,0 +1,714 @@
+#!/usr/bin/env python3
+"""Model parameters from block simulations"""
+
+import argparse
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+from typing import NamedTuple
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+import gen_core  # noqa: E402
+
+MODEL = ROOT / "model"
+CORE = ROOT / "cells" / "daecal_core.spice"
+NOISE_BENCH = ROOT / "benches" / "comparator_noise.sp"
+KIT_LIBRARY = pathlib.Path("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+KIT_CELLS = ("sky130_fd_sc_hd__clkbuf_2", "sky130_fd_sc_hd__buf_1")
+
+# Mismatch draws
+SEED = 2412
+UNIT_COUNT = 400
+UNIT_FREQ = 1e6
+OFFSET_COUNT = 20
+RAMP_MV = 15.0
+RAMP_STEP_MV = 0.5
+PERIOD_NS = 1428.6
+
+# Array
+HALVES = gen_core.HALVES
+MAIN_LINES = gen_core.LINES
+CDACS = gen_core.CDACS
+CDAC_BITS = (5, 4, 3, 2, 1, 0)
+IDLE_CODE = 32
+MAIN_UNITS = 511
+ARRAY_UNITS = 512
+CDAC_UNITS = 63
+CDAC_NODE_UNITS = 64
+BRIDGE_UNITS = 16
+ALPHA_RANGE = (0.05, 0.5)
+
+# Line-step schedule within one slot (ns)
+# After pre opens, Vcm recovers from the switches' charge through 1 kOhm and 100 pF, and every
+# bottom plate at Vcm carries that tail onto the top plate, so the line waits 5 time constants.
+SLOT_NS = 1650.0
+PRE_OPEN_NS = 400.0
+EDGE_NS = 900.0
+BEFORE_NS = 880.0
+AFTER_NS = 1620.0
+RETURN_NS = 20.0
+RISE_NS = 2.0
+
+# Solver faults after which a run's results are not the circuit's
+LOG_FAULTS = re.compile(
+    r"singular matrix|Transient op|gmin stepping failed|source stepping failed|"
+    r"Timestep too small|simulation\(s\) aborted|doAnalyses: .*failed|failed!|"
+    r"^\s*error\b|not available or has zero length|no such vector|unknown subckt|"
+    r"could not find|cannot open", re.I | re.M)
+PLACEHOLDER = re.compile(r"@([A-Z_]+)@")
+
+
+class ParamsError(Exception):
+    """A simulation failed or its output cannot give the parameter."""
+
+
+# Simulator output
+
+def check_log(text):
+    """Raise on an empty ngspice log or one that reports an error or a solver fault."""
+    if not text or not text.strip():
+        raise ParamsError("the ngspice log is empty")
+    found = LOG_FAULTS.search(text)
+    if found:
+        start = text.rfind("\n", 0, found.start()) + 1
+        end = text.find("\n", found.end())
+        line = text[start:end if end >= 0 else len(text)]
+        raise ParamsError(f"ngspice reports: {line.strip()}")
+
+
+def printed_values(text, names):
+    """Values printed as 'name = number', the last one of each name."""
+    found = {}
+    for match in re.finditer(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$", text, re.M):
+        found[match.group(1).lower()] = match.group(2)
+    values = {}
+    for name in names:
+        if name.lower() not in found:
+            raise ParamsError(f"no value printed for {name}")
+        try:
+            value = float(found[name.lower()])
+        except ValueError:
+            raise ParamsError(f"{name} = {found[name.lower()]} is not a number") from None
+        if not math.isfinite(value):
+            raise ParamsError(f"{name} is not finite")
+        values[name] = value
+    return values
+
+
+def read_table(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        lines = pathlib.Path(path).read_text().splitlines()
+    except OSError as error:
+        raise ParamsError(f"cannot read {path}: {error}") from None
+    rows = [line.split() for line in lines if line.strip()]
+    if len(rows) < 3:
+        raise ParamsError(f"{path} holds no data")
+    names = rows[0]
+    if len(set(names)) != len(names):
+        raise ParamsError(f"{path}: repeated column names")
+    try:
+        data = np.array([[float(word) for word in row] for row in rows[1:]])
+    except ValueError:
+        raise ParamsError(f"{path}: a row is not numbers") from None
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise ParamsError(f"{path}: rows do not match the header's {len(names)} columns")
+    if not np.all(np.isfinite(data)):
+        raise ParamsError(f"{path}: values not finite")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise ParamsError(f"{path}: time runs backwards")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def column(table, name):
+    if name not in table:
+        raise ParamsError(f"the table has no column {name}")
+    return table[name]
+
+
+def value_at(time, values, when):
+    """Linear interpolation of a waveform at one time inside the run."""
+    if len(time) < 2 or when < time[0] or when > time[-1]:
+        raise ParamsError(f"time {when:g} s lies outside the run")
+    return float(np.interp(when, time, values))
+
+
+# Spreads
+
+def spread(values):
+    """Mean, standard deviation (one degree of freedom less) and count of a sample."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or len(values) < 2:
+        raise ParamsError("a spread needs at least two values")
+    if not np.all(np.isfinite(values)):
+        raise ParamsError("a spread holds values that are not finite")
+    return float(values.mean()), float(values.std(ddof=1)), len(values)
+
+
+def unit_spread(capacitances):
+    """Mean unit capacitance in fF and its relative standard deviation, from farads."""
+    mean, sigma, count = spread(capacitances)
+    if mean <= 0:
+        raise ParamsError("the mean unit capacitance is not positive")
+    return mean * 1e15, sigma / mean, count
+
+
+def decisions(high, low, threshold):
+    """Decisions (1: comp_p high) from the two buffered outputs sampled together."""
+    high = np.asarray(high, dtype=float)
+    low = np.asarray(low, dtype=float)
+    if high.shape != low.shape or high.ndim != 1 or not len(high):
+        raise ParamsError("the two outputs hold different or no samples")
+    if not (np.all(np.isfinite(high)) and np.all(np.isfinite(low))):
+        raise ParamsError("an output sample is not finite")
+    ones = high > threshold
+    if np.any(ones == (low > threshold)):
+        raise ParamsError("both outputs on one side of the threshold")
+    return ones.astype(int)
+
+
+def flip_point(inputs, record):
+    """Input at which a comparator's decision turns from 0 to 1, midway between readings.
+
+    The inputs must rise, the record must start at 0, end at 1 and change once.
+    """
+    inputs = np.asarray(inputs, dtype=float)
+    record = np.asarray(record)
+    if inputs.ndim != 1 or inputs.shape != record.shape or len(inputs) < 2:
+        raise ParamsError("inputs and decisions differ in length or are too short")
+    if not np.all(np.isfinite(inputs)) or np.any(np.diff(inputs) <= 0):
+        raise ParamsError("the inputs do not rise")
+    if not np.all((record == 0) | (record == 1)):
+        raise ParamsError("a decision is neither 0 nor 1")
+    if record[0] != 0 or record[-1] != 1:
+        raise ParamsError("the comparator never flips within the ramp")
+    changes = np.flatnonzero(np.diff(record))
+    if len(changes) != 1:
+        raise ParamsError(f"the decision changes {len(changes)} times along the ramp")
+    index = changes[0]
+    return float((inputs[index] + inputs[index + 1]) / 2)
+
+
+# Line steps to model weights
+
+class Line(NamedTuple):
+    port: str
+    half: str
+    group: str
+    key: object
+    idle: int
+    swing: str
+
+
+def step_lines(half):
+    """Every controller line of one half, with its idle level (0 or 1) and bottom-plate swing.
+
+    Main lines and terminating units move from Vcm to Vref ('half'), CDAC bits between ground
+    and Vref ('up' from ground, 'down' from Vref, by their level at code 32).
+    """
+    lines = []
+    for index, line in enumerate(MAIN_LINES):
+        lines.append(Line(f"up_{half}{9 - index}", half, "main", line, 0, "half"))
+    for index, cdac in enumerate(CDACS):
+        for bit in CDAC_BITS:
+            port = f"cd_{half}{23 - 6 * index - (5 - bit)}"
+            idle = 0 if (IDLE_CODE >> bit) & 1 else 1
+            lines.append(Line(port, half, "cdac", (cdac, bit), idle, "up" if idle else "down"))
+    for index, cdac in enumerate(CDACS):
+        lines.append(Line(f"ctu_{half}{3 - index}", half, "term", cdac, 0, "half"))
+    return lines
+
+
+def swing(kind, vref, vcm):
+    """Bottom-plate move of a line in volts."""
+    moves = {"half": vref - vcm, "up": vref, "down": -vref}
+    if kind not in moves:
+        raise ParamsError(f"unknown swing {kind}")
+    return moves[kind]
+
+
+def _positive_finite(values, what):
+    values = [float(value) for value in values]
+    if not all(math.isfinite(value) for value in values):
+        raise ParamsError(f"{what}: a value is not finite")
+    if sum(values) <= 0:
+        raise ParamsError(f"{what}: the steps do not add up to a positive step")
+    return values
+
+
+def main_weights(gains):
+    """Weights of C8..C0 and Cd in units, C8..C0 scaled to 511, from steps per volt."""
+    if len(gains) != len(MAIN_LINES):
+        raise ParamsError(f"expected {len(MAIN_LINES)} main lines, got {len(gains)}")
+    gains = _positive_finite(gains, "main lines")
+    total = sum(_positive_finite(gains[:9], "C8..C0"))
+    return [MAIN_UNITS * gain / total for gain in gains]
+
+
+def cdac_weights(bit_gains, term_gain):
+    """Bit weights 5..0 of one CDAC scaled to 63, and its terminating unit on that scale."""
+    if len(bit_gains) != len(CDAC_BITS):
+        raise ParamsError(f"expected {len(CDAC_BITS)} CDAC bits, got {len(bit_gains)}")
+    bit_gains = _positive_finite(bit_gains, "CDAC bits")
+    if not math.isfinite(term_gain):
+        raise ParamsError("terminating unit: the step is not finite")
+    total = sum(bit_gains)
+    return [CDAC_UNITS * gain / total for gain in bit_gains], CDAC_UNITS * term_gain / total
+
+
+def bridge_coupling(bit_gains, main_gains):
+    """Top-plate step of one CDAC unit over that of one main unit, at equal swing."""
+    bits = _positive_finite(bit_gains, "CDAC bits")
+    main = _positive_finite(main_gains[:9], "main lines")
+    return (sum(bits) / CDAC_UNITS) / (sum(main) / MAIN_UNITS)
+
+
+def cdac_parasitic_ff(alpha, unit_ff):
+    """CDAC node to ground beyond its 64 units and bridge, from alpha = Cb / (64 Cu + Cb + Cpx)."""
+    if not (math.isfinite(alpha) and alpha > 0 and math.isfinite(unit_ff) and unit_ff > 0):
+        raise ParamsError("alpha and the unit must be positive and finite")
+    bridge = BRIDGE_UNITS * unit_ff
+    return bridge / alpha - bridge - CDAC_NODE_UNITS * unit_ff
+
+
+def top_parasitic_ff(unit_gain, alphas, unit_ff):
+    """Top plate beyond 512 main units and the four bridges, from one main unit's step per volt.
+
+    The step is Cu / Ceff, with Ceff = Ctot - sum(Cb^2 / Cx) and Cb^2 / Cx = Cb * alpha.
+    """
+    if not (math.isfinite(unit_gain) and unit_gain > 0 and math.isfinite(unit_ff) and unit_ff > 0):
+        raise ParamsError("the unit step and the unit must be positive and finite")
+    if not alphas or not all(math.isfinite(alpha) and alpha > 0 for alpha in alphas):
+        raise ParamsError("the bridge couplings must be positive and finite")
+    bridge = BRIDGE_UNITS * unit_ff
+    total = unit_ff / unit_gain + sum(bridge * alpha for alpha in alphas)
+    return total - ARRAY_UNITS * unit_ff - len(alphas) * bridge
+
+
+def half_parameters(half, steps, vref, vcm, unit_ff):
+    """Weights, couplings and parasitics of one half from its lines' top-plate steps (V)."""
+    gains = {}
+    for line in step_lines(half):
+        if line.port not in steps:
+            raise ParamsError(f"no step for {line.port}")
+        gains[(line.group, line.key)] = steps[line.port] / swing(line.swing, vref, vcm)
+
+    params = {}
+    main = [gains[("main", line)] for line in MAIN_LINES]
+    for line, weight in zip(MAIN_LINES, main_weights(main)):
+        params[f"w_{half}_{line}"] = weight
+
+    alphas = []
+    for cdac in CDACS:
+        bits = [gains[("cdac", (cdac, bit))] for bit in CDAC_BITS]
+        weights, term = cdac_weights(bits, gains[("term", cdac)])
+        for bit, weight in zip(CDAC_BITS, weights):
+            params[f"c_{half}_{cdac}_{bit}"] = weight
+        params[f"c_{half}_{cdac}_t"] = term
+        alpha = bridge_coupling(bits, main)
+        alphas.append(alpha)
+        params[f"alpha_{half}_{cdac}"] = alpha
+        params[f"xpar_{half}_{cdac}_ff"] = cdac_parasitic_ff(alpha, unit_ff)
+
+    unit_gain = sum(main[:9]) / MAIN_UNITS
+    params[f"top_{half}_ff"] = top_parasitic_ff(unit_gain, alphas, unit_ff)
+    return params
+
+
+def check_bounds(params, nominal):
+    """Raise on a gross fault: a weight below zero, a zero spread, alpha out of range."""
+    for name, value in params.items():
+        if not math.isfinite(value):
+            raise ParamsError(f"{name} is not finite")
+        if re.fullmatch(r"[wc]_[pn]_.*", name) and value < 0:
+            raise ParamsError(f"{name} = {value:.6g} is negative")
+        if name.startswith("alpha_") and not ALPHA_RANGE[0] <= value <= ALPHA_RANGE[1]:
+            raise ParamsError(f"{name} = {value:.6g} lies outside {ALPHA_RANGE}")
+    if not nominal:
+        for name in ("unit_sigma", "offset_sigma_mv"):
+            if params.get(name, 0) <= 0:
+                raise ParamsError(f"{name} is zero: the mismatch section was not loaded")
+
+
+# Decks
+
+def fill(template, **values):
+    """Replace every @NAME@ of a deck template; every one must be given and used."""
+    used = set()
+
+    def replace(match):
+        name = match.group(1)
+        if name not in values:
+            raise ParamsError(f"template field @{name}@ has no value")
+        used.add(name)
+        return str(values[name])
+
+    text = PLACEHOLDER.sub(replace, template)
+    unused = set(values) - used
+    if unused:
+        raise ParamsError(f"template lacks the fields {sorted(unused)}")
+    return text
+
+
+def mismatch_header(text, seed):
+    """The corner's header with the kit's mismatch switched on and a fixed seed."""
+    switch = re.compile(r"^\s*\.param\s+MC_MM_SWITCH\s*=\s*0\s*$", re.I | re.M)
+    if len(switch.findall(text)) != 1:
+        raise ParamsError("the header does not set MC_MM_SWITCH=0 exactly once")
+    text = switch.sub(".param MC_MM_SWITCH=1", text)
+    text = re.sub(r"(?im)^(\s*\.options?\b.*?)\s+seed\s*=\s*\S+", r"\1", text)
+    text = re.sub(r"(?im)^\s*\.options?\s*$\n?", "", text)
+    lines = text.split("\n")
+    return "\n".join([lines[0], f".option seed={seed}", *lines[1:]])
+
+
+def kit_subcircuits(library, names):
+    """The named subcircuits, copied from the kit's cell library."""
+    blocks = []
+    for name in names:
+        match = re.search(rf"^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b[^\n]*$", library,
+                          re.I | re.M | re.S)
+        if not match:
+            raise ParamsError(f"the kit library lacks {name}")
+        blocks.append(match.group(0))
+    return "* kit cells\n" + "\n\n".join(blocks) + "\n"
+
+
+def noise_deck(bench, includes, tail):
+    """The comparator noise bench without its cell include, on the run's models and cells."""
+    lines = bench.split("\n")
+    cell = [index for index, line in enumerate(lines)
+            if re.fullmatch(r"\s*\.include\s+\S*comparator\.spice\s*", line, re.I)]
+    if len(cell) != 1:
+        raise ParamsError("the noise bench does not include comparator.spice exactly once")
+    del lines[cell[0]]
+    controls = [index for index, line in enumerate(lines) if line.strip().lower() == ".control"]
+    ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".end"]
+    if len(controls) != 1 or len(ends) != 1:
+        raise ParamsError("the noise bench has no single .control section and .end")
+    lines.insert(ends[0], tail)
+    lines.insert(controls[0] + 1, "set num_threads=1")
+    return "\n".join([lines[0], *includes, *lines[1:]])
+
+
+def corner_tail(settings):
+    # The bench sets its own vdd, vref and vcm; the corner's come last and win.
+    return f".param vdd={settings['vdd']} vref={settings['vref']} vcm={settings['vcm']}"
+
+
+def unit_deck(header):
+    template = (MODEL / "unit_spread.sp").read_text()
+    units, saves, prints = [], [], []
+    for index in range(UNIT_COUNT):
+        units.append(f"xunit{index} drive meter{index} sky130_fd_pr__cap_mim_m3_1 w=2 l=2")
+        units.append(f"vmeter{index} meter{index} 0 0")
+        saves.append(f"i(vmeter{index})")
+        prints.append(f"let cap{index} = mag(i(vmeter{index}))/(2*pi*{UNIT_FREQ:g})")
+        prints.append(f"print cap{index}")
+    return fill(template, HEADER=header, UNITS="\n".join(units), SAVES=wrap_points(saves),
+                FREQ=f"{UNIT_FREQ:g}", PRINTS="\n".join(prints))
+
+
+def ramp_inputs():
+    """The differential inputs of the offset ramp in V, one a clock period."""
+    count = int(round(2 * RAMP_MV / RAMP_STEP_MV)) + 1
+    return (-RAMP_MV + RAMP_STEP_MV * np.arange(count)) * 1e-3
+
+
+def ramp_points(inputs, sign):
+    """PWL points of one comparator input, sign +1 for inp and -1 for inn."""
+    points = [f"0 {{vcm{sign * inputs[0] / 2:+.9g}}}"]
+    for index in range(1, len(inputs)):
+        # Each input holds from 5% into its period, so it is settled before the clock rises.
+        start = (index + 0.05) * PERIOD_NS
+        points += [f"{start:.6g}n {{vcm{sign * inputs[index - 1] / 2:+.9g}}}",
+                   f"{start + RISE_NS:.6g}n {{vcm{sign * inputs[index] / 2:+.9g}}}"]
+    return points
+
+
+def offset_deck(header, netlist, kit):
+    template = (MODEL / "offset_spread.sp").read_text()
+    inputs = ramp_inputs()
+    instances, vectors = [], []
+    for index in range(OFFSET_COUNT):
+        instances += [
+            f"xcmp{index} inp inn ck outp{index} outn{index} avdd 0 comparator",
+            f"xlp{index} outp{index} 0 0 avdd avdd dp{index} sky130_fd_sc_hd__buf_1",
+            f"xln{index} outn{index} 0 0 avdd avdd dn{index} sky130_fd_sc_hd__buf_1"]
+        vectors += [f"v(dp{index})", f"v(dn{index})"]
+    stop = len(inputs) * PERIOD_NS
+    return fill(template, HEADER=header, NETLIST=netlist, KIT=kit,
+                CLOCK_DELAY=f"{0.25 * PERIOD_NS:.6g}n", CLOCK_HIGH=f"{0.5 * PERIOD_NS - 2:.6g}n",
+                PERIOD=f"{PERIOD_NS:.6g}n", RAMP_P=wrap_points(ramp_points(inputs, 1)),
+                RAMP_N=wrap_points(ramp_points(inputs, -1)), INSTANCES="\n".join(instances),
+                SAVES=" ".join(vectors), VECTORS=" ".join(vectors), COUNT=OFFSET_COUNT,
+                STEPS=len(inputs), STOP=f"{stop:.6g}n", MAXSTEP="50n")
+
+
+def wrap_points(points, width=8):
+    rows = [" ".join(points[start:start + width]) for start in range(0, len(points), width)]
+    return "\n+ ".join(rows)
+
+
+def step_schedule():
+    """Lines in slot order, p half first, with a slot at each end in which no line moves."""
+    return [None, *(line for half in HALVES for line in step_lines(half)), None]
+
+
+def line_deck(header, netlist, kit):
+    template = (MODEL / "line_steps.sp").read_text()
+    schedule = step_schedule()
+    moving = {line.port: (slot, line) for slot, line in enumerate(schedule) if line}
+    level = {0: "0", 1: "{vdd}"}
+
+    # Park the top plates and CDAC nodes at the start of every slot
+    pre = ["0 {vdd}"]
+    for slot in range(len(schedule)):
+        opened = slot * SLOT_NS + PRE_OPEN_NS
+        closed = (slot + 1) * SLOT_NS
+        pre += [f"{opened:.6g}n {{vdd}}", f"{opened + RISE_NS:.6g}n 0",
+                f"{closed:.6g}n 0", f"{closed + RISE_NS:.6g}n {{vdd}}"]
+
+    # Move each line once, and back while its successor's slot is parked
+    sources = []
+    for port in gen_core.control_ports():
+        if port == "pre":
+            source = "pwl(" + wrap_points(pre) + ")"
+        elif port in moving:
+            slot, line = moving[port]
+            idle, moved = level[line.idle], level[1 - line.idle]
+            edge = slot * SLOT_NS + EDGE_NS
+            back = (slot + 1) * SLOT_NS + RETURN_NS
+            points = [f"0 {idle}", f"{edge:.6g}n {idle}", f"{edge + RISE_NS:.6g}n {moved}",
+                      f"{back:.6g}n {moved}", f"{back + RISE_NS:.6g}n {idle}"]
+            source = "pwl(" + " ".join(points) + ")"
+        else:
+            source = "dc 0"
+        sources.append(f"vl_{port} {port}_s 0 {source}")
+        sources.append(f"rl_{port} {port}_s {port} {gen_core.LINE_OHMS}")
+
+    rails = {"vdd": "avdd", "vref": "avref", "vcm": "avcm", "vdl": "dvdd", "vss": "0"}
+    nodes = [rails.get(port, port) for port in gen_core.core_ports()]
+    instance = gen_core.wrap(nodes, "xcore")
+    instance[-1] += " daecal_core"
+    stop = len(schedule) * SLOT_NS
+    return fill(template, HEADER=header, NETLIST=netlist, KIT=kit, CORE=CORE,
+                LINES="\n".join(sources), CORE_INSTANCE="\n".join(instance),
+                SLOTS=len(schedule), STOP=f"{stop:.6g}n", MAXSTEP="20n")
+
+
+def line_steps(time, plates, schedule):
+    """Top-plate step of every line on its own half (V), keyed by port, and each half's drift.
+
+    A slot's step is the top plate at AFTER_NS less that at BEFORE_NS. The mean step of the
+    slots in which no line moves is the drift, and is taken off every step of that half.
+    """
+    time = np.asarray(time, dtype=float)
+    raw = []
+    for slot in range(len(schedule)):
+        start = slot * SLOT_NS * 1e-9
+        moves = {}
+        for half in HALVES:
+            if half not in plates:
+                raise ParamsError(f"no top-plate waveform of the {half} half")
+            before = value_at(time, plates[half], start + BEFORE_NS * 1e-9)
+            after = value_at(time, plates[half], start + AFTER_NS * 1e-9)
+            moves[half] = after - before
+        raw.append(moves)
+
+    quiet = [moves for line, moves in zip(schedule, raw) if line is None]
+    if not quiet:
+        raise ParamsError("the schedule has no slot without a moving line")
+    drift = {half: float(np.mean([moves[half] for moves in quiet])) for half in HALVES}
+    steps = {}
+    for line, moves in zip(schedule, raw):
+        if line is not None:
+            if line.port in steps:
+                raise ParamsError(f"{line.port} moves in two slots")
+            steps[line.port] = moves[line.half] - drift[line.half]
+    return steps, drift
+
+
+def offsets_mv(table, inputs, count, threshold):
+    """Offset of every comparator in mV: the input (top_p - top_n) at which comp_p turns high.
+
+    A positive offset means that the comparator needs top_p above top_n by that much, as in
+    the model's decision comp_n = (top_n - top_p + offset) > 0.
+    """
+    time = column(table, "time")
+    # Readings are taken at the end of each period, where linearize put its points.
+    moments = (np.arange(len(inputs)) + 1) * PERIOD_NS * 1e-9
+    offsets = []
+    for index in range(count):
+        high = column(table, f"v(dp{index})")
+        low = column(table, f"v(dn{index})")
+        sample_high = [value_at(time, high, moment) for moment in moments]
+        sample_low = [value_at(time, low, moment) for moment in moments]
+        try:
+            record = decisions(sample_high, sample_low, threshold)
+            offsets.append(1e3 * flip_point(inputs, record))
+        except ParamsError as error:
+            raise ParamsError(f"comparator {index}: {error}") from None
+    return offsets
+
+
+# Runs
+
+def environment():
+    """The corner's settings from signoff's environment, voltages and temperature as floats."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD",
+             "SIGNOFF_TEMP", "SIGNOFF_VREF", "SIGNOFF_VCM", "PDK_ROOT")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise ParamsError(f"the environment lacks {', '.join(missing)}")
+    settings = {name.replace("SIGNOFF_", "").lower(): os.environ[name] for name in names}
+    for name in ("vdd", "temp", "vref", "vcm"):
+        try:
+            settings[name] = float(settings[name])
+        except ValueError:
+            raise ParamsError(f"SIGNOFF_{name.upper()} = {settings[name]} is not a number") from None
+        if not math.isfinite(settings[name]):
+            raise ParamsError(f"SIGNOFF_{name.upper()} is not finite")
+    return settings
+
+
+def start(folder, name, text):
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    with open(folder / f"{name}.log", "w") as log:
+        return subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT)
+
+
+def finish(folder, name, process, outputs=()):
+    code = process.wait()
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    if code:
+        raise ParamsError(f"{name}: ngspice exited with {code} (see {name}.log)")
+    try:
+        check_log(text)
+    except ParamsError as error:
+        raise ParamsError(f"{name}: {error}") from None
+    for output in outputs:
+        if not (folder / output).is_file():
+            raise ParamsError(f"{name}: ngspice wrote no {output}")
+    return text
+
+
+def run(folder, name, text, outputs=()):
+    return finish(folder, name, start(folder, name, text), outputs)
+
+
+def measure_units(folder, header):
+    text = run(folder, "unit_spread", unit_deck(header))
+    capacitances = printed_values(text, [f"cap{index}" for index in range(UNIT_COUNT)])
+    return unit_spread(list(capacitances.values()))
+
+
+def measure_offsets(folder, header, netlist, kit, threshold):
+    run(folder, "offset_spread", offset_deck(header, netlist, kit), ["offset_spread.dat"])
+    table = read_table(folder / "offset_spread.dat")
+    return spread(offsets_mv(table, ramp_inputs(), OFFSET_COUNT, threshold))
+
+
+def measure_noise(folder, header, netlist, kit, settings):
+    includes = [f".include {header}", f".include {netlist}", f".include {kit}"]
+    deck = noise_deck(NOISE_BENCH.read_text(), includes, corner_tail(settings))
+    text = run(folder, "comparator_noise", deck)
+    if re.search(r"Using KLU", text):
+        raise ParamsError("comparator_noise: ran on KLU, which breaks .noise")
+    return printed_values(text, ["noise_mv"])["noise_mv"]
+
+
+def measure(nominal):
+    """Every model parameter at the corner in the environment, as a dict of floats."""
+    settings = environment()
+    folder = pathlib.Path(settings["dir"]).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    header = pathlib.Path(settings["header"]).resolve()
+    netlist = pathlib.Path(settings["netlist"]).resolve()
+
+    # Copy the kit cells that the netlist lacks
+    library = (pathlib.Path(settings["pdk_root"]) / KIT_LIBRARY).read_text()
+    defined = netlist.read_text().lower()
+    needed = [cell for cell in KIT_CELLS if f".subckt {cell} " not in defined]
+    kit = folder / "kit_cells.spice"
+    kit.write_text(kit_subcircuits(library, needed) if needed else "* kit cells\n")
+
+    # Start the line steps, the longest run, beside the others
+    print(f"line_steps: {len(step_schedule())} slots through the core", flush=True)
+    lines_run = start(folder, "line_steps", line_deck(header, netlist, kit))
+    params = {"vref": settings["vref"], "vcm": settings["vcm"]}
+    try:
+        if nominal:
+            # A nominal model has no mismatch, and a transient carries no device noise.
+            print(f"unit_spread: {UNIT_COUNT} units, nominal", flush=True)
+            unit_ff, _, count = measure_units(folder, header)
+            params.update(unit_ff=unit_ff, unit_sigma=0.0, unit_count=float(count),
+                          offset_sigma_mv=0.0, offset_mean_mv=0.0, offset_count=0.0,
+                          noise_mv=0.0)
+        else:
+            spread_header = folder / "header_mismatch.spice"
+            spread_header.write_text(mismatch_header(header.read_text(), SEED))
+            print(f"unit_spread: {UNIT_COUNT} units with mismatch, seed {SEED}", flush=True)
+            unit_ff, sigma, count = measure_units(folder, spread_header)
+            params.update(unit_ff=unit_ff, unit_sigma=sigma, unit_count=float(count))
+
+            print(f"offset_spread: {OFFSET_COUNT} comparators with mismatch, "
+                  f"{len(ramp_inputs())} clock periods", flush=True)
+            mean, sigma, count = measure_offsets(folder, spread_header, netlist, kit,
+                                                 settings["vdd"] / 2)
+            params.update(offset_sigma_mv=sigma, offset_mean_mv=mean, offset_count=float(count))
+
+            print("comparator_noise: .noise estimate", flush=True)
+            params["noise_mv"] = measure_noise(folder, header, netlist, kit, settings)
+
+        print("line_steps: waiting", flush=True)
+        finish(folder, "line_steps", lines_run, ["line_steps.dat"])
+    finally:
+        if lines_run.poll() is None:
+            lines_run.kill()
+            lines_run.wait()
+
+    # Turn the steps into weights
+    table = read_table(folder / "line_steps.dat")
+    plates = {half: column(table, f"v(top_{half})") for half in HALVES}
+    steps, drift = line_steps(column(table, "time"), plates, step_schedule())
+    print("line_steps: drift with no line moving " +
+          ", ".join(f"{half} {1e6 * drift[half]:.3f} uV" for half in HALVES), flush=True)
+    for half in HALVES:
+        params.update(half_parameters(half, steps, settings["vref"], settings["vcm"], unit_ff))
+    check_bounds(params, nominal)
+    return params
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Model parameters from block simulations")
+    parser.add_argument("--nominal", action="store_true",
+                        help="only what a model without mismatch needs")
+    parser.add_argument("--out", help="parameter file (default $SIGNOFF_DIR/model_params.txt)")
+    args = parser.parse_args()
+    try:
+        params = measure(args.nominal)
+        out = pathlib.Path(args.out) if args.out else \
+            pathlib.Path(os.environ["SIGNOFF_DIR"]) / "model_params.txt"
+        out.write_text("".join(f"{name} {value:.9g}\n" for name, value in params.items()))
+    except (ParamsError, OSError) as error:
+        print(f"params: {error}", file=sys.stderr)
+        return 1
+
+    mode = "nominal" if args.nominal else "with mismatch"
+    print(f"model parameters at {os.environ['SIGNOFF_CORNER']} ({mode}), written to {out}")
+    for name, value in params.items():
+        print(f"{name} = {value:.9g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,498 @@
+"""Tests of the model parameter extraction"""
+
+import math
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "model"))
+import params  # noqa: E402
+from params import ParamsError  # noqa: E402
+
+UNIT_FF = 9.245
+NOMINAL_MAIN = [256, 128, 64, 32, 16, 8, 4, 2, 1, 1]
+NOMINAL_BITS = [32, 16, 8, 4, 2, 1]
+
+
+def half_steps(half, main=NOMINAL_MAIN, bits=None, term=1.0, alpha=0.2, gain=1.7e-3,
+               vref=1.2, vcm=0.6):
+    """Top-plate steps of one half's lines for given weights, in the controller's swings."""
+    bits = bits or {cdac: NOMINAL_BITS for cdac in params.CDACS}
+    cdac_unit = alpha * sum(main[:9]) / 511 * gain
+    steps = {}
+    for line in params.step_lines(half):
+        move = params.swing(line.swing, vref, vcm)
+        if line.group == "main":
+            weight = main[params.MAIN_LINES.index(line.key)] * gain
+        elif line.group == "cdac":
+            cdac, bit = line.key
+            weight = bits[cdac][params.CDAC_BITS.index(bit)] * cdac_unit
+        else:
+            weight = term * cdac_unit
+        steps[line.port] = weight * move
+    return steps
+
+
+# log check
+
+def test_clean_log_passes():
+    params.check_log("Circuit: * deck\nNo. of Data Rows : 120\nnoise_mv = 0.12\n")
+
+
+@pytest.mark.parametrize("line", [
+    "Warning: singular matrix:  check node xcore.top_p",
+    "Starting Transient op",
+    " meas tran tint trig v(ck) val=0.9 rise=1 targ v(xdut.setp) val=0.4 rise=1 failed!",
+    "Error: measure  tx  when(WHEN) : out of interval",
+    "Warning from checkvalid: vector tint is not available or has zero length.",
+    "Timestep too small; time = 1e-07",
+    "Error on line 12 : unknown subckt: xu0 a b nosuch",
+])
+def test_log_faults_raise(line):
+    with pytest.raises(ParamsError):
+        params.check_log(f"Circuit: * deck\n{line}\nnoise_mv = 0.12\n")
+
+
+@pytest.mark.parametrize("text", ["", "  \n\n"])
+def test_empty_log_raises(text):
+    with pytest.raises(ParamsError):
+        params.check_log(text)
+
+
+def test_printed_values_take_the_last():
+    text = "cap0 = 1e-15\ncap1 = 2.5e-15\ncap0 = 3e-15\n"
+    assert params.printed_values(text, ["cap0", "cap1"]) == {"cap0": 3e-15, "cap1": 2.5e-15}
+
+
+@pytest.mark.parametrize("text", ["cap1 = 1e-15\n", "cap0 = nan\n", "cap0 = 1.2.3\n",
+                                  "cap0 = inf\n", "cap0 =\n"])
+def test_printed_values_refuse_missing_or_garbled(text):
+    with pytest.raises(ParamsError):
+        params.printed_values(text, ["cap0"])
+
+
+def test_read_table(tmp_path):
+    path = tmp_path / "t.dat"
+    path.write_text(" time v(a)\n 0 1\n 1e-9 2\n 2e-9 3\n")
+    table = params.read_table(path)
+    assert list(table) == ["time", "v(a)"]
+    assert params.value_at(table["time"], table["v(a)"], 1.5e-9) == pytest.approx(2.5)
+
+
+@pytest.mark.parametrize("text", ["", " time v(a)\n 0 1\n", " time v(a)\n 0 1\n 1 2 3\n 2 3\n",
+                                  " time v(a)\n 0 1\n 1 x\n 2 3\n",
+                                  " time v(a)\n 0 1\n 2 2\n 1 3\n",
+                                  " time v(a)\n 0 1\n 1 nan\n 2 3\n"])
+def test_read_table_refuses_garbled(tmp_path, text):
+    path = tmp_path / "t.dat"
+    path.write_text(text)
+    with pytest.raises(ParamsError):
+        params.read_table(path)
+
+
+def test_read_table_refuses_missing_file(tmp_path):
+    with pytest.raises(ParamsError):
+        params.read_table(tmp_path / "none.dat")
+
+
+def test_value_outside_the_run_raises():
+    with pytest.raises(ParamsError):
+        params.value_at([0, 1e-9], [0, 1], 2e-9)
+
+
+# spreads
+
+def test_spread_known_sample():
+    mean, sigma, count = params.spread([1.0, 2.0, 3.0, 4.0])
+    assert mean == pytest.approx(2.5)
+    assert sigma == pytest.approx(math.sqrt(5 / 3))
+    assert count == 4
+
+
+def test_unit_spread_in_femtofarads_and_relative():
+    farads = [9.2e-15, 9.3e-15, 9.25e-15, 9.15e-15, 9.35e-15]
+    unit_ff, sigma, count = params.unit_spread(farads)
+    assert unit_ff == pytest.approx(9.25)
+    assert sigma == pytest.approx(np.std(farads, ddof=1) / 9.25e-15)
+    assert count == 5
+
+
+@pytest.mark.parametrize("values", [[], [1.0], [1.0, math.nan], [[1.0, 2.0]]])
+def test_spread_refuses_bad_input(values):
+    with pytest.raises(ParamsError):
+        params.spread(values)
+
+
+def test_unit_spread_refuses_negative_mean():
+    with pytest.raises(ParamsError):
+        params.unit_spread([-1e-15, -2e-15])
+
+
+# offset from a decision record
+
+def test_flip_point_midway():
+    inputs = np.arange(-3, 4) * 0.5e-3
+    assert params.flip_point(inputs, [0, 0, 0, 0, 1, 1, 1]) == pytest.approx(0.25e-3)
+    assert params.flip_point(inputs, [0, 1, 1, 1, 1, 1, 1]) == pytest.approx(-1.25e-3)
+
+
+@pytest.mark.parametrize("record", [[0] * 7, [1] * 7, [1, 1, 1, 0, 0, 0, 0],
+                                    [0, 0, 1, 0, 1, 1, 1], [0, 0, 2, 1, 1, 1, 1], [0, 1]])
+def test_flip_point_refuses_bad_records(record):
+    with pytest.raises(ParamsError):
+        params.flip_point(np.arange(-3, 4) * 0.5e-3, record)
+
+
+def test_flip_point_refuses_falling_inputs():
+    with pytest.raises(ParamsError):
+        params.flip_point([2e-3, 1e-3, 0.0], [0, 1, 1])
+
+
+def test_decisions_follow_comp_p():
+    record = params.decisions([0.0, 1.8, 1.8], [1.8, 0.0, 0.0], 0.9)
+    assert list(record) == [0, 1, 1]
+
+
+@pytest.mark.parametrize("high, low", [([1.8, 1.8], [1.8, 0.0]), ([0.0, 0.1], [0.2, 1.8]),
+                                       ([0.0], [1.8, 0.0]), ([math.nan], [1.8]), ([], [])])
+def test_decisions_refuse_outputs_that_agree(high, low):
+    with pytest.raises(ParamsError):
+        params.decisions(high, low, 0.9)
+
+
+def test_offsets_sign_follows_top_p_minus_top_n():
+    # Comparator 0 turns comp_p high only at +1 mV, comparator 1 already at -2 mV.
+    inputs = np.arange(-3, 4) * 1e-3
+    period = params.PERIOD_NS * 1e-9
+    time = np.arange(len(inputs) + 1) * period
+    table = {"time": time}
+    for index, flip in enumerate((1e-3, -2e-3)):
+        high = np.r_[0.0, np.where(inputs >= flip, 1.8, 0.0)]
+        table[f"v(dp{index})"] = high
+        table[f"v(dn{index})"] = 1.8 - high
+    offsets = params.offsets_mv(table, inputs, 2, 0.9)
+    assert offsets == pytest.approx([0.5, -2.5])
+
+
+def test_offsets_refuse_a_missing_comparator():
+    inputs = np.arange(-3, 4) * 1e-3
+    table = {"time": np.arange(len(inputs) + 1) * params.PERIOD_NS * 1e-9,
+             "v(dp0)": np.zeros(len(inputs) + 1), "v(dn0)": np.ones(len(inputs) + 1)}
+    with pytest.raises(ParamsError):
+        params.offsets_mv(table, inputs, 2, 0.5)
+
+
+# weights from steps
+
+def test_main_weights_scale_to_511():
+    gains = [2 * weight for weight in NOMINAL_MAIN]
+    gains[0] *= 1.01
+    weights = params.main_weights(gains)
+    total = 2 * (sum(NOMINAL_MAIN[:9]) + 0.01 * 256)
+    assert sum(weights[:9]) == pytest.approx(511)
+    assert weights[0] == pytest.approx(511 * 2 * 256 * 1.01 / total)
+    assert weights[-1] == pytest.approx(511 * 2 / total)
+
+
+def test_cdac_weights_show_swapped_bits():
+    bits = [16, 32, 8, 4, 2, 1]
+    weights, term = params.cdac_weights([0.5 * bit for bit in bits], 0.5)
+    assert weights == pytest.approx(bits)
+    assert term == pytest.approx(1)
+
+
+@pytest.mark.parametrize("gains", [[1, 2, 3], [0] * 10, [math.nan] + [1] * 9])
+def test_main_weights_refuse_bad_input(gains):
+    with pytest.raises(ParamsError):
+        params.main_weights(gains)
+
+
+def test_bridge_coupling_and_parasitic():
+    main = [weight * 1e-3 for weight in NOMINAL_MAIN]
+    bits = [bit * 0.2e-3 for bit in NOMINAL_BITS]
+    alpha = params.bridge_coupling(bits, main)
+    assert alpha == pytest.approx(0.2)
+    # alpha = 16 Cu / (64 Cu + 16 Cu + Cpx) = 0.2 puts 0 fF on the node
+    assert params.cdac_parasitic_ff(0.2, UNIT_FF) == pytest.approx(0, abs=1e-9)
+    assert params.cdac_parasitic_ff(16 / (80 + 10 / UNIT_FF), UNIT_FF) == pytest.approx(10)
+
+
+def test_top_parasitic_round_trip():
+    top_ff = 120.0
+    bridge = 16 * UNIT_FF
+    alphas = [bridge / (80 * UNIT_FF + extra) for extra in (5.0, 5.0, 10.0, 12.0)]
+    total = 512 * UNIT_FF + 4 * bridge + top_ff
+    effective = total - sum(bridge ** 2 / (bridge / alpha) for alpha in alphas)
+    gain = UNIT_FF / effective
+    assert params.top_parasitic_ff(gain, alphas, UNIT_FF) == pytest.approx(top_ff)
+    assert params.top_parasitic_ff(gain / 2, alphas, UNIT_FF) > top_ff + 4000
+
+
+@pytest.mark.parametrize("gain, alphas", [(0, [0.2]), (-1e-3, [0.2]), (1e-3, []),
+                                          (1e-3, [0.2, math.nan]), (math.inf, [0.2])])
+def test_top_parasitic_refuses_bad_input(gain, alphas):
+    with pytest.raises(ParamsError):
+        params.top_parasitic_ff(gain, alphas, UNIT_FF)
+
+
+def test_half_parameters_nominal():
+    result = params.half_parameters("p", half_steps("p"), 1.2, 0.6, UNIT_FF)
+    for line, weight in zip(params.MAIN_LINES, NOMINAL_MAIN):
+        assert result[f"w_p_{line}"] == pytest.approx(weight)
+    for cdac in params.CDACS:
+        for bit, weight in zip(params.CDAC_BITS, NOMINAL_BITS):
+            assert result[f"c_p_{cdac}_{bit}"] == pytest.approx(weight)
+        assert result[f"c_p_{cdac}_t"] == pytest.approx(1)
+        assert result[f"alpha_p_{cdac}"] == pytest.approx(0.2)
+
+
+def test_half_parameters_show_cdac8_bits_4_and_5_swapped():
+    bits = {cdac: NOMINAL_BITS for cdac in params.CDACS}
+    bits["8"] = [16, 32, 8, 4, 2, 1]
+    result = params.half_parameters("n", half_steps("n", bits=bits), 1.2, 0.6, UNIT_FF)
+    assert result["c_n_8_5"] == pytest.approx(16)
+    assert result["c_n_8_4"] == pytest.approx(32)
+    assert result["c_n_7_5"] == pytest.approx(32)
+
+
+def test_half_parameters_account_for_the_terminating_swing():
+    # A terminating unit of 1 moves half as far as a bit, so its raw step is half a bit 0's.
+    steps = half_steps("p", term=1.0)
+    assert steps["ctu_p3"] == pytest.approx(steps["cd_p18"] / 2)
+    result = params.half_parameters("p", half_steps("p", term=1.25), 1.2, 0.6, UNIT_FF)
+    assert result["c_p_8_t"] == pytest.approx(1.25)
+
+
+def test_half_parameters_follow_the_bit_5_sign():
+    # Bit 5 idles at Vref (code 32), so its step is negative, yet its weight is positive.
+    steps = half_steps("p")
+    assert steps["cd_p23"] < 0 < steps["cd_p22"]
+    result = params.half_parameters("p", steps, 1.2, 0.6, UNIT_FF)
+    assert result["c_p_8_5"] == pytest.approx(32)
+    for port in ("cd_p23", "cd_p18"):
+        flipped = dict(steps, **{port: -steps[port]})
+        with pytest.raises(ParamsError):
+            params.check_bounds(params.half_parameters("p", flipped, 1.2, 0.6, UNIT_FF), True)
+
+
+def test_half_parameters_refuse_a_missing_line():
+    steps = half_steps("p")
+    del steps["ctu_p0"]
+    with pytest.raises(ParamsError):
+        params.half_parameters("p", steps, 1.2, 0.6, UNIT_FF)
+
+
+def test_top_parasitic_from_steps():
+    top_ff = 100.0
+    bridge = 16 * UNIT_FF
+    alpha = bridge / (80 * UNIT_FF)
+    effective = 512 * UNIT_FF + 4 * bridge + top_ff - 4 * bridge * alpha
+    result = params.half_parameters("p", half_steps("p", alpha=alpha, gain=UNIT_FF / effective),
+                                    1.2, 0.6, UNIT_FF)
+    assert result["top_p_ff"] == pytest.approx(top_ff)
+    assert result["xpar_p_8_ff"] == pytest.approx(0, abs=1e-9)
+
+
+def test_line_steps_take_off_the_drift():
+    schedule = params.step_schedule()
+    slot = params.SLOT_NS * 1e-9
+    before = params.BEFORE_NS * 1e-9
+    after = params.AFTER_NS * 1e-9
+    expected = {**half_steps("p"), **half_steps("n")}
+    drift = {"p": 20e-6, "n": -5e-6}
+    time = []
+    plates = {"p": [], "n": []}
+    level = {"p": 0.6, "n": 0.6}
+    for index, line in enumerate(schedule):
+        start = index * slot
+        time += [start, start + before, start + before + 1e-9, start + after]
+        for half in params.HALVES:
+            step = expected[line.port] if line and line.half == half else 0.0
+            plates[half] += [0.6, level[half], level[half] + step, level[half] + step
+                             + drift[half]]
+    steps, found = params.line_steps(time, plates, schedule)
+    assert found["p"] == pytest.approx(20e-6)
+    assert found["n"] == pytest.approx(-5e-6)
+    for port, step in expected.items():
+        assert steps[port] == pytest.approx(step, abs=1e-12)
+
+
+def test_line_steps_refuse_a_schedule_without_a_quiet_slot():
+    schedule = [line for line in params.step_schedule() if line]
+    time = [0, len(schedule) * params.SLOT_NS * 1e-9]
+    with pytest.raises(ParamsError):
+        params.line_steps(time, {"p": [0.6, 0.6], "n": [0.6, 0.6]}, schedule)
+
+
+def test_step_lines_map_the_controller_bits():
+    lines = {line.port: line for line in params.step_lines("p")}
+    assert lines["up_p9"].key == "8" and lines["up_p0"].key == "d"
+    assert lines["cd_p23"].key == ("8", 5) and lines["cd_p23"].idle == 0
+    assert lines["cd_p18"].key == ("8", 0) and lines["cd_p18"].idle == 1
+    assert lines["cd_p0"].key == ("5", 0)
+    assert lines["ctu_p3"].key == "8" and lines["ctu_p0"].key == "5"
+    assert len(lines) == 38
+
+
+# bounds
+
+def good_parameters():
+    result = {"unit_sigma": 0.002, "offset_sigma_mv": 2.0}
+    result.update(params.half_parameters("p", half_steps("p"), 1.2, 0.6, UNIT_FF))
+    return result
+
+
+def test_bounds_pass_a_nominal_set():
+    params.check_bounds(good_parameters(), nominal=False)
+
+
+@pytest.mark.parametrize("name, value", [("w_p_3", -0.1), ("c_p_6_2", -0.01), ("alpha_p_7", 0.6),
+                                         ("alpha_p_5", 0.04), ("top_p_ff", math.nan),
+                                         ("unit_sigma", 0.0), ("offset_sigma_mv", 0.0)])
+def test_bounds_catch_gross_faults(name, value):
+    result = good_parameters()
+    result[name] = value
+    with pytest.raises(ParamsError):
+        params.check_bounds(result, nominal=False)
+
+
+def test_bounds_allow_zero_spread_in_nominal_mode():
+    result = good_parameters()
+    result.update(unit_sigma=0.0, offset_sigma_mv=0.0)
+    params.check_bounds(result, nominal=True)
+
+
+# decks
+
+def test_fill_requires_every_field():
+    assert params.fill("a @X@ b", X=1) == "a 1 b"
+    with pytest.raises(ParamsError):
+        params.fill("a @X@ @Y@", X=1)
+    with pytest.raises(ParamsError):
+        params.fill("a @X@", X=1, Y=2)
+
+
+HEADER = """* tt
+.param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
+.include /kit/models.spice
+.option seed=1 reltol=1e-5 chgtol=1e-15
+.temp 27
+"""
+
+
+def test_mismatch_header_switches_on_and_seeds():
+    text = params.mismatch_header(HEADER, 77)
+    assert ".param MC_MM_SWITCH=1" in text
+    assert "MC_MM_SWITCH=0" not in text
+    assert ".param MC_PR_SWITCH=0" in text
+    assert ".option reltol=1e-5 chgtol=1e-15" in text
+    assert text.count("seed=") == 1 and ".option seed=77" in text
+    assert text.index(".option seed=77") < text.index(".include")
+
+
+@pytest.mark.parametrize("text", [HEADER.replace("MC_MM_SWITCH=0", "MC_MM_SWITCH=1"),
+                                  HEADER + ".param MC_MM_SWITCH=0\n"])
+def test_mismatch_header_refuses_an_unknown_header(text):
+    with pytest.raises(ParamsError):
+        params.mismatch_header(text, 1)
+
+
+BENCH = """* comparator input-referred noise estimate
+.include ../cells/comparator.spice
+.param vdd=1.8 vref=1.2 vcm=0.6
+Xdut inp inn ck outp outn vddc 0 comparator
+.control
+tran 0.2n 800n
+.endc
+.end
+"""
+
+
+def test_noise_deck_drops_the_cell_and_restates_the_corner():
+    deck = params.noise_deck(BENCH, [".include /run/header.spice"], ".param vdd=1.62")
+    lines = deck.split("\n")
+    assert lines[0] == "* comparator input-referred noise estimate"
+    assert lines[1] == ".include /run/header.spice"
+    assert "comparator.spice" not in deck
+    assert lines[lines.index(".control") + 1] == "set num_threads=1"
+    assert lines.index(".param vdd=1.62") > lines.index(".param vdd=1.8 vref=1.2 vcm=0.6")
+    assert lines.index(".param vdd=1.62") < lines.index(".end")
+
+
+@pytest.mark.parametrize("bench", [BENCH.replace(".include ../cells/comparator.spice\n", ""),
+                                   BENCH.replace(".end\n", ""), BENCH.replace(".control\n", "")])
+def test_noise_deck_refuses_a_changed_bench(bench):
+    with pytest.raises(ParamsError):
+        params.noise_deck(bench, [], "")
+
+
+def test_kit_subcircuits_copy_only_the_named():
+    library = (".subckt cell_a A Y\nX0 A Y n\n.ends\n\n.subckt cell_b A Y\nX0 Y A n\n.ends\n")
+    text = params.kit_subcircuits(library, ["cell_b"])
+    assert ".subckt cell_b A Y" in text and "cell_a" not in text
+    with pytest.raises(ParamsError):
+        params.kit_subcircuits(library, ["cell_c"])
+
+
+def test_ramp_inputs_cover_the_range():
+    inputs = params.ramp_inputs()
+    assert inputs[0] == pytest.approx(-params.RAMP_MV * 1e-3)
+    assert inputs[-1] == pytest.approx(params.RAMP_MV * 1e-3)
+    assert np.diff(inputs) == pytest.approx(params.RAMP_STEP_MV * 1e-3)
+
+
+def deck_sources(deck):
+    sources = {}
+    for line in deck.split("\n"):
+        if line.startswith("vl_"):
+            name, _, _, source = line.split(" ", 3)
+            sources[name[3:]] = source
+    return sources
+
+
+def test_line_deck_drives_every_port_from_its_idle_level():
+    deck = params.line_deck("/run/header.spice", "/run/cells.spice", "/run/kit.spice")
+    sources = deck_sources(deck.replace("\n+ ", " "))
+    assert set(sources) == set(params.gen_core.control_ports())
+    assert sources["trk"] == "dc 0" and sources["cmpclk"] == "dc 0" and sources["dn_p9"] == "dc 0"
+    assert sources["pre"].startswith("pwl(0 {vdd} ")
+    assert sources["cd_p23"].startswith("pwl(0 0 ")
+    assert sources["cd_p22"].startswith("pwl(0 {vdd} ")
+    assert sources["up_n0"].startswith("pwl(0 0 ")
+    assert sources["ctu_n3"].startswith("pwl(0 0 ")
+    assert deck.count("rl_") == len(sources)
+
+
+def test_line_deck_moves_each_line_in_its_own_slot():
+    deck = params.line_deck("/run/header.spice", "/run/cells.spice", "/run/kit.spice")
+    sources = deck_sources(deck)
+    schedule = params.step_schedule()
+    slot = [line.port if line else None for line in schedule].index("cd_p22")
+    edge = slot * params.SLOT_NS + params.EDGE_NS
+    assert f" {edge:.6g}n {{vdd}} {edge + params.RISE_NS:.6g}n 0 " in sources["cd_p22"]
+
+
+def test_line_deck_instance_follows_the_core_ports():
+    deck = params.line_deck("/run/header.spice", "/run/cells.spice", "/run/kit.spice")
+    start = deck.index("\nxcore ")
+    instance = deck[start:deck.index("daecal_core", start)].replace("\n+", " ").split()[1:]
+    ports = params.gen_core.core_ports()
+    assert len(instance) == len(ports)
+    assert instance[-5:] == ["avdd", "avref", "avcm", "dvdd", "0"]
+    assert instance[ports.index("cd_p23")] == "cd_p23"
+
+
+def test_offset_deck_ramps_about_vcm():
+    deck = params.offset_deck("/run/header.spice", "/run/cells.spice", "/run/kit.spice")
+    assert deck.count(" comparator\n") == params.OFFSET_COUNT
+    assert deck.count("sky130_fd_sc_hd__buf_1") == 2 * params.OFFSET_COUNT
+    ramp = deck[deck.index("vrampp inp 0 pwl("):].split(")")[0]
+    assert ramp.startswith("vrampp inp 0 pwl(0 {vcm-0.0075} 1500.03n {vcm-0.0075} 1502.03n "
+                           "{vcm-0.00725}")
+    assert ramp.endswith("{vcm+0.0075}")
+    ramp = deck[deck.index("vrampn inn 0 pwl("):].split(")")[0]
+    assert ramp.startswith("vrampn inn 0 pwl(0 {vcm+0.0075}")
+    assert ramp.endswith("{vcm-0.0075}")
