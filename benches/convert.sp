@@ -22,6 +22,7 @@
 * The nodes are not named after the parameters, because ngspice replaces such names
 * on long instance lines.
 vvdd avdd 0 {vdd}
+vvdc acmp 0 {vdd}
 vvdl dvdd 0 {vdd}
 
 * Vref and Vcm from an on-chip reference of 1 kOhm output impedance, with the 100 pF that the
@@ -61,7 +62,7 @@ xcore vinp vinn top_p top_n c8_p c8_n trk pre cmpclk up_p9 up_p8 up_p7 up_p6 up_
 + cd_n23 cd_n22 cd_n21 cd_n20 cd_n19 cd_n18 cd_n17 cd_n16 cd_n15 cd_n14 cd_n13 cd_n12 cd_n11
 + cd_n10 cd_n9 cd_n8 cd_n7 cd_n6 cd_n5 cd_n4 cd_n3 cd_n2 cd_n1 cd_n0 ctu_p3 ctu_p2 ctu_p1 ctu_p0
 + ctd_p3 ctd_p2 ctd_p1 ctd_p0 ctu_n3 ctu_n2 ctu_n1 ctu_n0 ctd_n3 ctd_n2 ctd_n1 ctd_n0 comp_p
-+ comp_n avdd avref avcm dvdd 0 daecal_core
++ comp_n avdd acmp avref avcm dvdd 0 daecal_core
 xmsb_p top_p c8_p sky130_fd_pr__cap_mim_m3_1 w=4.06 l=4.06
 xmsb_n top_n c8_n sky130_fd_pr__cap_mim_m3_1 w=4.06 l=4.06
 
@@ -70,7 +71,7 @@ set wr_singlescale
 set wr_vecnames
 save v(clk_a) v(pre) v(tmode_a) v(valid) v(caldone) v(testout) v(vinp) v(vinn) v(top_p) v(top_n) v(cmpclk) v(comp_p)
 + v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
-+ v(avdd) v(avref) v(avcm) i(vvdd) i(vvref) i(vvcm)
++ v(avdd) v(avref) v(avcm) i(vvdd) i(vvdc) i(vvref) i(vvcm)
 echo "convert: calibrating, shifting the codes and converting"
 * The longest step, 50 ns, falls only in quiet stretches; every edge is stepped by the tolerances.
 tran 2n $&tstop 0 50n
@@ -85,12 +86,13 @@ let vdd = v(avdd)
 let vref = v(avref)
 let vcm = v(avcm)
 let ivdd = -i(vvdd)
+let ivdc = -i(vvdc)
 let ivref = -i(vvref)
 let ivcm = -i(vvcm)
 let cmpclk = v(cmpclk)
 let compp = v(comp_p)
 let testout = v(testout)
-wrdata convert.dat clk pre caldone tmode testout valid vd topd topp topn cmpclk compp vdd ivdd vref ivref vcm ivcm
+wrdata convert.dat clk pre caldone tmode testout valid vd topd topp topn cmpclk compp vdd ivdd ivdc vref ivref vcm ivcm
 + d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
 .endc
 .end

@@ -25,7 +25,7 @@ def figures(folder):
     measure.check_log(log.read_text(errors="replace"))
     table = measure.read_table(folder / "convert.dat")
     needed = ["clk", "pre", "caldone", "tmode", "valid", "vd", "topd", "topp", "topn", "cmpclk", "compp",
-              "vdd", "ivdd",
+              "vdd", "ivdd", "ivdc",
               "vref", "ivref", "vcm", "ivcm", *BITS]
     if missing := [name for name in needed if name not in table]:
         raise measure.MeasureError(f"convert.dat lacks {', '.join(missing)}")
@@ -105,10 +105,14 @@ def figures(folder):
 
     # supply, Vref and Vcm power over the eight conversions
     spacing = (finished[INPUTS - 1] - finished[0]) / (INPUTS - 1)
-    rails = [(table[name], table["i" + name]) for name in ("vdd", "vref", "vcm")]
-    out["power_uw"] = 1e6 * measure.average_power(time, rails, finished[0] - spacing, finished[INPUTS - 1])
-    for name, rail in zip(("vdd", "vref", "vcm"), rails):
-        out[f"power_{name}_uw"] = 1e6 * measure.average_power(time, [rail], finished[0] - spacing, finished[INPUTS - 1])
+    # The comparator has a supply of its own (ivdc) at the vdd voltage
+    blocks = {"switches": ("vdd", "ivdd"), "comparator": ("vdd", "ivdc"), "vref": ("vref", "ivref"),
+              "vcm": ("vcm", "ivcm")}
+    window = (finished[0] - spacing, finished[INPUTS - 1])
+    rails = {name: (table[volts], table[amps]) for name, (volts, amps) in blocks.items()}
+    out["power_uw"] = 1e6 * measure.average_power(time, list(rails.values()), *window)
+    for name, rail in rails.items():
+        out[f"power_{name}_uw"] = 1e6 * measure.average_power(time, [rail], *window)
     return out
 
 

@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before any design work, and again later by reading the plan against the
 specification. Each finding below gives its failing case, its severity, the fix taken or the reason
-for none, and the test or run that covers it. A test marked *later* comes with the part it guards
-(model, logic bench, planted faults) and stands in ``signoff/pending`` until then.
+for none, and the test or run that covers it. The benches named are those of ``signoff/daecal.toml``
+unless another configuration is named.
 
 .. list-table::
    :header-rows: 1
@@ -20,30 +20,35 @@ for none, and the test or run that covers it. A test marked *later* comes with t
        C8 code at 63 and left up to 2.2 LSB.
      - serious
      - Offset nulled on the other half's CDAC8 and held through the searches.
-     - ``residual_mismatch`` (convert, 5 samples). *Later:* logic-bench case with +-12 mV offset and C8
-       +-2 %, and the model's count of searches that end at 0 or 63.
+     - ``residual_mismatch`` (convert, 5 samples); the logic bench's cases with +-12 mV offset and C8
+       +-2 % on each half; the model bench's count of searches that end at 0 or 63
+       (``saturated_searches``, 200 draws a corner).
    * - R2
      - Monotonic switching moved the comparator common mode to 0.07 V, so offset and noise differed
        between calibration and conversion.
      - serious
      - Merged-capacitor (Vcm-based) switching.
-     - ``comparator_noise`` at Vcm, ``linearity*`` rows (convert). *Later:* ``sndr``.
+     - ``comparator_noise`` at Vcm, ``linearity*`` rows (convert), ``sndr`` (model).
    * - R3
      - With one half moving per decision, differences between the halves' weights gave missing codes.
      - serious
      - Both halves move every decision; the 1.5 % MIM is on C8 of both halves.
-     - *Later:* model DNL at codes 255/256, 511/512 and 767/768, and ``model_agreement``.
+     - The model bench's DNL and INL over all codes after calibration (``dnl_after_lsb``, a ramp of 16
+       samples a code at each corner), and ``model_agreement``.
    * - R4
      - Calibration-search noise was missing from the SNDR budget.
      - serious
      - Full-swing measurement, majorities of three on the last two decisions, 0.3 mV noise budget.
-     - ``tests/rtl/tb_sar_ctrl.sv`` counts the calibration cycles. *Later:* ``sndr`` with a noisy
-       calibration, ``calibration_cycles``.
+     - ``sndr`` (200 draws, each calibrated with comparator noise), ``calibration_cycles`` (logic
+       bench); ``scripts/noise_study.py`` at 0.3 and 0.5 mV with and without the majorities, run once
+       outside CI (datasheet).
    * - R5
      - The residual at the end of a search showed only quantisation, not the stored code.
      - serious
      - Check phase replays each conversion move with the stored codes applied.
-     - ``residual``, ``residual_mismatch`` (convert). *Later:* planted fault applying the full code.
+     - ``residual``, ``residual_mismatch`` (convert). A patch applying the full code in conversion
+       (``moved()`` without the halving), applied once to a copy outside CI, failed the logic bench's
+       check-phase residual at 3.9 LSB.
    * - R6
      - The CI run had no time budget.
      - serious
@@ -72,7 +77,8 @@ for none, and the test or run that covers it. A test marked *later* comes with t
      - Test mode in mid-conversion or mid-calibration corrupted a result.
      - minor
      - Test mode honoured only after ``cal_done``, aborts a conversion, fresh track on exit.
-     - ``tests/rtl/tb_sar_ctrl.sv`` cases. *Later:* logic bench.
+     - The logic bench's cases: test mode at decision 5 and during a search, a forced pattern read
+       back, and reset in mid-calibration.
    * - R11
      - CT was undercounted, so the full scale was smaller than stated.
      - minor
@@ -84,8 +90,8 @@ for none, and the test or run that covers it. A test marked *later* comes with t
      - CDAC8 bits 4 and 5 swapped. No single slip that only raises the comparator's noise failed
        ``comparator_noise``, so the comparator fault crosses the pair's second fingers onto the
        other input, which cancels the pair's gain.
-     - ``faults`` check of ``signoff/daecal.toml`` (comparator fault). *Later:* the CDAC8 fault,
-       which comes with the model.
+     - ``faults`` check: the comparator fault fails ``comparator_noise``, and the CDAC8 fault fails
+       ``sndr`` through the model's weights, measured through the core.
    * - S1
      - Conversion applies (c - 32)/2, but the CDAC has no half unit, so odd codes left up to 0.6 LSB at
        C8's transition.
@@ -116,28 +122,35 @@ for none, and the test or run that covers it. A test marked *later* comes with t
      - serious
      - The spread decks load the corner's mismatch section with fixed seeds, print both spreads,
        and fail when either is zero.
-     - *Later:* the model bench's printed spreads, and the CDAC8 bit-swap fault failing ``sndr``.
+     - The model bench prints ``unit_sigma_pct`` and ``offset_sigma_mv`` beside ``sndr_db`` and fails
+       when either is zero; the CDAC8 bit-swap fault fails ``sndr``.
    * - T3
      - A model drawing its offset from the 3 mV spread sits about 1.5 LSB away from transistor runs
        that have no mismatch, so half of the eight inputs differ by two codes.
      - serious
      - In the convert bench the model takes that run's own values: nominal units, zero random
        offset, the forced codes.
-     - *Later:* ``model_agreement`` at every corner.
+     - ``model_agreement`` at every corner.
    * - T4
      - One CDAC step moves the loaded top plate by about 0.39 mV, so the null range is about
        +-12 mV, not 14 mV, and a +12 mV offset saturates the null.
      - minor
-     - The null range is stated from the extracted top plate with the comparator load.
-     - *Later:* the logic-bench case at +12 mV, checked against its expected saturated code.
+     - The logic bench takes the null range from the model's measured top plate. On the extracted
+       array with the comparator load, +-12 mV needs null codes 61 and 4 (level 60.7 and 3.5), so the
+       null does not saturate at 12 mV.
+     - The logic bench's cases at +-12 mV, each null checked against the code expected from the
+       model, and against the saturated code where the null level lies outside the range.
    * - T5
      - C8 is matched to the corrected sum below it, which carries up to seven inherited search
        steps, so a 2 % MSB error can saturate CDAC8 on adverse draws.
      - minor
-     - The range budget counts the inherited steps; a seventh bit on CDAC8 and CDAC7 if the case
-       saturates.
-     - *Later:* the logic-bench case with C8 2 % large and adverse lower errors, and the model's
-       count of searches that end at 0 or 63.
+     - On the extracted array, adverse lower searches push C8's code down. With C8 2 % large the
+       codes are 59 and 48 and the residual 0.22 LSB. With C8 2 % small, CDAC8 saturates about 2.4
+       steps short on one half and the check phase reads 0.58 LSB, so a 2 % small MSB with adverse
+       searches needs a seventh bit. No seventh bit was added, because the specification's rows hold
+       C8 1.5 % large and the range of CDAC8 alone (``cdac_range``, 6.2 units) meets its limit.
+     - The logic bench's cases with C8 2 % large (checked) and 2 % small (a listed miss,
+       ``listed_misses``); ``saturated_searches`` of the model bench.
    * - T6
      - Read literally, the plan raised CDAC8 with a code above 32 when C8 rose, which doubles the
        error instead of cancelling it.
@@ -168,3 +181,12 @@ for none, and the test or run that covers it. A test marked *later* comes with t
      - The convert bench feeds both through 1 kOhm with 100 pF at each pin, which the README
        states as the converter's requirement on its reference.
      - Every row of the convert bench.
+   * - V1
+     - On the extracted array, C5, C6 and C7 come out 0.14 % to 0.36 % light against the sums below
+       them, and C8, matched to the corrected sum below it, needed about 7 of CDAC8's 32 steps
+       downwards before any error of its own, so C8 2 % small saturated CDAC8 at +-12 mV offset.
+     - serious
+     - C8 has 257 units, the added one in the array's ring, which centres CDAC8 about 2 steps below
+       the middle.
+     - The logic bench's +-12 mV cases with the parameters measured at tt
+       (``tests/cases/model_typical.txt``); ``lvs`` and ``drc`` of ``signoff/cap_array.toml``.

@@ -493,7 +493,7 @@ def line_deck(header, netlist, kit):
         sources.append(f"vl_{port} {port}_s 0 {source}")
         sources.append(f"rl_{port} {port}_s {port} {gen_core.LINE_OHMS}")
 
-    rails = {"vdd": "avdd", "vref": "avref", "vcm": "avcm", "vdl": "dvdd", "vss": "0"}
+    rails = {"vdd": "avdd", "vdc": "avdd", "vref": "avref", "vcm": "avcm", "vdl": "dvdd", "vss": "0"}
     nodes = [rails.get(port, port) for port in gen_core.core_ports()]
     instance = gen_core.wrap(nodes, "xcore")
     instance[-1] += " daecal_core"

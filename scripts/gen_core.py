@@ -35,7 +35,7 @@ def control_ports():
 
 def core_ports():
     return ["vinp", "vinn", "top_p", "top_n", "c8_p", "c8_n", *control_ports(), "comp_p", "comp_n",
-            "vdd", "vref", "vcm", "vdl", "vss"]
+            "vdd", "vdc", "vref", "vcm", "vdl", "vss"]
 
 
 def wrap(words, lead, width=96):
@@ -90,9 +90,9 @@ def core():
                 line = 23 - 6 * index - (5 - bit)
                 out.append(f"xcdd_{half}{cdac}_{bit} cd_{half}{line} cd{cdac}_{bit}_{half} vref vss cdac_driver")
 
-    out += ["", "* comparator, clocked and loaded by kit cells",
+    out += ["", "* comparator on a supply of its own, clocked and loaded by kit cells",
             "xclkbuf cmpclk vss vss vdl vdl cmp_clk_buf sky130_fd_sc_hd__clkbuf_2",
-            "xcmp top_p top_n cmp_clk_buf outp outn vdd vss comparator",
+            "xcmp top_p top_n cmp_clk_buf outp outn vdc vss comparator",
             "xloadp outp vss vss vdl vdl comp_p sky130_fd_sc_hd__buf_1",
             "xloadn outn vss vss vdl vdl comp_n sky130_fd_sc_hd__buf_1",
             ".ends daecal_core", ""]

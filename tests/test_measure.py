@@ -220,7 +220,7 @@ def synthetic_run(folder, replay_steps, codes, log="Initial Transient Solution\n
     codes = list(codes) + [4]
     rows, names = [], ["time", "clk", "pre", "caldone", "tmode", "valid", "vd", "topd", "topp", "topn",
                        "cmpclk", "compp",
-                       "vdd", "ivdd", "vref", "ivref", "vcm", "ivcm", *[f"d{b}" for b in range(9, -1, -1)]]
+                       "vdd", "ivdd", "ivdc", "vref", "ivref", "vcm", "ivcm", *[f"d{b}" for b in range(9, -1, -1)]]
     before = 0.0                                        # topd just before this cycle's edge
     releases = [10 + 2 * k for k in range(5)]           # replay releases at these cycles
     done, mode_end = 21, 30
@@ -259,7 +259,7 @@ def synthetic_run(folder, replay_steps, codes, log="Initial Transient Solution\n
         if swing and cycle == swing[0]:
             topp, topn = swing[1], swing[2]
         row = [t, 1.8 * (phase < 5), pre, 1.8 * (cycle >= done), 1.8 * (25 <= cycle < mode_end), valid,
-               vd, topd, topp, topn, 1.8 * (phase < 5), 1.8 * decided, 1.8, ivdd, 1.2, 1e-6, 0.6, 0.0, *bits]
+               vd, topd, topp, topn, 1.8 * (phase < 5), 1.8 * decided, 1.8, ivdd, 0.5e-6, 1.2, 1e-6, 0.6, 0.0, *bits]
         rows.append(row)
     if drop:
         index = names.index(drop)
@@ -280,8 +280,9 @@ def test_post_reads_known_run(tmp_path):
     assert [found[f"code{k}"] for k in range(1, 10)] == codes + [4]
     assert found["step_mv"] == pytest.approx(1e3 * (-1.19 - 0.85), rel=1e-6)
     assert found["top_rail_margin_mv"] == pytest.approx(600, abs=1e-6)
-    assert found["power_uw"] == pytest.approx(1.8 * 2 + 1.2 * 1, rel=1e-3)
-    assert found["power_vdd_uw"] == pytest.approx(1.8 * 2, rel=1e-3)
+    assert found["power_uw"] == pytest.approx(1.8 * 2 + 1.8 * 0.5 + 1.2 * 1, rel=1e-3)
+    assert found["power_switches_uw"] == pytest.approx(1.8 * 2, rel=1e-3)
+    assert found["power_comparator_uw"] == pytest.approx(1.8 * 0.5, rel=1e-3)
     assert found["power_vref_uw"] == pytest.approx(1.2 * 1, rel=1e-3)
     assert found["power_vcm_uw"] == pytest.approx(0.0, abs=1e-9)
     line = [128 + (877 - 128) * k / 7 for k in range(8)]
