@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all netlists convert test pytest signoff pending crossings clean
+.PHONY: all netlists convert test pytest signoff pending crossings datasheet noise-study clean
 
 all: convert
 
@@ -87,7 +87,27 @@ crossings: rtl layout model
 	  status=1; fi; \
 	date -u '+run on %Y-%m-%d' | tee build/crossings/date.log; exit $$status
 
-test: netlists rtl pytest rtl-test signoff
+# Datasheet plots from the model bench's runs at the three corners: those of the last `make
+# signoff` where they exist, else runs of their own
+DATASHEET_RUNS := build/signoff/daecal/spec/model
+DATASHEET_OWN := build/datasheet
+
+datasheet: SHELL := /bin/bash
+datasheet: rtl layout model
+	@runs=$(DATASHEET_RUNS); \
+	if ! ls $$runs/{tt,ss_cold,ff_hot}/sndr.txt >/dev/null 2>&1; then \
+	  runs=$(DATASHEET_OWN)/spec/model; echo "== model bench at tt, ss_cold and ff_hot into $$runs"; \
+	  $(SIGNOFF) sim signoff/daecal.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 3 \
+	    --out $(DATASHEET_OWN) > $(DATASHEET_OWN).log 2>&1 || true; \
+	fi; echo "== plots from $$runs"; $(PYTHON) scripts/datasheet_plots.py $$runs --out doc
+
+# Model SNDR at 0.3 and 0.5 mV of comparator noise, with and without the majorities of three,
+# at the parameters of the typical corner's model run; outside CI
+noise-study: model model-single
+	@test -f $(DATASHEET_RUNS)/tt/model_params.txt || { echo "no model run at tt in $(DATASHEET_RUNS): run make signoff first"; exit 1; }
+	$(PYTHON) scripts/noise_study.py $(DATASHEET_RUNS)/tt/model_params.txt | tee build/noise_study.md
+
+test: netlists rtl pytest rtl-test signoff datasheet
 
 clean:
 	rm -rf build
