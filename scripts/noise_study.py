@@ -6,6 +6,7 @@ built and with a copy in which the last two bits of every search take one decisi
 """
 
 import argparse
+import datetime
 import pathlib
 import sys
 
@@ -25,6 +26,9 @@ def main():
     arguments.out.mkdir(parents=True, exist_ok=True)
     values = run_model.read_params(arguments.params)
     amplitude = values["vref"] * 10 ** (run_model.AMPLITUDE_DBFS / 20)
+    today = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d")
+    print(f"Run: make noise-study on {today}, with the parameters of the model bench at tt")
+    print()
     print("| noise (mV) | decisions on the last two bits | SNDR, 5th percentile (dB) | median (dB) | saturated searches |")
     print("|---|---|---|---|---|")
     for noise in NOISES_MV:
