@@ -10,6 +10,7 @@ LIMITS := $(wildcard signoff/*.limits.toml)
 all: convert
 
 include rtl.mk
+include flow.mk
 include layout.mk
 
 # generated netlists

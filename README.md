@@ -57,9 +57,8 @@ to −1.17 V. Corners: tt (1.8 V, 27 °C), ss_cold (1.62 V, −40 °C, passives 
 A blank cell is a corner that the row does not run. Rows marked (own) are the project's; the others
 are the specification's. The codes at tt are 143, 239, 335, 432, 592, 688, 784 and 881 for the
 eight inputs of −0.861 to +0.864 V differential, each 16 codes away from a C5 transition, and 11
-for the ninth, −1.17 V, after a step of −2.03 V. SNDR, the model's agreement with the transistors
-and the controller's routed timing are not measured yet, because the model and the flow are not
-built.
+for the ninth, −1.17 V, after a step of −2.03 V. SNDR and the model's agreement with the
+transistors are not measured yet, because the model is not built.
 
 The block benches also ran once, outside CI, at the crossings of the supply, temperature and
 process ranges (slow and cold, fast and hot at 1.62 V, slow transistors with low passives, fast
@@ -125,6 +124,32 @@ error is C8, C7, C6 or C5 over the sum of everything below it, Cd included. Thes
 1.5 % MIM on C8, are what the calibration must absorb; the residual after calibration (first row of
 the results) shows that it does.
 
+### Flow
+
+`make flow` takes the controller, `rtl/sar_ctrl.sv` as it stands, through the stock
+OpenROAD-flow-scripts on sky130hd into `build/flow/`, from synthesis in Yosys to a routed block
+and its GDS. The flow repairs timing at a slow and a fast corner, the kit's Liberty
+`ss_n40C_1v60` and `ff_n40C_1v95`, which are the nearest to the converter's range of 1.62 to
+1.98 V and −40 to 85 °C. Both are taken at −40 °C, because the cells are slower cold than hot at
+1.60 V and faster cold than hot at 1.95 V. The routed block is then timed again in OpenROAD, one corner at a time, on the parasitics
+that the flow extracted and with a 5 % derate on early and late paths. The constraints
+(`flow/sar_ctrl.sdc`) let the comparator's decision arrive 350 ns after the rising edge and
+require the outputs of the falling edge within 50 ns of it, so that the analog drivers keep 664 ns
+of the low half to settle.
+
+The figures below are those of the routed controller from `signoff sim signoff/daecal.toml flow
+--corner tt` on 2026-12-22, which ran the flow afresh. The block is 209 um x 209 um and holds
+3201 cells, 212 of them registers, at 54 % utilisation. Violations count the detailed router's
+remaining DRC markers, antenna violations (gate pins) and max slew, capacitance and fanout
+violations (fanout at most 10) at the worse corner. The run took 12 minutes on 2 cores, most of
+it in detailed routing.
+
+| figure | slow | fast | limit |
+|---|---|---|---|
+| worst setup slack (ns) | 45.96 | 48.75 | at least 0 |
+| worst hold slack (ns) | 0.700 | 0.210 | at least 0 |
+| violations | 0 | 0 | 0 |
+
 ## Blocks
 
 | block | file | contents |
@@ -187,7 +212,8 @@ is aborted, and the first conversion after test mode starts with a fresh track.
 ## Using the project
 
 You need the SKY130 kit in `$PDK_ROOT` (sky130A), ngspice 45 with the Icarus d_cosim shim,
-Icarus Verilog, Magic, Netgen, KLayout, Python 3 with pytest, and `signoff`, the sign-off command installed on the
+Icarus Verilog, Magic, Netgen, KLayout, OpenROAD-flow-scripts in `$FLOW_HOME` with `openroad` and
+`yosys` on the path, Python 3 with pytest, and `signoff`, the sign-off command installed on the
 project's machines. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off;
 `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
@@ -200,11 +226,12 @@ project's machines. Only a last line of `SIGNOFF PASS` from `signoff run` is sig
 | `make layout-png` | redraws `doc/cap_array.png` from that GDS |
 | `signoff extract signoff/cap_array.toml`, then `python3 layout/extraction_table.py` | the array's extracted netlist, and its parasitics and ratio errors beside the schematic's |
 | `signoff sim signoff/daecal.toml BENCH --corner tt` | one bench at one corner while you work |
+| `make flow` | the controller through OpenROAD-flow-scripts into `build/flow/`, timed at the slow and fast corners (*Flow* above) |
 | `make crossings` | the block benches at the corner crossings and one convert run, outside CI (*Corner crossings*) |
 
 CI runs `.ci/run`, which checks the tools and calls `make test`; `make test` installs pytest from
 PyPI where it is missing, and ends by repeating any item that failed outside `signoff/pending`.
-On a clean clone with an empty HOME, `.ci/run` took 660 s (84 CPU minutes) on an 8-core development machine on 2026-12-22, and 725 s on the next commit, with the same figures, with that machine's ngspice 45 build. The two configurations run side by side: the eight convert runs of `signoff/daecal.toml` take about 11 minutes together, and `signoff/cap_array.toml` (DRC, LVS, extraction, its bench at three corners and the layout fault) under 30 s. The convert bench is allowed 60 minutes a run. The previous landing's CI run, on the schematic array, took 595 s.
+On a clean clone with an empty HOME, `.ci/run` took 660 s (84 CPU minutes) on an 8-core development machine on 2026-12-22, and 725 s on the next commit, with the same figures, with that machine's ngspice 45 build. The two configurations run side by side: the eight convert runs of `signoff/daecal.toml` take about 11 minutes together, and `signoff/cap_array.toml` (DRC, LVS, extraction, its bench at three corners and the layout fault) under 30 s. The convert bench is allowed 60 minutes a run. The previous landing's CI run, on the schematic array, took 595 s. These times predate the flow bench, which took 12 minutes on its own.
 
 ## Repository
 
@@ -219,3 +246,4 @@ On a clean clone with an empty HOME, `.ci/run` took 660 s (84 CPU minutes) on an
 | `doc/` | design review table, notes on design failures, the corner crossings and the array layout |
 | `scripts/` | netlist generators |
 | `layout/` | the capacitor array's Magic script, its PNG renderer and its extraction figures |
+| `flow/` | the controller's flow configuration, constraints and timing script, and the code that reads their reports |
