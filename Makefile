@@ -36,7 +36,7 @@ pytest:
 # and printed when all have ended, and the items that failed outside signoff/pending are printed
 # again last, so that the end of a long CI log names them.
 RUN_CONFIGS := $(filter-out $(LIMITS),$(CONFIGS))
-LIST_PENDING := echo "== open items (signoff/pending)"; grep -v '^[[:space:]]*\(\#\|$$\)' signoff/pending
+LIST_PENDING := echo "== open items (signoff/pending)"; grep -v '^[[:space:]]*\(\#\|$$\)' signoff/pending || echo "none"
 SIGNOFF_LOGS := $(patsubst signoff/%.toml,build/signoff_%.log,$(RUN_CONFIGS))
 
 signoff: SHELL := /bin/bash
