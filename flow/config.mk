@@ -40,4 +40,3 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(DAECAL_ROOT)/flow/post_cts.tcl
 export DAECAL_SDC = $(SDC_FILE)
 
-export NUM_CORES = 2

@@ -15,7 +15,9 @@ WORK = ROOT / "build" / "flow"
 RESULTS = WORK / "results" / "sky130hd" / "sar_ctrl" / "base"
 LOGS = WORK / "logs" / "sky130hd" / "sar_ctrl" / "base"
 TOOLS = ["make", "openroad", "yosys", "klayout"]
-CORES = "2"
+# Every core: the sign-off run starts the flow once the convert runs have ended, and detailed
+# routing then takes most of its time.
+CORES = str(os.cpu_count() or 2)
 
 
 class FlowError(Exception):

@@ -1,7 +1,7 @@
 # daecal
 
 daecal is a 10-bit, 50 kS/s fully differential SAR ADC hard IP for SKY130 (sky130A). It is the
-readout converter of low-power sensor chips and draws about 1.2 µW at typical (figure below). At power-up it
+readout converter of low-power sensor chips and draws about 1.1 µW at typical (figure below). At power-up it
 measures its four most significant capacitors against the capacitors below them (Lee-Hodges
 self-calibration) and stores one 6-bit code per capacitor and half. Each code drives a small
 calibration DAC (CDAC) that is coupled to the top plate through a bridge capacitor and moves with
@@ -26,48 +26,55 @@ conversion takes 14 cycles of the 700 kHz clock.
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone (`signoff run` on
-`signoff/daecal.toml` and `signoff/cap_array.toml`), on 2026-12-22. The capacitor array is the drawn
-layout, extracted by Magic (capacitance only), in every bench that holds it; the other blocks are
-schematics with junction areas. The whole-converter figures come from the `convert` bench: the controller in
-d_cosim (Icarus), every analog block as transistors, C8 of both halves made 1.5 % large, the codes
-shifted out and back in through test mode, eight DC inputs converted and then a ninth after a step
-to −1.17 V. Corners: tt (1.8 V, 27 °C), ss_cold (1.62 V, −40 °C, passives high), ff_hot (1.98 V,
-85 °C, passives low); mismatch is five fixed-seed samples at tt.
+The figures below come from one run of `.ci/run` on a clean clone with an empty HOME (`signoff
+run` on `signoff/daecal.toml` and `signoff/cap_array.toml`, both SIGNOFF PASS), on 2026-12-22 at
+commit @COMMIT@. The capacitor array is the drawn layout, extracted by Magic (capacitance only), in
+every bench that holds it; the other blocks are schematics with junction areas. The
+whole-converter figures come from the `convert` bench: the controller in d_cosim (Icarus), every
+analog block as transistors, C8 of both halves made 1.5 % large, the codes shifted out and back in
+through test mode, eight DC inputs converted and then a ninth after a step to −1.17 V. The SNDR
+comes from the model's 200 draws at each corner (*Model* below). Corners: tt (1.8 V, 27 °C),
+ss_cold (1.62 V, −40 °C, passives high), ff_hot (1.98 V, 85 °C, passives low); mismatch is five
+fixed-seed samples at tt. The datasheet (`doc/datasheet.md`) gives the rest: DNL and INL before
+and after calibration, offset, power by block, the SNDR distributions and the pins.
 
 | figure | tt | ss_cold | ff_hot | mismatch, worst of 5 | limit | bench |
 |---|---|---|---|---|---|---|
-| MSB residual after calibration (LSB) | 0.298 | 0.208 | 0.215 | 0.360 | 0.5 | convert |
-| INL of eight DC inputs, endpoint line (LSB) | 0.74 | 0.74 | 0.52 | 0.83 | 1 at tt, 2 elsewhere | convert |
-| input step of one code (mV) | 2.337 | 2.337 | 2.331 |  | 2.30 to 2.39 (own) | convert |
-| supply, Vref and Vcm power, logic excluded (µW) | 1.19 |  |  |  | 10 at tt (5 stretch) | convert |
-| worst input decided against its sign, all 200 decisions (mV) | 0.097 | 0.0004 | 0.028 |  | 0.5 (own) | convert |
-| top plates' distance from the rails, nine conversions (mV) | 61 | 58 | 75 |  | at least 0 (own) | convert |
-| comparator noise at 85 °C, .noise estimate (mV) | 0.123 | 0.108 | 0.135 |  | 0.5 | comparator_noise |
-| comparator decision at 0.5 mV (ns) |  | 112.7 |  |  | 350 (own) | comparator_delay |
+| MSB residual after calibration (LSB) | @RES_TT@ | @RES_SS@ | @RES_FF@ | @RES_MM@ | 0.5 | convert |
+| INL of eight DC inputs, endpoint line (LSB) | @INL_TT@ | @INL_SS@ | @INL_FF@ | @INL_MM@ | 1 at tt, 2 elsewhere | convert |
+| model against transistor codes, eight inputs (LSB) | @AG_TT@ | @AG_SS@ | @AG_FF@ |  | 1 | convert |
+| SNDR after calibration, 5th percentile of 200 draws (dB) | @SNDR_TT@ | @SNDR_SS@ | @SNDR_FF@ |  | 57 (59 stretch) | model |
+| input step of one code (mV) | @LSB_TT@ | @LSB_SS@ | @LSB_FF@ |  | 2.30 to 2.39 (own) | convert |
+| supply, Vref and Vcm power, logic excluded (µW) | @POWER@ |  |  |  | 10 at tt (5 stretch) | convert |
+| worst input decided against its sign, all 200 decisions (mV) | @DEC_TT@ | @DEC_SS@ | @DEC_FF@ |  | 0.5 (own) | convert |
+| top plates' distance from the rails, nine conversions (mV) | @RAIL_TT@ | @RAIL_SS@ | @RAIL_FF@ |  | at least 0 (own) | convert |
+| comparator noise at 85 °C, .noise estimate (mV) | @NZ_TT@ | @NZ_SS@ | @NZ_FF@ |  | 0.5 | comparator_noise |
+| comparator decision at 0.5 mV (ns) |  | @CMPDEC@ |  |  | 350 (own) | comparator_delay |
 | latch errors in the reset half |  | 0 | 0 |  | 0 (own) | comparator_hold |
-| C8 line settling to 1/8 LSB (ns) | 75 | 200 | 57 |  | 714 (own) | main_driver |
-| bottom-plate tracking error (mV) | 0.0001 | 0.00001 | 0.007 |  | 0.59 (own) | sampler |
-| CDAC8 step at the top plate, extracted array (LSB) | 0.202 | 0.201 | 0.202 |  | 0.25 | cap_array |
-| CDAC8 range, extracted array (units) | 6.19 | 6.20 | 6.16 |  | at least 5.12 | cap_array |
-| terminating-unit step, extracted array (units) | 0.0976 | 0.0979 | 0.0971 |  | 0.09 to 0.11 (own) | cap_array |
+| C8 line settling to 1/8 LSB (ns) | @SET_TT@ | @SET_SS@ | @SET_FF@ |  | 714 (own) | main_driver |
+| bottom-plate tracking error (mV) | @TRK_TT@ | @TRK_SS@ | @TRK_FF@ |  | 0.59 (own) | sampler |
+| CDAC8 step at the top plate, extracted array (LSB) | @STEP_TT@ | @STEP_SS@ | @STEP_FF@ |  | 0.25 | cap_array |
+| CDAC8 range, extracted array (units) | @RANGE_TT@ | @RANGE_SS@ | @RANGE_FF@ |  | at least 5.12 | cap_array |
+| terminating-unit step, extracted array (units) | @HALF_TT@ | @HALF_SS@ | @HALF_FF@ |  | 0.09 to 0.11 (own) | cap_array |
 | calibration length (cycles) | 132 |  |  |  | 160 | logic (RTL) |
-| test-mode readout errors (bits) | 0 |  |  |  | 0 | logic (RTL) |
+| test-mode readout errors, failed checks, unknown outputs after reset | 0, 0, 0 |  |  |  | 0 each | logic (RTL) |
+| routed controller: violations; setup and hold slack, slow and fast (ns) | @FLOW@ |  |  |  | 0; at least 0 | flow (routed) |
 
 A blank cell is a corner that the row does not run. Rows marked (own) are the project's; the others
-are the specification's. The codes at tt are 143, 239, 335, 432, 592, 688, 784 and 881 for the
-eight inputs of −0.861 to +0.864 V differential, each 16 codes away from a C5 transition, and 11
-for the ninth, −1.17 V, after a step of −2.03 V. SNDR and the model's agreement with the
-transistors are not measured yet, because the model is not built.
+are the specification's. The codes at tt are @CODES@ for the eight inputs of −0.861 to +0.864 V
+differential, each 16 codes away from a C5 transition, and @CODE9@ for the ninth, −1.17 V, after a
+step of −2.03 V. The model gave the same eight codes at tt and ff_hot and differed by one code at
+ss_cold. The logic bench also prints one listed miss, C8 2 % small with adverse lower searches
+(*Model* below). `signoff/pending` is empty.
 
 The block benches also ran once, outside CI, at the crossings of the supply, temperature and
 process ranges (slow and cold, fast and hot at 1.62 V, slow transistors with low passives, fast
-ones with high passives), on the extracted capacitor array, with convert runs at slow and cold
-with typical and with low passives. Every row was met. The document *Corner crossings* gives
-those figures and what was not run.
+ones with high passives), on the extracted capacitor array with 256 units on C8, with convert runs
+at slow and cold with typical and with low passives. Every row was met. The document *Corner
+crossings* gives those figures and what was not run. They were not run again after C8 gained its
+257th unit.
 
-The offset is untrimmed. Rows still open, with their best figures and reasons, are listed in
-`signoff/pending`.
+The offset is untrimmed.
 
 ### Reference
 
@@ -82,8 +89,9 @@ against inputs of up to 0.66 mV (`make signoff` on the extracted array, 2026-12-
 
 ![drawn capacitor array](doc/cap_array.png)
 
-One half of the array is drawn by `layout/cap_array.tcl` and used for both halves: 832 units of
-2 um x 2 um in a 28 x 34 map with a ring of 120 dummies, 188.6 um x 135.8 um. The document
+One half of the array is drawn by `layout/cap_array.tcl` and used for both halves: 833 units of
+2 um x 2 um in a 28 x 34 map with a ring of 119 dummies, 188.6 um x 135.8 um. C8 has 257 units,
+one above binary, which centres CDAC8's range on the drawn array's own ratio errors. The document
 *Capacitor array layout* describes the placement and wiring. The table below comes from the
 extracted netlist (`python3 layout/extraction_table.py` after `signoff extract
 signoff/cap_array.toml`). The schematic array holds only the MIM units, so every figure is zero
@@ -92,17 +100,17 @@ there; before the layout it carried estimated loads of 5 % of the array on the t
 
 | figure | schematic | extracted |
 |---|---|---|
-| top plate to ground (fF) | 0 | 55.66 |
-| C8 over the sum of the capacitors below it, error (%) | 0 | -0.143 |
-| C7 over the sum of the capacitors below it, error (%) | 0 | -0.143 |
+| top plate to ground (fF) | 0 | 55.82 |
+| C8 over the sum of the capacitors below it, error (%) | 0.391 | 0.245 |
+| C7 over the sum of the capacitors below it, error (%) | 0 | -0.144 |
 | C6 over the sum of the capacitors below it, error (%) | 0 | -0.287 |
 | C5 over the sum of the capacitors below it, error (%) | 0 | -0.359 |
 
 | line | to ground (fF) | to top (fF) |
 |---|---|---|
-| bp8 | 137.30 | 202.38 |
-| bp7 | 67.19 | 102.11 |
-| bp6 | 37.74 | 51.05 |
+| bp8 | 137.25 | 203.13 |
+| bp7 | 67.17 | 102.11 |
+| bp6 | 37.72 | 51.06 |
 | bp5 | 16.07 | 25.87 |
 | bp4 | 7.42 | 12.73 |
 | bp3 | 5.71 | 6.66 |
@@ -122,7 +130,10 @@ there; before the layout it carried estimated loads of 5 % of the array on the t
 A main capacitor's weight is its units plus its line's coupling to the top plate, and the ratio
 error is C8, C7, C6 or C5 over the sum of everything below it, Cd included. These errors, with the
 1.5 % MIM on C8, are what the calibration must absorb; the residual after calibration (first row of
-the results) shows that it does.
+the results) shows that it does. C5, C6 and C7 come out light, so their codes sit below 32, and
+C8 is matched to the corrected sum below it, which carries their corrections. With 256 units C8
+needed about 7 of CDAC8's 32 steps downwards for that alone, and an MSB 2 % small saturated
+CDAC8; the unit above binary gives 5 of them back (*Design failures*).
 
 ### Flow
 
@@ -137,18 +148,18 @@ that the flow extracted and with a 5 % derate on early and late paths. The const
 require the outputs of the falling edge within 50 ns of it, so that the analog drivers keep 664 ns
 of the low half to settle.
 
-The figures below are those of the routed controller from `signoff sim signoff/daecal.toml flow
---corner tt` on 2026-12-22, which ran the flow afresh. The block is 209 um x 209 um and holds
-3201 cells, 212 of them registers, at 54 % utilisation. Violations count the detailed router's
-remaining DRC markers, antenna violations (gate pins) and max slew, capacitance and fanout
-violations (fanout at most 10) at the worse corner. The run took 12 minutes on 2 cores, most of
+The figures below are those of the routed controller in the CI run of *Results*. The block is
+209 um x 209 um and holds 3201 cells, 212 of them registers, at 54 % utilisation. Violations count
+the detailed router's remaining DRC markers, antenna violations (gate pins) and max slew,
+capacitance and fanout violations (fanout at most 10) at the worse corner. The flow uses every
+core. In that run it started once the convert runs had ended and took @FLOWMIN@ minutes, most of
 it in detailed routing.
 
 | figure | slow | fast | limit |
 |---|---|---|---|
-| worst setup slack (ns) | 45.96 | 48.75 | at least 0 |
-| worst hold slack (ns) | 0.700 | 0.210 | at least 0 |
-| violations | 0 | 0 | 0 |
+| worst setup slack (ns) | @FSS@ | @FSF@ | at least 0 |
+| worst hold slack (ns) | @FHS@ | @FHF@ | at least 0 |
+| violations | @FV@ | @FV@ | 0 |
 
 ## Blocks
 
@@ -158,7 +169,7 @@ it in detailed routing.
 | comparator | `cells/comparator.spice` | StrongARM with a `pfet_01v8_lvt` input pair, NOR latch |
 | main_driver | `cells/main_driver.spice` | bottom-plate driver to Vref, Vcm or ground, input switch; k widens every device for the C8 and C7 lines |
 | cdac_driver | `cells/cdac_driver.spice` | inverter from Vref to ground |
-| cap_array | `cells/cap_array.spice`, `layout/cap_array.tcl` | one half: 512 main units, four CDACs with 16-unit bridges; drawn and extracted |
+| cap_array | `cells/cap_array.spice`, `layout/cap_array.tcl` | one half: 513 main units (C8 of 257), four CDACs with 16-unit bridges; drawn and extracted |
 | cdac_reset | `cells/cdac_reset.spice` | the four switches from the CDAC nodes x8..x5 to Vcm, closed with `pre` |
 | daecal_core | `cells/daecal_core.spice` | both halves, 28 main and terminating-unit drivers (the C8 and C7 drivers four and two times the unit width), 48 CDAC drivers, comparator |
 | sar_ctrl | `rtl/sar_ctrl.sv` | conversion, calibration, check phase, code registers, test mode |
@@ -209,19 +220,49 @@ clocked at the falling edge. `test_out` carries the p half's C8 bit 5 first, the
 half (C8 to C5, bit 5 first) and the n half. `test_in` enters at the far end. A conversion in flight
 is aborted, and the first conversion after test mode starts with a fresh track.
 
+### Model
+
+`model/daecal_model.sv` is a real-number SystemVerilog model of both halves around the controller,
+`rtl/sar_ctrl.sv` unchanged, so every calibration and conversion in it is the controller's own.
+Each top plate is the charge-weighted sum of its bottom-plate voltages over its capacitance, with
+one value a unit capacitor, each CDAC node coupled through its bridge, the top plate's own
+capacitance, and a comparator with an offset and Gaussian noise on every decision.
+`model/params.py` takes its parameters from block simulations at the corner: the unit capacitance
+and its spread from 400 units, the comparator offset spread from 20 comparators (both with the
+corner's mismatch section), the comparator noise from .noise, and the weight of every controller
+line from its top-plate step through `cells/daecal_core.spice` on the extracted array. The
+`model` bench then calibrates 200 seeded draws, each with noise, converts a −1 dBFS sine in
+each, and prints the 5th percentile of their SNDR (Verilator, `make model`). The `convert` bench
+runs the model after the transistors on the same eight inputs with the transistors' stored codes
+forced in, and prints the largest difference of the codes.
+
+The logic bench (`make logic-bench`, Icarus) runs the controller around the same model with the
+parameters measured at tt (`tests/cases/model_typical.txt`): offsets of ±12 mV with C8 ±2 % on
+each half, C8 2 % large and small with adverse lower searches, test mode at decision 5 and during
+a search, forced codes read back, reset in mid-calibration and inputs beyond full scale. It
+expects each stored code from the CDAC bits' own weights. The case with C8 2 % small and adverse
+lower searches is a listed miss: CDAC8 runs out about 2 steps short there and the check phase
+reads 0.58 LSB. `tests/rtl/tb_reset.sv` holds reset with every other input unknown and fails on
+any unknown output.
+
 ## Using the project
 
 You need the SKY130 kit in `$PDK_ROOT` (sky130A), ngspice 45 with the Icarus d_cosim shim,
-Icarus Verilog, Magic, Netgen, KLayout, OpenROAD-flow-scripts in `$FLOW_HOME` with `openroad` and
-`yosys` on the path, Python 3 with pytest, and `signoff`, the sign-off command installed on the
-project's machines. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off;
+Icarus Verilog, Verilator, Magic, Netgen, KLayout, OpenROAD-flow-scripts in `$FLOW_HOME` with
+`openroad` and `yosys` on the path, Python 3 with NumPy, pytest and matplotlib, and `signoff`, the
+sign-off command installed on the project's machines. `.ci/run` installs pytest and matplotlib
+from PyPI. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off;
 `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
 | command | what it does |
 |---|---|
 | `make` | builds the controller and runs the whole converter at typical, printing the codes, residual and power |
-| `make test` | regenerates the netlists, draws the array, runs the measurement and controller tests, runs `signoff run` on every configuration in `signoff/` side by side, and prints `signoff/pending` |
-| `make rtl-test` | the controller's self-checking testbench in Icarus |
+| `make test` | regenerates the netlists, draws the array, runs the measurement and controller tests, runs `signoff run` on every configuration in `signoff/` side by side, prints `signoff/pending`, and writes the datasheet from those runs |
+| `make rtl-test` | the logic bench and the reset test in Icarus, failing on any failed check |
+| `make logic-bench` | the same, printing the logic bench's figures |
+| `make model` | builds the model bench in Verilator (`build/model/model_bench`) |
+| `make datasheet` | redraws the datasheet's plots and writes `doc/datasheet.md` from the runs of the last `make signoff` |
+| `make noise-study` | the model's SNDR at 0.3 and 0.5 mV of comparator noise, with and without the majorities, into `doc/noise_study.md`; outside CI |
 | `make layout` | draws the capacitor array in Magic (`layout/cap_array.tcl`) into `build/layout/cap_array.gds` |
 | `make layout-png` | redraws `doc/cap_array.png` from that GDS |
 | `signoff extract signoff/cap_array.toml`, then `python3 layout/extraction_table.py` | the array's extracted netlist, and its parasitics and ratio errors beside the schematic's |
@@ -231,7 +272,14 @@ project's machines. Only a last line of `SIGNOFF PASS` from `signoff run` is sig
 
 CI runs `.ci/run`, which checks the tools and calls `make test`; `make test` installs pytest from
 PyPI where it is missing, and ends by repeating any item that failed outside `signoff/pending`.
-On a clean clone with an empty HOME, `.ci/run` took 660 s (84 CPU minutes) on an 8-core development machine on 2026-12-22, and 725 s on the next commit, with the same figures, with that machine's ngspice 45 build. The two configurations run side by side: the eight convert runs of `signoff/daecal.toml` take about 11 minutes together, and `signoff/cap_array.toml` (DRC, LVS, extraction, its bench at three corners and the layout fault) under 30 s. The convert bench is allowed 60 minutes a run. The previous landing's CI run, on the schematic array, took 595 s. These times predate the flow bench, which took 12 minutes on its own.
+On a clean clone with an empty HOME, `.ci/run` took @CITIME@ on an 8-core development machine on
+2026-12-22, with that machine's ngspice 45 build. The two configurations run side by side. In
+`signoff/daecal.toml` the eight convert runs take about 15 minutes together, the three at the
+corners then run the model's line steps for 2 to 3 minutes, the model bench takes about 4 minutes a
+corner, the flow follows the convert runs, and the faults rerun their rows after that (the CDAC8
+fault reruns the model bench at every corner). `signoff/cap_array.toml` (DRC, LVS, extraction,
+its bench at three corners and the layout fault) takes under 30 s. The previous landing's CI run,
+before the model and the flow, took 725 s.
 
 ## Repository
 
@@ -240,10 +288,11 @@ On a clean clone with an empty HOME, `.ci/run` took 660 s (84 CPU minutes) on an
 | `cells/` | one subcircuit per block, and the core |
 | `rtl/` | controller and its d_cosim wrapper |
 | `benches/` | ngspice benches and the measurement code of the convert bench |
-| `tests/` | measurement tests (pytest) and the controller testbench |
+| `tests/` | measurement tests (pytest), the logic bench and reset test, planted faults, test inputs (`tests/cases/`) |
+| `model/` | the real-number model, its bench, its parameter decks and the figures it computes |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
 | `crossings/` | configuration of the corner crossings, kept out of CI |
 | `doc/` | design review table, notes on design failures, the corner crossings and the array layout |
-| `scripts/` | netlist generators |
+| `scripts/` | netlist generators, the datasheet and its plots, the noise study |
 | `layout/` | the capacitor array's Magic script, its PNG renderer and its extraction figures |
 | `flow/` | the controller's flow configuration, constraints and timing script, and the code that reads their reports |
