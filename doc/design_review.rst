@@ -186,7 +186,7 @@ unless another configuration is named.
        them, and C8, matched to the corrected sum below it, needed about 7 of CDAC8's 32 steps
        downwards before any error of its own, so C8 2 % small saturated CDAC8 at +-12 mV offset.
      - serious
-     - C8 has 257 units, the added one in the array's ring, which centres CDAC8 about 2 steps below
-       the middle.
+     - C8 has 257 units, the added one in the array's ring, which puts C8's own code within about 2
+       steps of the middle.
      - The logic bench's +-12 mV cases with the parameters measured at tt
        (``tests/cases/model_typical.txt``); ``lvs`` and ``drc`` of ``signoff/cap_array.toml``.

@@ -238,7 +238,7 @@ model saw it because it takes every line's weight from the steps of the core on 
 array, and it reproduced the transistors' conversion codes exactly at tt.
 
 Fix: C8 has 257 units. The added unit sits in the bottom ring of the array and gives back about 5
-steps, so C8's own code sits about 2 steps below the middle. The 12 mV cases now pass. The case
+steps, so that C8's own code sits within about 2 steps of the middle. The 12 mV cases now pass. The case
 with C8 2 % small and adverse lower searches is printed by the logic bench and recorded in the
 review table (T5).
 
