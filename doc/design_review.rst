@@ -164,7 +164,8 @@ unless another configuration is named.
        than the 30 minutes that CI aims at.
      - minor
      - ``make test`` runs the configurations side by side, sharing the cores.
-     - The CI duration recorded in the README, measured by ``.ci/run`` on a clean clone.
+     - The CI duration recorded in the README, measured by ``.ci/run`` on a clean clone. With the
+       model and the flow it took 2188 s, over the aim (*Design failures*).
    * - U1
      - A conversion started tracking at a falling edge and closed the top-plate switch half a cycle
        later, so the floating top plates followed the bottom plates onto the input (the

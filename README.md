@@ -28,7 +28,7 @@ conversion takes 14 cycles of the 700 kHz clock.
 
 The figures below come from one run of `.ci/run` on a clean clone with an empty HOME (`signoff
 run` on `signoff/daecal.toml` and `signoff/cap_array.toml`, both SIGNOFF PASS), on 2026-12-22 at
-commit @COMMIT@. The capacitor array is the drawn layout, extracted by Magic (capacitance only), in
+commit c17f94e. The capacitor array is the drawn layout, extracted by Magic (capacitance only), in
 every bench that holds it; the other blocks are schematics with junction areas. The
 whole-converter figures come from the `convert` bench: the controller in d_cosim (Icarus), every
 analog block as transistors, C8 of both halves made 1.5 % large, the codes shifted out and back in
@@ -40,29 +40,29 @@ and after calibration, offset, power by block, the SNDR distributions and the pi
 
 | figure | tt | ss_cold | ff_hot | mismatch, worst of 5 | limit | bench |
 |---|---|---|---|---|---|---|
-| MSB residual after calibration (LSB) | @RES_TT@ | @RES_SS@ | @RES_FF@ | @RES_MM@ | 0.5 | convert |
-| INL of eight DC inputs, endpoint line (LSB) | @INL_TT@ | @INL_SS@ | @INL_FF@ | @INL_MM@ | 1 at tt, 2 elsewhere | convert |
-| model against transistor codes, eight inputs (LSB) | @AG_TT@ | @AG_SS@ | @AG_FF@ |  | 1 | convert |
-| SNDR after calibration, 5th percentile of 200 draws (dB) | @SNDR_TT@ | @SNDR_SS@ | @SNDR_FF@ |  | 57 (59 stretch) | model |
-| input step of one code (mV) | @LSB_TT@ | @LSB_SS@ | @LSB_FF@ |  | 2.30 to 2.39 (own) | convert |
-| supply, Vref and Vcm power, logic excluded (µW) | @POWER@ |  |  |  | 10 at tt (5 stretch) | convert |
-| worst input decided against its sign, all 200 decisions (mV) | @DEC_TT@ | @DEC_SS@ | @DEC_FF@ |  | 0.5 (own) | convert |
-| top plates' distance from the rails, nine conversions (mV) | @RAIL_TT@ | @RAIL_SS@ | @RAIL_FF@ |  | at least 0 (own) | convert |
-| comparator noise at 85 °C, .noise estimate (mV) | @NZ_TT@ | @NZ_SS@ | @NZ_FF@ |  | 0.5 | comparator_noise |
-| comparator decision at 0.5 mV (ns) |  | @CMPDEC@ |  |  | 350 (own) | comparator_delay |
+| MSB residual after calibration (LSB) | 0.179 | 0.150 | 0.298 | 0.360 | 0.5 | convert |
+| INL of eight DC inputs, endpoint line (LSB) | 0.65 | 0.43 | 0.48 | 0.70 | 1 at tt, 2 elsewhere | convert |
+| model against transistor codes, eight inputs (LSB) | 0 | 1 | 0 |  | 1 | convert |
+| SNDR after calibration, 5th percentile of 200 draws (dB) | 59.4 | 59.7 | 59.4 |  | 57 (59 stretch) | model |
+| input step of one code (mV) | 2.325 | 2.325 | 2.331 |  | 2.30 to 2.39 (own) | convert |
+| supply, Vref and Vcm power, logic excluded (µW) | 1.12 |  |  |  | 10 at tt (5 stretch) | convert |
+| worst input decided against its sign, all 200 decisions (mV) | 0.036 | 0.0000 | 0.12 |  | 0.5 (own) | convert |
+| top plates' distance from the rails, nine conversions (mV) | 64 | 60 | 74 |  | at least 0 (own) | convert |
+| comparator noise at 85 °C, .noise estimate (mV) | 0.123 | 0.108 | 0.135 |  | 0.5 | comparator_noise |
+| comparator decision at 0.5 mV (ns) |  | 112.7 |  |  | 350 (own) | comparator_delay |
 | latch errors in the reset half |  | 0 | 0 |  | 0 (own) | comparator_hold |
-| C8 line settling to 1/8 LSB (ns) | @SET_TT@ | @SET_SS@ | @SET_FF@ |  | 714 (own) | main_driver |
-| bottom-plate tracking error (mV) | @TRK_TT@ | @TRK_SS@ | @TRK_FF@ |  | 0.59 (own) | sampler |
-| CDAC8 step at the top plate, extracted array (LSB) | @STEP_TT@ | @STEP_SS@ | @STEP_FF@ |  | 0.25 | cap_array |
-| CDAC8 range, extracted array (units) | @RANGE_TT@ | @RANGE_SS@ | @RANGE_FF@ |  | at least 5.12 | cap_array |
-| terminating-unit step, extracted array (units) | @HALF_TT@ | @HALF_SS@ | @HALF_FF@ |  | 0.09 to 0.11 (own) | cap_array |
+| C8 line settling to 1/8 LSB (ns) | 75 | 200 | 57 |  | 714 (own) | main_driver |
+| bottom-plate tracking error (mV) | 0.00012 | 1.3e-05 | 0.0067 |  | 0.59 (own) | sampler |
+| CDAC8 step at the top plate, extracted array (LSB) | 0.202 | 0.201 | 0.202 |  | 0.25 | cap_array |
+| CDAC8 range, extracted array (units) | 6.19 | 6.20 | 6.16 |  | at least 5.12 | cap_array |
+| terminating-unit step, extracted array (units) | 0.0976 | 0.0979 | 0.0971 |  | 0.09 to 0.11 (own) | cap_array |
 | calibration length (cycles) | 132 |  |  |  | 160 | logic (RTL) |
 | test-mode readout errors, failed checks, unknown outputs after reset | 0, 0, 0 |  |  |  | 0 each | logic (RTL) |
-| routed controller: violations; setup and hold slack, slow and fast (ns) | @FLOW@ |  |  |  | 0; at least 0 | flow (routed) |
+| routed controller: violations; setup and hold slack, slow and fast (ns) | 0; 45.96 and 0.700 slow, 48.75 and 0.210 fast |  |  |  | 0; at least 0 | flow (routed) |
 
 A blank cell is a corner that the row does not run. Rows marked (own) are the project's; the others
-are the specification's. The codes at tt are @CODES@ for the eight inputs of −0.861 to +0.864 V
-differential, each 16 codes away from a C5 transition, and @CODE9@ for the ninth, −1.17 V, after a
+are the specification's. The codes at tt are 141, 238, 335, 432, 592, 689, 786 and 883 for the eight inputs of −0.861 to +0.864 V
+differential, each 16 codes away from a C5 transition, and 8 for the ninth, −1.17 V, after a
 step of −2.03 V. The model gave the same eight codes at tt and ff_hot and differed by one code at
 ss_cold. The logic bench also prints one listed miss, C8 2 % small with adverse lower searches
 (*Model* below). `signoff/pending` is empty.
@@ -152,14 +152,14 @@ The figures below are those of the routed controller in the CI run of *Results*.
 209 um x 209 um and holds 3201 cells, 212 of them registers, at 54 % utilisation. Violations count
 the detailed router's remaining DRC markers, antenna violations (gate pins) and max slew,
 capacitance and fanout violations (fanout at most 10) at the worse corner. The flow uses every
-core. In that run it started once the convert runs had ended and took @FLOWMIN@ minutes, most of
+core. In that run it started once the convert runs had ended and took 11 minutes, most of
 it in detailed routing.
 
 | figure | slow | fast | limit |
 |---|---|---|---|
-| worst setup slack (ns) | @FSS@ | @FSF@ | at least 0 |
-| worst hold slack (ns) | @FHS@ | @FHF@ | at least 0 |
-| violations | @FV@ | @FV@ | 0 |
+| worst setup slack (ns) | 45.96 | 48.75 | at least 0 |
+| worst hold slack (ns) | 0.700 | 0.210 | at least 0 |
+| violations | 0 | 0 | 0 |
 
 ## Blocks
 
@@ -272,14 +272,17 @@ from PyPI. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off;
 
 CI runs `.ci/run`, which checks the tools and calls `make test`; `make test` installs pytest from
 PyPI where it is missing, and ends by repeating any item that failed outside `signoff/pending`.
-On a clean clone with an empty HOME, `.ci/run` took @CITIME@ on an 8-core development machine on
-2026-12-22, with that machine's ngspice 45 build. The two configurations run side by side. In
-`signoff/daecal.toml` the eight convert runs take about 15 minutes together, the three at the
-corners then run the model's line steps for 2 to 3 minutes, the model bench takes about 4 minutes a
-corner, the flow follows the convert runs, and the faults rerun their rows after that (the CDAC8
-fault reruns the model bench at every corner). `signoff/cap_array.toml` (DRC, LVS, extraction,
-its bench at three corners and the layout fault) takes under 30 s. The previous landing's CI run,
-before the model and the flow, took 725 s.
+On a clean clone with an empty HOME, `.ci/run` took 2188 s (36.5 minutes) on an 8-core
+development machine on 2026-12-22, with that machine's ngspice 45 build. That is over the 30
+minutes that CI aims at. The run before it, on the previous commit with the flow on two cores,
+took 1993 s. The two configurations run side by side. In `signoff/daecal.toml` the eight convert
+runs took 15 to 23 minutes together (each alone took 11 to 14 minutes), the three at the corners
+then ran the model's line steps for 2 to 3 minutes, and the model bench took about 5 minutes a
+corner. The flow, a bench with no corners, starts only once the convert runs have ended, and took
+11 minutes. The faults rerun their rows after all that, in 5 to 6 minutes; the CDAC8 fault reruns
+the model bench at every corner. `signoff/cap_array.toml` (DRC, LVS, extraction, its bench at
+three corners and the layout fault) takes under 30 s. The previous landing's CI run, before the
+model and the flow, took 725 s.
 
 ## Repository
 

@@ -253,3 +253,20 @@ of the mean and a search truncates to a code one lower than the mean step predic
 
 Fix: the bench takes each code's level from its bits' own capacitances and expects the code that
 a search truncates to, so the stored codes now match it exactly in every case.
+
+## CI over its 30 minutes
+
+With the model and the flow, `.ci/run` on a clean clone took 1993 s with the flow on two cores and
+2188 s with it on every core, against the 30 minutes that CI aims at. Both runs ended SIGNOFF
+PASS.
+
+Cause: three stretches follow each other. The eight convert runs take 15 to 23 minutes side by
+side (11 to 14 minutes each alone, on a machine whose speed varied by a quarter between the two
+runs). The flow, a bench with no corners, starts only after them and took 11 to 13 minutes, most of
+it in detailed routing, which starts from about 2400 shorts on met1. The planted faults then rerun
+their rows, the CDAC8 fault the whole model bench at three corners, in 5 to 6 minutes.
+
+Tried: listing the flow first in `signoff/daecal.toml`, which did not start it earlier, and routing
+on every core instead of two, which saved about 2 minutes of the flow but not the run. Not fixed.
+What is left is a faster detailed route, a shorter convert transient, or a cheaper model bench for
+the fault's reruns.
