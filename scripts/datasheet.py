@@ -83,7 +83,7 @@ def fields(runs, array_values, noise_study, flow_log, run_name):
     out["POWER_TT"] = text(figure(convert, "power_uw", "convert at tt"), 2)
     for key, name in (("P_SWITCHES", "switches"), ("P_COMPARATOR", "comparator"), ("P_VREF", "vref"),
                       ("P_VCM", "vcm")):
-        out[key] = text(figure(convert, f"power_{name}_uw", "convert at tt"), 3)
+        out[key] = text(figure(convert, f"power_{name}_uw", "convert at tt"), 4)
 
     steps = {(row["row"], row["where"]): float(row["value"]) for row in array_values}
     for key, row, digits in (("CDAC_STEP", "cdac_step", 3), ("CDAC_RANGE", "cdac_range", 2)):

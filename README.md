@@ -35,7 +35,7 @@ analog block as transistors, C8 of both halves made 1.5 % large, the codes shift
 through test mode, eight DC inputs converted and then a ninth after a step to −1.17 V. The SNDR
 comes from the model's 200 draws at each corner (*Model* below). Corners: tt (1.8 V, 27 °C),
 ss_cold (1.62 V, −40 °C, passives high), ff_hot (1.98 V, 85 °C, passives low); mismatch is five
-fixed-seed samples at tt. The datasheet (`doc/datasheet.md`) gives the rest: DNL and INL before
+fixed-seed samples at tt. The [datasheet](doc/datasheet.md) gives the rest: DNL and INL before
 and after calibration, offset, power by block, the SNDR distributions and the pins.
 
 | figure | tt | ss_cold | ff_hot | mismatch, worst of 5 | limit | bench |

@@ -155,7 +155,7 @@ draw, as in the calibration rows.
 
 The model's draws at tt were also run once outside CI with the comparator noise forced to 0.3
 and 0.5 mV, with the majorities of three and with one decision on each of the last two bits
-(`make noise-study`, make noise-study on 2026-12-22, with the parameters of the model bench at tt):
+(make noise-study on 2026-12-22, with the parameters of the model bench at tt):
 
 | noise (mV) | decisions on the last two bits | SNDR, 5th percentile (dB) | median (dB) | saturated searches |
 |---|---|---|---|---|
@@ -167,12 +167,12 @@ and 0.5 mV, with the majorities of three and with one decision on each of the la
 The comparator's own noise is about 0.1 mV, where the draws keep the SNDR above 59 dB. At 0.5 mV,
 the specification's limit for the comparator alone, the 5th percentile falls below 57 dB, so the
 converter needs a comparator well inside that limit. The majorities gain a few tenths of a dB and
-halve the searches that end at a code limit.
+end fewer searches at a code limit.
 
 ## Offset
 
-The offset is not trimmed: the null codes serve only the calibration. Its spread comes from the
-comparator's input pair.
+The offset is not trimmed. The null codes serve only the calibration, and the offset's spread
+comes from the comparator's input pair.
 
 | figure | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|
@@ -188,10 +188,10 @@ included.
 
 | rail or block | power (µW) |
 |---|---|
-| vdd: sampler bootstrap and bottom-plate drivers | 0.047 |
-| vdc: comparator | 0.848 |
-| vref: DAC switching | 0.223 |
-| vcm | 0.000 |
+| vdd: sampler bootstrap and bottom-plate drivers | 0.0474 |
+| vdc: comparator | 0.8478 |
+| vref: DAC switching | 0.2228 |
+| vcm | 0.0003 |
 | total | 1.12 |
 
 ## Capacitor array
