@@ -192,6 +192,7 @@ it in detailed routing.
 | ctu_p/n[3:0], ctd_p/n[3:0] | in | CDAC terminating units to Vref or ground; neither means Vcm |
 | comp_p, comp_n | out | comparator decision through a `sky130_fd_sc_hd__buf_1` (comp_p high: top_p above top_n) |
 | vdd, vref, vcm | supply | 1.8 V analog supply, 1.2 V reference, 0.6 V common mode (Vref and Vcm as in *Reference* above) |
+| vdc | supply | 1.8 V supply of the comparator alone, so that its power can be measured; tie it to vdd |
 | vdl, vss | supply | logic supply of the kit cells, ground |
 
 ### Controller
