@@ -48,7 +48,7 @@ unless another configuration is named.
      - Check phase replays each conversion move with the stored codes applied.
      - ``residual``, ``residual_mismatch`` (convert). A patch applying the full code in conversion
        (``moved()`` without the halving), applied once to a copy outside CI, failed the logic bench's
-       check-phase residual at 3.9 LSB.
+       check-phase residual at 3.9 LSB (``make logic-bench`` on the copy, 2026-12-22).
    * - R6
      - The CI run had no time budget.
      - serious
@@ -137,7 +137,8 @@ unless another configuration is named.
      - minor
      - The logic bench takes the null range from the model's measured top plate. On the extracted
        array with the comparator load, +-12 mV needs null codes 61 and 4 (level 60.7 and 3.5), so the
-       null does not saturate at 12 mV.
+       null does not saturate at 12 mV (``make logic-bench``, parameters of the model bench at tt,
+       2026-12-22).
      - The logic bench's cases at +-12 mV, each null checked against the code expected from the
        model, and against the saturated code where the null level lies outside the range.
    * - T5
@@ -146,8 +147,8 @@ unless another configuration is named.
      - minor
      - On the extracted array, adverse lower searches push C8's code down. With C8 2 % large the
        codes are 59 and 48 and the residual 0.22 LSB. With C8 2 % small, CDAC8 saturates about 2.4
-       steps short on one half and the check phase reads 0.58 LSB, so a 2 % small MSB with adverse
-       searches needs a seventh bit. No seventh bit was added, because the specification's rows hold
+       steps short on one half and the check phase reads 0.58 LSB (``make logic-bench``, as for T4),
+       so a 2 % small MSB with adverse searches needs a seventh bit. No seventh bit was added, because the specification's rows hold
        C8 1.5 % large and the range of CDAC8 alone (``cdac_range``, 6.2 units) meets its limit.
      - The logic bench's cases with C8 2 % large (checked) and 2 % small (a listed miss,
        ``listed_misses``); ``saturated_searches`` of the model bench.

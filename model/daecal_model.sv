@@ -29,31 +29,7 @@ module daecal_model (
   logic [23:0] cd_p, cd_n;
   logic [3:0]  ctu_p, ctd_p, ctu_n, ctd_n;
 
-  sar_ctrl ctrl (
-    .clk       (clk),
-    .rst_n     (rst_n),
-    .comp_p    (comp_p),
-    .comp_n    (comp_n),
-    .test_mode (test_mode),
-    .test_in   (test_in),
-    .cmp_clk   (cmp_clk),
-    .trk       (trk),
-    .pre       (pre),
-    .up_p      (up_p),
-    .dn_p      (dn_p),
-    .up_n      (up_n),
-    .dn_n      (dn_n),
-    .cd_p      (cd_p),
-    .cd_n      (cd_n),
-    .ctu_p     (ctu_p),
-    .ctd_p     (ctd_p),
-    .ctu_n     (ctu_n),
-    .ctd_n     (ctd_n),
-    .dout      (dout),
-    .valid     (valid),
-    .cal_done  (cal_done),
-    .test_out  (test_out)
-  );
+  sar_ctrl ctrl (.*);
 
   // Measured values
   real vref, vcm, unit, unit_sigma, offset_sigma, offset_mean, noise_sigma;

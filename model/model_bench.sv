@@ -16,16 +16,7 @@ module model_bench;
 
   always #(HALF_PERIOD) clk = ~clk;
 
-  daecal_model model (
-    .clk       (clk),
-    .rst_n     (rst_n),
-    .test_mode (test_mode),
-    .test_in   (test_in),
-    .dout      (dout),
-    .valid     (valid),
-    .cal_done  (cal_done),
-    .test_out  (test_out)
-  );
+  daecal_model model (.*);
 
   // Run settings
   string params_path, out_path, inputs_path, mode;
@@ -44,11 +35,11 @@ module model_bench;
   end
 
   // Release reset and wait for the calibration
-  task automatic calibrate(output int cycles);
+  task automatic calibrate();
+    int cycles = 0;
     rst_n = 1'b0;
     repeat (3) @(negedge clk);
     rst_n = 1'b1;
-    cycles = 0;
     while (!cal_done) begin
       @(posedge clk);
       cycles++;
@@ -94,19 +85,19 @@ module model_bench;
     if (noise_mv >= 0.0) model.noise_sigma = noise_mv * 1.0e-3;
   endtask
 
-  task automatic report_calibration(input int seed, input int cycles);
-    $fdisplay(out, "draw %0d cycles %0d saturated %0d codes %h null_p %0d null_n %0d offset_mv %0.4f", seed, cycles,
+  task automatic report_calibration(input int seed);
+    $fdisplay(out, "draw %0d saturated %0d codes %h null_p %0d null_n %0d offset_mv %0.4f", seed,
               saturated(model.ctrl.codes, model.ctrl.null_p, model.ctrl.null_n), model.ctrl.codes,
               model.ctrl.null_p, model.ctrl.null_n, 1.0e3 * model.offset);
   endtask
 
   // Calibrate each draw and convert a coherent sine
   task automatic run_sine();
-    int cycles, code;
+    int code;
     for (int d = 0; d < draws; d++) begin
       prepare(first_seed + d);
-      calibrate(cycles);
-      report_calibration(first_seed + d, cycles);
+      calibrate();
+      report_calibration(first_seed + d);
       $fwrite(out, "codes");
       for (int n = 0; n < samples; n++) begin
         convert(amplitude * $sin(2.0 * PI * periods * n / samples), code);
@@ -119,11 +110,11 @@ module model_bench;
 
   // Calibrate once, optionally force codes, and convert a slow ramp across full scale
   task automatic run_ramp();
-    int cycles, code, steps;
+    int code, steps;
     real span;
     prepare(first_seed);
-    calibrate(cycles);
-    report_calibration(first_seed, cycles);
+    calibrate();
+    report_calibration(first_seed);
     if (force_codes) shift_in(forced);
     span = 1.02 * model.vref;
     steps = 1024 * per_code;
@@ -137,11 +128,11 @@ module model_bench;
 
   // Calibrate once, force the codes, and convert the listed inputs
   task automatic run_inputs();
-    int cycles, code, file, fields;
+    int code, file, fields;
     real vd;
     prepare(first_seed);
-    calibrate(cycles);
-    report_calibration(first_seed, cycles);
+    calibrate();
+    report_calibration(first_seed);
     if (force_codes) shift_in(forced);
     file = $fopen(inputs_path, "r");
     if (file == 0) $fatal(1, "model_bench: cannot read %s", inputs_path);

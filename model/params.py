@@ -688,6 +688,11 @@ def measure(nominal):
     return params
 
 
+def write(params, path):
+    """Write the parameters as one name and value a line, the form the model reads."""
+    pathlib.Path(path).write_text("".join(f"{name} {value:.9g}\n" for name, value in params.items()))
+
+
 def main():
     parser = argparse.ArgumentParser(description="Model parameters from block simulations")
     parser.add_argument("--nominal", action="store_true",
@@ -698,7 +703,7 @@ def main():
         params = measure(args.nominal)
         out = pathlib.Path(args.out) if args.out else \
             pathlib.Path(os.environ["SIGNOFF_DIR"]) / "model_params.txt"
-        out.write_text("".join(f"{name} {value:.9g}\n" for name, value in params.items()))
+        write(params, out)
     except (ParamsError, OSError) as error:
         print(f"params: {error}", file=sys.stderr)
         return 1

@@ -65,9 +65,8 @@ def read_runs(path):
         try:
             if fields[0] == "draw":
                 entry = dict(zip(fields[0::2], fields[1::2]))
-                runs.append({"seed": int(entry["draw"]), "cycles": int(entry["cycles"]),
-                             "saturated": int(entry["saturated"]), "codes": entry["codes"],
-                             "offset_mv": float(entry["offset_mv"]), "record": None})
+                runs.append({"seed": int(entry["draw"]), "saturated": int(entry["saturated"]),
+                             "codes": entry["codes"], "offset_mv": float(entry["offset_mv"]), "record": None})
             elif fields[0] == "codes" and runs and runs[-1]["record"] is None:
                 runs[-1]["record"] = [int(word) for word in fields[1:]]
             else:
@@ -102,12 +101,19 @@ def ramp_figures(runs, name):
 
 def measure_params(folder, nominal):
     import params
-    found = params.measure(nominal)
-    numbers = {name: value for name, value in found.items() if isinstance(value, (int, float))}
-    if not numbers:
-        raise ModelError("the parameter run gave no figures")
-    (folder / "model_params.txt").write_text("".join(f"{name} {value:.9g}\n" for name, value in numbers.items()))
+    try:
+        found = params.measure(nominal)
+        params.write(found, folder / "model_params.txt")
+    except params.ParamsError as error:
+        raise ModelError(f"block parameters: {error}") from None
     return found
+
+
+def largest_difference(model_codes, codes):
+    """Largest difference, in codes, of two records of the same inputs."""
+    if len(model_codes) != len(codes) or not codes:
+        raise ModelError(f"the model gave {len(model_codes)} codes for {len(codes)} inputs")
+    return max(abs(m - t) for m, t in zip(model_codes, codes))
 
 
 def agreement(folder, inputs, codes, stored):
@@ -120,9 +126,7 @@ def agreement(folder, inputs, codes, stored):
     run_bench(folder / "model_params.txt", folder / "model_codes.txt", "inputs", "+seed=0",
               f"+extra_c8={EXTRA_C8_UNITS}", f"+force={stored:012x}", f"+inputs={folder / 'model_inputs.txt'}")
     model_codes = read_runs(folder / "model_codes.txt")[0]["record"]
-    if len(model_codes) != len(codes):
-        raise ModelError(f"the model gave {len(model_codes)} codes for {len(codes)} inputs")
-    found = {"model_error_lsb": max(abs(m - t) for m, t in zip(model_codes, codes))}
+    found = {"model_error_lsb": largest_difference(model_codes, codes)}
     found |= {f"model_code{index + 1}": code for index, code in enumerate(model_codes)}
     return found
 

@@ -20,16 +20,7 @@ module tb_sar_ctrl;
 
   assign test_in = loop_back ? test_out : forced_in;
 
-  daecal_model model (
-    .clk       (clk),
-    .rst_n     (rst_n),
-    .test_mode (test_mode),
-    .test_in   (test_in),
-    .dout      (dout),
-    .valid     (valid),
-    .cal_done  (cal_done),
-    .test_out  (test_out)
-  );
+  daecal_model model (.*);
 
   // Controller outputs inside the model
   wire        cmp_clk = model.cmp_clk;

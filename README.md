@@ -243,7 +243,7 @@ each half, C8 2 % large and small with adverse lower searches, test mode at deci
 a search, forced codes read back, reset in mid-calibration and inputs beyond full scale. It
 expects each stored code from the CDAC bits' own weights. The case with C8 2 % small and adverse
 lower searches is a listed miss: CDAC8 runs out about 2 steps short there and the check phase
-reads 0.58 LSB. `tests/rtl/tb_reset.sv` holds reset with every other input unknown and fails on
+reads 0.58 LSB (the logic bench of the CI run in *Results*). `tests/rtl/tb_reset.sv` holds reset with every other input unknown and fails on
 any unknown output.
 
 ## Using the project

@@ -23,6 +23,8 @@ against the sum below it and needs its CDAC to add to it. The calibration matche
 corrected sum below it, which inherits those corrections, and with 256 units C8 needed about 7
 steps of CDAC8 below the middle before any error of its own. Then an MSB 2 % small saturated
 CDAC8 (the logic bench's cases with a 12 mV offset). The added unit gives back 5 of those steps.
+These figures come from `make logic-bench` with the parameters of the model bench at tt on the
+extracted array, before and after the change (2026-12-22).
 It sits in the bottom ring below main column 7 (map column 12), where the column's `top` strap
 and its bp8 track are simply extended. One unit at that distance moves C8's centroid by a
 negligible amount, since it is 1/257 of the group.

@@ -240,12 +240,15 @@ array, and it reproduced the transistors' conversion codes exactly at tt.
 Fix: C8 has 257 units. The added unit sits in the bottom ring of the array and gives back about 5
 steps, so that C8's own code sits within about 2 steps of the middle. The 12 mV cases now pass. The case
 with C8 2 % small and adverse lower searches is printed by the logic bench and recorded in the
-review table (T5).
+review table (T5). These figures come from `make logic-bench` with the parameters of a model bench
+run at tt (`signoff sim signoff/daecal.toml model --corner tt`, 2026-12-22), before and after the
+change.
 
 ## Expected codes of the logic bench off by up to 1.7 steps
 
 With the measured parameters, the logic bench's expected codes differed from the stored codes by
-up to 1.7 steps, while the check phase showed the stored codes right (0.004 LSB at C8).
+up to 1.7 steps, while the check phase showed the stored codes right (0.004 LSB at C8; `make
+logic-bench`, 2026-12-22).
 
 Cause: the expected codes assumed equal CDAC steps. The measured CDAC bits are not binary (CDAC5's
 bit 5 is 31.63 units against 31.37 for bits 4 to 0), so the step from code 31 to 32 is a quarter
@@ -257,7 +260,8 @@ a search truncates to, so the stored codes now match it exactly in every case.
 ## CI over its 30 minutes
 
 With the model and the flow, `.ci/run` on a clean clone took 1993 s with the flow on two cores and
-2188 s with it on every core, against the 30 minutes that CI aims at. Both runs ended SIGNOFF
+2188 s and 1951 s with it on every core (three runs on 2026-12-22), against the 30 minutes that CI
+aims at. Both runs ended SIGNOFF
 PASS.
 
 Cause: three stretches follow each other. The eight convert runs take 15 to 23 minutes side by
@@ -270,3 +274,26 @@ Tried: listing the flow first in `signoff/daecal.toml`, which did not start it e
 on every core instead of two, which saved about 2 minutes of the flow but not the run. Not fixed.
 What is left is a faster detailed route, a shorter convert transient, or a cheaper model bench for
 the fault's reruns.
+
+## Model bench too slow in Icarus
+
+The first model bench ran in Icarus and took 5.7 s for one draw of 512 conversions, so 200 draws
+at a corner would have taken 19 minutes (a hand run at tt on 2026-12-22).
+
+Cause: Icarus re-evaluates the controller's large combinational block event by event.
+
+Fix: the model bench is built by Verilator (`make model`), which ran 20 draws in 0.2 s. The logic
+bench stays in Icarus, where its few calibrations take under a second and the reset test needs
+Icarus's unknown values.
+
+## Model parameters missing in the convert bench's runs
+
+The first convert run with the model at tt failed in its post-processing: `$SIGNOFF_HEADER` named
+a file that did not exist (`signoff sim signoff/daecal.toml convert --corner tt`, 2026-12-22).
+
+Cause: signoff writes the corner's header into a deck bench's own deck, ahead of `.include
+cells.spice`, and writes no header file for it. The model's parameter decks include the header by
+name.
+
+Fix: the convert bench's post writes the header file from the head of the run's deck when it is
+missing, and fails if the deck holds no corner header.
