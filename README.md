@@ -275,8 +275,8 @@ CI runs `.ci/run`, which checks the tools and calls `make test`; `make test` ins
 PyPI where it is missing, and ends by repeating any item that failed outside `signoff/pending`.
 On a clean clone with an empty HOME, `.ci/run` took 2188 s (36.5 minutes) on an 8-core
 development machine on 2026-12-22, with that machine's ngspice 45 build, and 1951 s on commit
-6e8111a, which changed only documents and the datasheet generator, with identical figures. Both
-are over the 30 minutes that CI aims at. The run before them, with the flow on two cores, took
+6e8111a and 2351 s on 80ab580, which changed only documents, the datasheet generator and the
+model's port lists and tests, with identical figures. All are over the 30 minutes that CI aims at. The run before them, with the flow on two cores, took
 1993 s. The two configurations run side by side. In `signoff/daecal.toml` the eight convert
 runs took 15 to 23 minutes together (each alone took 11 to 14 minutes), the three at the corners
 then ran the model's line steps for 2 to 3 minutes, and the model bench took about 5 minutes a
