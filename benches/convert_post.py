@@ -113,6 +113,11 @@ def figures(folder):
     out["power_uw"] = 1e6 * measure.average_power(time, list(rails.values()), *window)
     for name, rail in rails.items():
         out[f"power_{name}_uw"] = 1e6 * measure.average_power(time, [rail], *window)
+
+    # the same over the ninth conversion alone, near negative full scale
+    last = (finished[INPUTS - 1], finished[INPUTS])
+    out["power_fullscale_uw"] = 1e6 * measure.average_power(time, list(rails.values()), *last)
+    out["power_fullscale_vref_uw"] = 1e6 * measure.average_power(time, [rails["vref"]], *last)
     return out
 
 

@@ -70,7 +70,8 @@ Xpu hi trk trk zero zero vddp vref vcm half
 
 .control
 save v(xlo.l8) v(xmi.l8) v(xhi.l8) v(xpu.l8) v(xlo.top) v(xmi.top) v(xhi.top) v(xpu.top) v(xlo.bst) v(xhi.bst) v(xpu.bst)
-tran 0.2n 3200n
+* Steps of up to 5 ns between edges; every edge is stepped by the tolerances.
+tran 0.2n 3200n 0 5n
 
 * errors of the sampled line voltage, top to vcm included
 meas tran elo find v(xlo.l8) at=3158n

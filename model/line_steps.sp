@@ -4,8 +4,9 @@
 .include @KIT@
 .include @CORE@
 
-* KLU gave the same steps within 10 nV in three quarters of the time.
-.option klu
+* KLU gave the same steps within 10 nV in three quarters of the time, and device bypass
+* below the tolerances cuts the time again.
+.option klu bypass=1
 
 * supplies
 * The nodes are not named after the parameters, because ngspice replaces such names

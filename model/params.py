@@ -33,6 +33,7 @@ PERIOD_NS = 1428.6
 
 # Array
 HALVES = gen_core.HALVES
+MEASURED_HALF = "p"
 MAIN_LINES = gen_core.LINES
 CDACS = gen_core.CDACS
 CDAC_BITS = (5, 4, 3, 2, 1, 0)
@@ -457,14 +458,31 @@ def wrap_points(points, width=8):
 
 
 def step_schedule():
-    """Lines in slot order, p half first, with a slot at each end in which no line moves."""
-    return [None, *(line for half in HALVES for line in step_lines(half)), None]
+    """Lines of the measured half in slot order, with a slot at each end in which no line moves.
+
+    The halves are one netlist mirrored, and their steps agreed within 2e-5 when both were
+    measured, so the other half takes the measured half's steps (mirrored_steps)."""
+    return [None, *step_lines(MEASURED_HALF), None]
+
+
+def mirrored_steps(steps):
+    """The measured half's steps, and the same steps under the other half's port names."""
+    out = dict(steps)
+    for half in HALVES:
+        if half == MEASURED_HALF:
+            continue
+        for measured, other in zip(step_lines(MEASURED_HALF), step_lines(half)):
+            if measured.port not in steps:
+                raise ParamsError(f"no step of {measured.port}")
+            out[other.port] = steps[measured.port]
+    return out
 
 
 def line_deck(header, netlist, kit):
     template = (MODEL / "line_steps.sp").read_text()
     schedule = step_schedule()
     moving = {line.port: (slot, line) for slot, line in enumerate(schedule) if line}
+    resting = {line.port: line.idle for half in HALVES for line in step_lines(half)}
     level = {0: "0", 1: "{vdd}"}
 
     # Park the top plates and CDAC nodes at the start of every slot
@@ -489,7 +507,7 @@ def line_deck(header, netlist, kit):
                       f"{back:.6g}n {moved}", f"{back + RISE_NS:.6g}n {idle}"]
             source = "pwl(" + " ".join(points) + ")"
         else:
-            source = "dc 0"
+            source = f"dc {level[resting.get(port, 0)]}"
         sources.append(f"vl_{port} {port}_s 0 {source}")
         sources.append(f"rl_{port} {port}_s {port} {gen_core.LINE_OHMS}")
 
@@ -533,6 +551,188 @@ def line_steps(time, plates, schedule):
                 raise ParamsError(f"{line.port} moves in two slots")
             steps[line.port] = moves[line.half] - drift[line.half]
     return steps, drift
+
+
+# Balance steps
+
+BALANCE_DECK = """* top-plate steps of the main lines downwards and of the bench's added C8 capacitor
+.include @HEADER@
+.include @NETLIST@
+.include @KIT@
+.include @CORE@
+
+.option klu bypass=1
+
+* supplies
+vvdd avdd 0 {vdd}
+vvdl dvdd 0 {vdd}
+
+* Vref and Vcm through 1 kOhm, with 100 pF of kit MIM on each pin
+vvref refsrc 0 {vref}
+vvcm cmsrc 0 {vcm}
+rref refsrc avref 1k
+rcm cmsrc avcm 1k
+xdecref avref 0 sky130_fd_pr__cap_mim_m3_1 w=223 l=223
+xdeccm avcm 0 sky130_fd_pr__cap_mim_m3_1 w=223 l=223
+
+* inputs at vcm
+vsrcp vinp 0 {vcm}
+vsrcn vinn 0 {vcm}
+
+* control lines, each through a buf_1 output resistance
+@LINES@
+
+* converter
+@CORE_INSTANCE@
+@EXTRA@
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(top_p) v(top_n)
+echo "balance_steps: @SLOTS@ slots"
+tran 1n @STOP@ 0 @MAXSTEP@
+wrdata balance_steps.dat v(top_p) v(top_n)
+.endc
+.end
+"""
+
+EXTRA_SLOTS = ("up_n9", "dn_n9", "extra_up", "extra_dn")
+
+
+def bench_capacitor(deck):
+    """Name and device of the capacitor that a deck adds from top_n to c8_n at its top level."""
+    text = re.sub(r"\n\+", " ", deck)
+    text = re.sub(r"^\s*\.subckt\b.*?^\s*\.ends\b.*?$", "", text, flags=re.I | re.M | re.S)
+    found = re.findall(r"^\s*([xc]\S*)\s+top_n\s+c8_n\s+(\S.*?)\s*$", text, re.I | re.M)
+    if len(found) != 1:
+        raise ParamsError(f"the deck adds {len(found)} capacitors from top_n to c8_n, not one")
+    name, device = found[0]
+    return name, " ".join(device.split())
+
+
+def balance_schedule(extra):
+    """Slot names of the balance deck, with a slot at each end in which nothing moves.
+
+    Every main line of the p half steps down from Vcm to ground. With the bench's capacitor, the
+    n half's C8 steps up and down and then the capacitor's own node does, on the same plate.
+    """
+    slots = [f"dn_p{9 - index}" for index in range(len(MAIN_LINES))]
+    if extra:
+        slots += EXTRA_SLOTS
+    return [None, *slots, None]
+
+
+def balance_deck(header, netlist, kit, extra=None):
+    """The core with the balance schedule; extra is the (name, device) of the bench's capacitor."""
+    schedule = balance_schedule(extra)
+    moving = {name: slot for slot, name in enumerate(schedule) if name}
+
+    def move(slot, idle, moved):
+        edge = slot * SLOT_NS + EDGE_NS
+        back = (slot + 1) * SLOT_NS + RETURN_NS
+        return [f"{edge:.6g}n {idle}", f"{edge + RISE_NS:.6g}n {moved}",
+                f"{back:.6g}n {moved}", f"{back + RISE_NS:.6g}n {idle}"]
+
+    # Park the top plates and CDAC nodes at the start of every slot
+    pre = ["0 {vdd}"]
+    for slot in range(len(schedule)):
+        opened = slot * SLOT_NS + PRE_OPEN_NS
+        closed = (slot + 1) * SLOT_NS
+        pre += [f"{opened:.6g}n {{vdd}}", f"{opened + RISE_NS:.6g}n 0",
+                f"{closed:.6g}n 0", f"{closed + RISE_NS:.6g}n {{vdd}}"]
+
+    # Hold every other line at its level for code 32
+    idle = {line.port: line.idle for half in HALVES for line in step_lines(half)}
+    level = {0: "0", 1: "{vdd}"}
+    sources = []
+    for port in gen_core.control_ports():
+        if port == "pre":
+            source = "pwl(" + wrap_points(pre) + ")"
+        elif port in moving:
+            source = "pwl(" + " ".join(["0 0", *move(moving[port], "0", "{vdd}")]) + ")"
+        elif port in idle:
+            source = f"dc {level[idle[port]]}"
+        else:
+            source = "dc 0"
+        sources.append(f"vl_{port} {port}_s 0 {source}")
+        sources.append(f"rl_{port} {port}_s {port} {gen_core.LINE_OHMS}")
+
+    # Drive the added capacitor's own node from Vcm to Vref and to ground
+    added = "* no added capacitor"
+    if extra:
+        name, device = extra
+        points = ["0 {vcm}", *move(moving["extra_up"], "{vcm}", "{vref}"),
+                  *move(moving["extra_dn"], "{vcm}", "0")]
+        added = "\n".join([f"vextra extra_n 0 pwl({' '.join(points)})",
+                           f"{name} top_n extra_n {device}"])
+
+    rails = {"vdd": "avdd", "vdc": "avdd", "vref": "avref", "vcm": "avcm", "vdl": "dvdd", "vss": "0"}
+    instance = gen_core.wrap([rails.get(port, port) for port in gen_core.core_ports()], "xcore")
+    instance[-1] += " daecal_core"
+    return fill(BALANCE_DECK, HEADER=header, NETLIST=netlist, KIT=kit, CORE=CORE,
+                LINES="\n".join(sources), CORE_INSTANCE="\n".join(instance), EXTRA=added,
+                SLOTS=len(schedule), STOP=f"{len(schedule) * SLOT_NS:.6g}n", MAXSTEP="20n")
+
+
+def balance_steps(time, plates, schedule):
+    """Step of every slot on its own half (V), less that half's drift in the quiet slots."""
+    time = np.asarray(time, dtype=float)
+    own = {name: ("p" if name.startswith("dn_p") else "n") for name in schedule if name}
+    raw = []
+    for slot in range(len(schedule)):
+        start = slot * SLOT_NS * 1e-9
+        moves = {}
+        for half in HALVES:
+            if half not in plates:
+                raise ParamsError(f"no top-plate waveform of the {half} half")
+            before = value_at(time, plates[half], start + BEFORE_NS * 1e-9)
+            after = value_at(time, plates[half], start + AFTER_NS * 1e-9)
+            moves[half] = after - before
+        raw.append(moves)
+    quiet = [moves for name, moves in zip(schedule, raw) if name is None]
+    if not quiet:
+        raise ParamsError("the balance schedule has no slot without a moving line")
+    drift = {half: float(np.mean([moves[half] for moves in quiet])) for half in HALVES}
+    return {name: moves[own[name]] - drift[own[name]] for name, moves in zip(schedule, raw) if name}
+
+
+def balanced(steps, down, vref, vcm):
+    """Main-line steps rescaled to the gain of a full swing from ground to Vref.
+
+    The top plate's capacitance rises with its voltage, so a line's step up from Vcm comes out
+    short and its step down long, by a share that grows with the step. A conversion moves the
+    two halves in opposite directions and sees the mean, which is what the weights must carry.
+    The p half's downward steps serve both halves.
+    """
+    share = (vref - vcm) / vref
+    out = dict(steps)
+    for index in range(len(MAIN_LINES)):
+        bit = 9 - index
+        up, fall = steps.get(f"up_p{bit}"), down.get(f"dn_p{bit}")
+        if up is None or fall is None:
+            raise ParamsError(f"no upward and downward step of main line {bit} of the p half")
+        if not (math.isfinite(up) and math.isfinite(fall) and up > 0 > fall):
+            raise ParamsError(f"main line {bit} does not step up and down ({up:.6g}, {fall:.6g} V)")
+        factor = (1 - fall / up) * share
+        for half in HALVES:
+            port = f"up_{half}{bit}"
+            if port in steps:
+                out[port] = steps[port] * factor
+    return out
+
+
+def extra_units(down, weight):
+    """The bench's added C8 capacitor in the model's units, from its steps beside C8's."""
+    missing = [name for name in EXTRA_SLOTS if name not in down]
+    if missing:
+        raise ParamsError(f"no step for {', '.join(missing)}")
+    c8 = down["up_n9"] - down["dn_n9"]
+    added = down["extra_up"] - down["extra_dn"]
+    if not (math.isfinite(c8) and math.isfinite(added) and c8 > 0 and added > 0):
+        raise ParamsError(f"the C8 and added steps are not both positive ({c8:.6g}, {added:.6g} V)")
+    return weight * added / c8
 
 
 def offsets_mv(table, inputs, count, threshold):
@@ -626,8 +826,12 @@ def measure_noise(folder, header, netlist, kit, settings):
     return printed_values(text, ["noise_mv"])["noise_mv"]
 
 
-def measure(nominal):
-    """Every model parameter at the corner in the environment, as a dict of floats."""
+def measure(nominal, extra=None):
+    """Every model parameter at the corner in the environment, as a dict of floats.
+
+    With extra, the (name, device) of a bench's capacitor from top to C8 of each half, the
+    parameters also hold that capacitor in the model's units (extra_c8_units).
+    """
     settings = environment()
     folder = pathlib.Path(settings["dir"]).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -644,6 +848,8 @@ def measure(nominal):
     # Start the line steps, the longest run, beside the others
     print(f"line_steps: {len(step_schedule())} slots through the core", flush=True)
     lines_run = start(folder, "line_steps", line_deck(header, netlist, kit))
+    print(f"balance_steps: {len(balance_schedule(extra))} slots through the core", flush=True)
+    balance_run = start(folder, "balance_steps", balance_deck(header, netlist, kit, extra))
     params = {"vref": settings["vref"], "vcm": settings["vcm"]}
     try:
         if nominal:
@@ -671,19 +877,31 @@ def measure(nominal):
 
         print("line_steps: waiting", flush=True)
         finish(folder, "line_steps", lines_run, ["line_steps.dat"])
+        finish(folder, "balance_steps", balance_run, ["balance_steps.dat"])
     finally:
-        if lines_run.poll() is None:
-            lines_run.kill()
-            lines_run.wait()
+        for process in (lines_run, balance_run):
+            if process.poll() is None:
+                process.kill()
+                process.wait()
 
     # Turn the steps into weights
     table = read_table(folder / "line_steps.dat")
     plates = {half: column(table, f"v(top_{half})") for half in HALVES}
     steps, drift = line_steps(column(table, "time"), plates, step_schedule())
+    steps = mirrored_steps(steps)
     print("line_steps: drift with no line moving " +
           ", ".join(f"{half} {1e6 * drift[half]:.3f} uV" for half in HALVES), flush=True)
+    table = read_table(folder / "balance_steps.dat")
+    plates = {half: column(table, f"v(top_{half})") for half in HALVES}
+    down = balance_steps(column(table, "time"), plates, balance_schedule(extra))
+    print(f"balance_steps: C8 of the p half steps {1e3 * steps['up_p9']:.4f} mV up and "
+          f"{1e3 * down['dn_p9']:.4f} mV down", flush=True)
+    steps = balanced(steps, down, settings["vref"], settings["vcm"])
     for half in HALVES:
         params.update(half_parameters(half, steps, settings["vref"], settings["vcm"], unit_ff))
+    if extra:
+        params["extra_c8_units"] = extra_units(down, params["w_n_8"])
+        print(f"balance_steps: added C8 capacitor {params['extra_c8_units']:.4f} units", flush=True)
     check_bounds(params, nominal)
     return params
 

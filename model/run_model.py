@@ -99,10 +99,10 @@ def ramp_figures(runs, name):
             f"missing_codes_{name}": analysis.missing_codes(dnl)}, dnl, inl
 
 
-def measure_params(folder, nominal):
+def measure_params(folder, nominal, extra=None):
     import params
     try:
-        found = params.measure(nominal)
+        found = params.measure(nominal, extra)
         params.write(found, folder / "model_params.txt")
     except params.ParamsError as error:
         raise ModelError(f"block parameters: {error}") from None
@@ -116,17 +116,31 @@ def largest_difference(model_codes, codes):
     return max(abs(m - t) for m, t in zip(model_codes, codes))
 
 
+def bench_extra(folder):
+    """The capacitor that the run's deck adds to C8, as (name, device)."""
+    import params
+    deck = folder / "run.sp"
+    try:
+        return params.bench_capacitor(deck.read_text())
+    except (OSError, params.ParamsError) as error:
+        raise ModelError(f"{deck}: {error}") from None
+
+
 def agreement(folder, inputs, codes, stored):
     """Largest difference of model and transistor codes on the same inputs, in LSB."""
     if len(inputs) != len(codes) or not inputs:
         raise ModelError(f"{len(inputs)} inputs but {len(codes)} codes")
+    extra = bench_extra(folder)
     print("model: measuring the nominal block parameters", file=sys.stderr, flush=True)
-    measure_params(folder, nominal=True)
+    values = measure_params(folder, nominal=True, extra=extra)
+    # The model's unit is a 511th of C8..C0 with their wiring, not a kit unit, so the bench's
+    # added capacitor is taken in those units as measured through the core at this corner.
+    added = values["extra_c8_units"]
     (folder / "model_inputs.txt").write_text("".join(f"{value:.9f}\n" for value in inputs))
     run_bench(folder / "model_params.txt", folder / "model_codes.txt", "inputs", "+seed=0",
-              f"+extra_c8={EXTRA_C8_UNITS}", f"+force={stored:012x}", f"+inputs={folder / 'model_inputs.txt'}")
+              f"+extra_c8={added:.6f}", f"+force={stored:012x}", f"+inputs={folder / 'model_inputs.txt'}")
     model_codes = read_runs(folder / "model_codes.txt")[0]["record"]
-    found = {"model_error_lsb": largest_difference(model_codes, codes)}
+    found = {"model_error_lsb": largest_difference(model_codes, codes), "model_extra_c8_units": added}
     found |= {f"model_code{index + 1}": code for index, code in enumerate(model_codes)}
     return found
 

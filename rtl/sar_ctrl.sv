@@ -338,9 +338,12 @@ module sar_ctrl (
         end
 
       // Track and shift the code chain
+      // A conversion aborted in flight leaves lines at Vref or ground. They return to Vcm for
+      // one cycle before tracking starts, because a line that catches up with the input from a
+      // rail drags the held top plate below ground and overstresses the precharge switch.
       TEST: begin
         go_idle     = 1'b1;
-        trk_next    = 1'b1;
+        trk_next    = trk || !(|{up_p, dn_p, up_n, dn_n});
         cmp_en_next = 1'b0;
         codes_next  = (codes << 1) | {47'd0, test_in};
       end

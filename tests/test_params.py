@@ -300,7 +300,7 @@ def test_line_steps_take_off_the_drift():
     slot = params.SLOT_NS * 1e-9
     before = params.BEFORE_NS * 1e-9
     after = params.AFTER_NS * 1e-9
-    expected = {**half_steps("p"), **half_steps("n")}
+    expected = half_steps("p")
     drift = {"p": 20e-6, "n": -5e-6}
     time = []
     plates = {"p": [], "n": []}
@@ -317,6 +317,26 @@ def test_line_steps_take_off_the_drift():
     assert found["n"] == pytest.approx(-5e-6)
     for port, step in expected.items():
         assert steps[port] == pytest.approx(step, abs=1e-12)
+
+
+def test_schedule_moves_the_measured_half_alone():
+    ports = [line.port for line in params.step_schedule() if line]
+    assert len(ports) == len(params.step_lines("p")) and all("_p" in port for port in ports)
+
+
+def test_mirrored_steps_give_the_other_half_the_same_steps():
+    steps = {line.port: 1e-4 * (index + 1) for index, line in enumerate(params.step_lines("p"))}
+    result = params.mirrored_steps(steps)
+    assert result["up_n9"] == steps["up_p9"] and result["cd_n0"] == steps["cd_p0"]
+    assert result["ctu_n0"] == steps["ctu_p0"] != steps["ctu_p3"]
+    assert len(result) == 2 * len(steps)
+
+
+def test_mirrored_steps_refuse_a_missing_line():
+    steps = {line.port: 1e-4 for line in params.step_lines("p")}
+    del steps["cd_p5"]
+    with pytest.raises(params.ParamsError):
+        params.mirrored_steps(steps)
 
 
 def test_line_steps_refuse_a_schedule_without_a_quiet_slot():
@@ -461,8 +481,8 @@ def test_line_deck_drives_every_port_from_its_idle_level():
     assert sources["pre"].startswith("pwl(0 {vdd} ")
     assert sources["cd_p23"].startswith("pwl(0 0 ")
     assert sources["cd_p22"].startswith("pwl(0 {vdd} ")
-    assert sources["up_n0"].startswith("pwl(0 0 ")
-    assert sources["ctu_n3"].startswith("pwl(0 0 ")
+    assert sources["up_n0"] == "dc 0" and sources["ctu_n3"] == "dc 0"
+    assert sources["cd_n23"] == "dc 0" and sources["cd_n22"] == "dc {vdd}"
     assert deck.count("rl_") == len(sources)
 
 
@@ -496,3 +516,140 @@ def test_offset_deck_ramps_about_vcm():
     ramp = deck[deck.index("vrampn inn 0 pwl("):].split(")")[0]
     assert ramp.startswith("vrampn inn 0 pwl(0 {vcm+0.0075}")
     assert ramp.endswith("{vcm-0.0075}")
+
+
+# balance steps
+
+BENCH_DECK = """* bench
+.subckt daecal_core top_p top_n c8_p c8_n vss
+xarr_n top_n c8_n bp7_n vss cap_array
+.ends daecal_core
+xcore top_p top_n c8_p c8_n 0 daecal_core
+xmsb_p top_p c8_p sky130_fd_pr__cap_mim_m3_1 w=4.06 l=4.06
+xmsb_n top_n c8_n sky130_fd_pr__cap_mim_m3_1
++ w=4.06 l=4.06
+.end
+"""
+
+
+def test_bench_capacitor_found_at_the_top_level():
+    name, device = params.bench_capacitor(BENCH_DECK)
+    assert name == "xmsb_n"
+    assert device == "sky130_fd_pr__cap_mim_m3_1 w=4.06 l=4.06"
+
+
+@pytest.mark.parametrize("deck", [
+    BENCH_DECK.replace("xmsb_n top_n c8_n", "xmsb_n top_n c8_p"),
+    BENCH_DECK + "cextra top_n c8_n 10f\n",
+    "",
+])
+def test_bench_capacitor_refuses_none_or_two(deck):
+    with pytest.raises(ParamsError):
+        params.bench_capacitor(deck)
+
+
+def balance_sources(extra):
+    deck = params.balance_deck("/run/header.spice", "/run/cells.spice", "/run/kit.spice", extra)
+    return deck, deck_sources(deck.replace("\n+ ", " "))
+
+
+def test_balance_deck_moves_each_main_line_down_in_its_own_slot():
+    deck, sources = balance_sources(None)
+    assert set(sources) == set(params.gen_core.control_ports())
+    schedule = params.balance_schedule(None)
+    assert schedule[0] is None and schedule[-1] is None and len(schedule) == 12
+    edge = schedule.index("dn_p7") * params.SLOT_NS + params.EDGE_NS
+    assert f" {edge:.6g}n 0 {edge + params.RISE_NS:.6g}n {{vdd}} " in sources["dn_p7"]
+    assert sources["up_p7"] == "dc 0" and sources["dn_n9"] == "dc 0"
+    assert sources["cd_p23"] == "dc 0" and sources["cd_p22"] == "dc {vdd}"
+    assert "vextra" not in deck and "wrdata balance_steps.dat v(top_p) v(top_n)" in deck
+
+
+def test_balance_deck_drives_the_added_capacitor_from_its_own_node():
+    deck, sources = balance_sources(("xmsb_n", "sky130_fd_pr__cap_mim_m3_1 w=4.06 l=4.06"))
+    schedule = params.balance_schedule(True)
+    assert schedule[-5:-1] == list(params.EXTRA_SLOTS)
+    assert "\nxmsb_n top_n extra_n sky130_fd_pr__cap_mim_m3_1 w=4.06 l=4.06\n" in deck
+    drive = deck[deck.index("vextra extra_n 0 pwl("):].split(")")[0]
+    up = schedule.index("extra_up") * params.SLOT_NS + params.EDGE_NS
+    down = schedule.index("extra_dn") * params.SLOT_NS + params.EDGE_NS
+    assert f" {up + params.RISE_NS:.6g}n {{vref}} " in drive
+    assert f" {down + params.RISE_NS:.6g}n 0 " in drive
+    assert sources["up_n9"].startswith("pwl(0 0 ") and sources["dn_n9"].startswith("pwl(0 0 ")
+
+
+def test_balance_steps_take_off_the_drift():
+    schedule = params.balance_schedule(True)
+    slot = params.SLOT_NS * 1e-9
+    expected = {name: 1e-3 * (index + 1) * (-1) ** index for index, name in enumerate(schedule[1:-1])}
+    drift = {"p": 3e-6, "n": -2e-6}
+    time = []
+    plates = {"p": [], "n": []}
+    for index, name in enumerate(schedule):
+        start = index * slot
+        time += [start, start + params.BEFORE_NS * 1e-9, start + params.BEFORE_NS * 1e-9 + 1e-9,
+                 start + params.AFTER_NS * 1e-9]
+        for half in params.HALVES:
+            own = name and (name.startswith("dn_p") == (half == "p"))
+            step = expected[name] if own else 0.0
+            plates[half] += [0.6, 0.6, 0.6 + step, 0.6 + step + drift[half]]
+    steps = params.balance_steps(time, plates, schedule)
+    assert set(steps) == set(expected)
+    for name, step in expected.items():
+        assert steps[name] == pytest.approx(step, abs=1e-12)
+
+
+def test_balanced_steps_take_the_mean_gain():
+    steps = {**half_steps("p"), **half_steps("n")}
+    # C8 steps down 0.2% longer than up, C7 0.1%, the rest alike
+    down = {f"dn_p{9 - index}": -steps[f"up_p{9 - index}"] * (1 + stretch)
+            for index, stretch in enumerate([2e-3, 1e-3] + [0.0] * 8)}
+    result = params.balanced(steps, down, 1.2, 0.6)
+    for half in params.HALVES:
+        assert result[f"up_{half}9"] == pytest.approx(steps[f"up_{half}9"] * 1.001, rel=1e-12)
+        assert result[f"up_{half}8"] == pytest.approx(steps[f"up_{half}8"] * 1.0005, rel=1e-12)
+        assert result[f"up_{half}5"] == pytest.approx(steps[f"up_{half}5"], rel=1e-12)
+    assert result["cd_p23"] == steps["cd_p23"] and result["ctu_n0"] == steps["ctu_n0"]
+
+
+def test_balanced_steps_follow_the_swings():
+    # A linear array with Vcm off the middle steps 0.7 up and 0.5 down and stays as it is.
+    steps = half_steps("p", vref=1.2, vcm=0.5)
+    down = {f"dn_p{9 - index}": -steps[f"up_p{9 - index}"] * 0.5 / 0.7 for index in range(10)}
+    result = params.balanced(steps, down, 1.2, 0.5)
+    for port in down:
+        assert result[port.replace("dn", "up")] == pytest.approx(steps[port.replace("dn", "up")])
+    # Twice the downward step puts 1.0 of the unit gain rather than 0.5 in the full swing
+    down["dn_p9"] *= 2
+    assert params.balanced(steps, down, 1.2, 0.5)["up_p9"] == pytest.approx(
+        steps["up_p9"] * (0.7 + 2 * 0.5) / 1.2)
+
+
+@pytest.mark.parametrize("change", ["missing", "upward", "zero"])
+def test_balanced_steps_refuse_a_missing_or_wrong_step(change):
+    steps = half_steps("p")
+    down = {f"dn_p{9 - index}": -steps[f"up_p{9 - index}"] for index in range(10)}
+    if change == "missing":
+        del down["dn_p6"]
+    elif change == "upward":
+        down["dn_p6"] = -down["dn_p6"]
+    else:
+        down["dn_p6"] = 0.0
+    with pytest.raises(ParamsError):
+        params.balanced(steps, down, 1.2, 0.6)
+
+
+def test_extra_units_from_the_steps_on_one_plate():
+    down = {"up_n9": 0.265, "dn_n9": -0.266, "extra_up": 3.6e-3, "extra_dn": -3.7e-3}
+    assert params.extra_units(down, 256.0) == pytest.approx(256.0 * 7.3e-3 / 0.531)
+
+
+@pytest.mark.parametrize("change", [{"extra_up": -3.6e-3, "extra_dn": 3.7e-3},
+                                    {"up_n9": -0.265, "dn_n9": 0.266},
+                                    {"extra_dn": None}])
+def test_extra_units_refuse_swapped_or_missing_steps(change):
+    down = {"up_n9": 0.265, "dn_n9": -0.266, "extra_up": 3.6e-3, "extra_dn": -3.7e-3}
+    down.update(change)
+    down = {name: step for name, step in down.items() if step is not None}
+    with pytest.raises(ParamsError):
+        params.extra_units(down, 256.0)

@@ -67,3 +67,17 @@ def test_largest_difference_in_both_orders_and_signs():
         run_model.largest_difference([1, 2], [1, 2, 3])
     with pytest.raises(run_model.ModelError):
         run_model.largest_difference([], [])
+
+
+def test_bench_extra_from_the_run_deck(tmp_path):
+    (tmp_path / "run.sp").write_text("* convert\nxmsb_p top_p c8_p sky130_fd_pr__cap_mim_m3_1 w=4.06 l=4.06\n"
+                                     "xmsb_n top_n c8_n sky130_fd_pr__cap_mim_m3_1 w=4.06 l=4.06\n.end\n")
+    assert run_model.bench_extra(tmp_path) == ("xmsb_n", "sky130_fd_pr__cap_mim_m3_1 w=4.06 l=4.06")
+
+
+def test_bench_extra_fails_without_the_deck_or_the_capacitor(tmp_path):
+    with pytest.raises(run_model.ModelError):
+        run_model.bench_extra(tmp_path)
+    (tmp_path / "run.sp").write_text("* convert\n.end\n")
+    with pytest.raises(run_model.ModelError):
+        run_model.bench_extra(tmp_path)

@@ -456,11 +456,12 @@ module tb_sar_ctrl;
       #10;
       if (valid) valid_seen++;
       if (i == 0 && check_abort) begin
-        check(trk && pre && up_p == 0 && dn_p == 0 && up_n == 0 && dn_n == 0 &&
+        check(!trk && pre && up_p == 0 && dn_p == 0 && up_n == 0 && dn_n == 0 &&
               cd_p == ~{4{6'd32}} && cd_n == ~{4{6'd32}} &&
               ctu_p == 0 && ctd_p == 0 && ctu_n == 0 && ctd_n == 0,
-              "abort: drivers back to tracking at the next falling edge");
+              "abort: drivers back to Vcm at the next falling edge");
       end
+      if (i == 1 && check_abort) check(trk && pre, "abort: tracking one cycle after the lines return");
     end
     test_mode = 1'b0;
     loop_back = 1'b0;
