@@ -1,4 +1,4 @@
-* top-plate steps of every controller line
+* top-plate steps of controller lines
 .include @HEADER@
 .include @NETLIST@
 .include @KIT@
@@ -31,14 +31,15 @@ vsrcn vinn 0 {vcm}
 
 * converter
 @CORE_INSTANCE@
+@EXTRA@
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(top_p) v(top_n)
-echo "line_steps: @SLOTS@ steps"
+echo "@NAME@: @SLOTS@ slots"
 tran 1n @STOP@ 0 @MAXSTEP@
-wrdata line_steps.dat v(top_p) v(top_n)
+wrdata @NAME@.dat v(top_p) v(top_n)
 .endc
 .end

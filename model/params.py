@@ -478,34 +478,35 @@ def mirrored_steps(steps):
     return out
 
 
-def line_deck(header, netlist, kit):
-    template = (MODEL / "line_steps.sp").read_text()
-    schedule = step_schedule()
-    moving = {line.port: (slot, line) for slot, line in enumerate(schedule) if line}
+def slot_move(slot, idle, moved):
+    """PWL points of a line that moves in its slot and returns while the next slot is parked."""
+    edge = slot * SLOT_NS + EDGE_NS
+    back = (slot + 1) * SLOT_NS + RETURN_NS
+    return [f"{edge:.6g}n {idle}", f"{edge + RISE_NS:.6g}n {moved}",
+            f"{back:.6g}n {moved}", f"{back + RISE_NS:.6g}n {idle}"]
+
+
+def step_deck(name, header, netlist, kit, slots, moves, extra="* no added capacitor"):
+    """The core on the slot schedule: moves gives the (idle, moved) levels and slot of each moving
+    port, every other line rests at its level for code 32."""
     resting = {line.port: line.idle for half in HALVES for line in step_lines(half)}
     level = {0: "0", 1: "{vdd}"}
 
     # Park the top plates and CDAC nodes at the start of every slot
     pre = ["0 {vdd}"]
-    for slot in range(len(schedule)):
+    for slot in range(slots):
         opened = slot * SLOT_NS + PRE_OPEN_NS
         closed = (slot + 1) * SLOT_NS
         pre += [f"{opened:.6g}n {{vdd}}", f"{opened + RISE_NS:.6g}n 0",
                 f"{closed:.6g}n 0", f"{closed + RISE_NS:.6g}n {{vdd}}"]
 
-    # Move each line once, and back while its successor's slot is parked
     sources = []
     for port in gen_core.control_ports():
         if port == "pre":
             source = "pwl(" + wrap_points(pre) + ")"
-        elif port in moving:
-            slot, line = moving[port]
-            idle, moved = level[line.idle], level[1 - line.idle]
-            edge = slot * SLOT_NS + EDGE_NS
-            back = (slot + 1) * SLOT_NS + RETURN_NS
-            points = [f"0 {idle}", f"{edge:.6g}n {idle}", f"{edge + RISE_NS:.6g}n {moved}",
-                      f"{back:.6g}n {moved}", f"{back + RISE_NS:.6g}n {idle}"]
-            source = "pwl(" + " ".join(points) + ")"
+        elif port in moves:
+            slot, idle, moved = moves[port]
+            source = "pwl(" + " ".join([f"0 {idle}", *slot_move(slot, idle, moved)]) + ")"
         else:
             source = f"dc {level[resting.get(port, 0)]}"
         sources.append(f"vl_{port} {port}_s 0 {source}")
@@ -515,10 +516,17 @@ def line_deck(header, netlist, kit):
     nodes = [rails.get(port, port) for port in gen_core.core_ports()]
     instance = gen_core.wrap(nodes, "xcore")
     instance[-1] += " daecal_core"
-    stop = len(schedule) * SLOT_NS
-    return fill(template, HEADER=header, NETLIST=netlist, KIT=kit, CORE=CORE,
-                LINES="\n".join(sources), CORE_INSTANCE="\n".join(instance),
-                SLOTS=len(schedule), STOP=f"{stop:.6g}n", MAXSTEP="20n")
+    return fill((MODEL / "line_steps.sp").read_text(), NAME=name, HEADER=header, NETLIST=netlist,
+                KIT=kit, CORE=CORE, LINES="\n".join(sources), CORE_INSTANCE="\n".join(instance),
+                EXTRA=extra, SLOTS=slots, STOP=f"{slots * SLOT_NS:.6g}n", MAXSTEP="20n")
+
+
+def line_deck(header, netlist, kit):
+    schedule = step_schedule()
+    level = {0: "0", 1: "{vdd}"}
+    moves = {line.port: (slot, level[line.idle], level[1 - line.idle])
+             for slot, line in enumerate(schedule) if line}
+    return step_deck("line_steps", header, netlist, kit, len(schedule), moves)
 
 
 def line_steps(time, plates, schedule):
@@ -555,49 +563,6 @@ def line_steps(time, plates, schedule):
 
 # Balance steps
 
-BALANCE_DECK = """* top-plate steps of the main lines downwards and of the bench's added C8 capacitor
-.include @HEADER@
-.include @NETLIST@
-.include @KIT@
-.include @CORE@
-
-.option klu bypass=1
-
-* supplies
-vvdd avdd 0 {vdd}
-vvdl dvdd 0 {vdd}
-
-* Vref and Vcm through 1 kOhm, with 100 pF of kit MIM on each pin
-vvref refsrc 0 {vref}
-vvcm cmsrc 0 {vcm}
-rref refsrc avref 1k
-rcm cmsrc avcm 1k
-xdecref avref 0 sky130_fd_pr__cap_mim_m3_1 w=223 l=223
-xdeccm avcm 0 sky130_fd_pr__cap_mim_m3_1 w=223 l=223
-
-* inputs at vcm
-vsrcp vinp 0 {vcm}
-vsrcn vinn 0 {vcm}
-
-* control lines, each through a buf_1 output resistance
-@LINES@
-
-* converter
-@CORE_INSTANCE@
-@EXTRA@
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save v(top_p) v(top_n)
-echo "balance_steps: @SLOTS@ slots"
-tran 1n @STOP@ 0 @MAXSTEP@
-wrdata balance_steps.dat v(top_p) v(top_n)
-.endc
-.end
-"""
-
 EXTRA_SLOTS = ("up_n9", "dn_n9", "extra_up", "extra_dn")
 
 
@@ -628,52 +593,17 @@ def balance_deck(header, netlist, kit, extra=None):
     """The core with the balance schedule; extra is the (name, device) of the bench's capacitor."""
     schedule = balance_schedule(extra)
     moving = {name: slot for slot, name in enumerate(schedule) if name}
-
-    def move(slot, idle, moved):
-        edge = slot * SLOT_NS + EDGE_NS
-        back = (slot + 1) * SLOT_NS + RETURN_NS
-        return [f"{edge:.6g}n {idle}", f"{edge + RISE_NS:.6g}n {moved}",
-                f"{back:.6g}n {moved}", f"{back + RISE_NS:.6g}n {idle}"]
-
-    # Park the top plates and CDAC nodes at the start of every slot
-    pre = ["0 {vdd}"]
-    for slot in range(len(schedule)):
-        opened = slot * SLOT_NS + PRE_OPEN_NS
-        closed = (slot + 1) * SLOT_NS
-        pre += [f"{opened:.6g}n {{vdd}}", f"{opened + RISE_NS:.6g}n 0",
-                f"{closed:.6g}n 0", f"{closed + RISE_NS:.6g}n {{vdd}}"]
-
-    # Hold every other line at its level for code 32
-    idle = {line.port: line.idle for half in HALVES for line in step_lines(half)}
-    level = {0: "0", 1: "{vdd}"}
-    sources = []
-    for port in gen_core.control_ports():
-        if port == "pre":
-            source = "pwl(" + wrap_points(pre) + ")"
-        elif port in moving:
-            source = "pwl(" + " ".join(["0 0", *move(moving[port], "0", "{vdd}")]) + ")"
-        elif port in idle:
-            source = f"dc {level[idle[port]]}"
-        else:
-            source = "dc 0"
-        sources.append(f"vl_{port} {port}_s 0 {source}")
-        sources.append(f"rl_{port} {port}_s {port} {gen_core.LINE_OHMS}")
+    moves = {port: (slot, "0", "{vdd}") for port, slot in moving.items() if not port.startswith("extra")}
 
     # Drive the added capacitor's own node from Vcm to Vref and to ground
     added = "* no added capacitor"
     if extra:
         name, device = extra
-        points = ["0 {vcm}", *move(moving["extra_up"], "{vcm}", "{vref}"),
-                  *move(moving["extra_dn"], "{vcm}", "0")]
+        points = ["0 {vcm}", *slot_move(moving["extra_up"], "{vcm}", "{vref}"),
+                  *slot_move(moving["extra_dn"], "{vcm}", "0")]
         added = "\n".join([f"vextra extra_n 0 pwl({' '.join(points)})",
                            f"{name} top_n extra_n {device}"])
-
-    rails = {"vdd": "avdd", "vdc": "avdd", "vref": "avref", "vcm": "avcm", "vdl": "dvdd", "vss": "0"}
-    instance = gen_core.wrap([rails.get(port, port) for port in gen_core.core_ports()], "xcore")
-    instance[-1] += " daecal_core"
-    return fill(BALANCE_DECK, HEADER=header, NETLIST=netlist, KIT=kit, CORE=CORE,
-                LINES="\n".join(sources), CORE_INSTANCE="\n".join(instance), EXTRA=added,
-                SLOTS=len(schedule), STOP=f"{len(schedule) * SLOT_NS:.6g}n", MAXSTEP="20n")
+    return step_deck("balance_steps", header, netlist, kit, len(schedule), moves, added)
 
 
 def balance_steps(time, plates, schedule):

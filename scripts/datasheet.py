@@ -84,6 +84,8 @@ def fields(runs, array_values, noise_study, flow_log, run_name):
     for key, name in (("P_SWITCHES", "switches"), ("P_COMPARATOR", "comparator"), ("P_VREF", "vref"),
                       ("P_VCM", "vcm")):
         out[key] = text(figure(convert, f"power_{name}_uw", "convert at tt"), 4)
+    out["POWER_FS"] = text(figure(convert, "power_fullscale_uw", "convert at tt"), 2)
+    out["P_VREF_FS"] = text(figure(convert, "power_fullscale_vref_uw", "convert at tt"), 4)
 
     steps = {(row["row"], row["where"]): float(row["value"]) for row in array_values}
     for key, row, digits in (("CDAC_STEP", "cdac_step", 3), ("CDAC_RANGE", "cdac_range", 2)):

@@ -25,7 +25,8 @@ def synthetic(tmp_path, drop=None):
                  "inl_after_lsb": 0.4, "missing_codes_after": 0, "offset_sigma_lsb": 1.5}
         convert = {"lsb_mv": 2.0 * scale, "inl_lsb": 0.7, "model_error_lsb": 1, "power_uw": 1.19,
                    "power_switches_uw": 0.5, "power_comparator_uw": 0.4, "power_vref_uw": 0.29,
-                   "power_vcm_uw": 0.001}
+                   "power_vcm_uw": 0.001,
+                   "power_fullscale_uw": 1.05, "power_fullscale_vref_uw": 0.16}
         if drop in model:
             del model[drop]
         write(runs / "model" / corner / "command.log", model)

@@ -297,3 +297,45 @@ name.
 
 Fix: the convert bench's post writes the header file from the head of the run's deck when it is
 missing, and fails if the deck holds no corner header.
+
+## Precharge switch overstressed when test mode aborts a conversion
+
+The terminal-voltage bench (`device_voltage`) at ff_hot, with every line parked at Vref while the
+input sat at 0 V and tracking then started, held the gate-to-drain voltage of the top-plate
+switch XMP at 2.26 V for several nanoseconds, and the C8 line's ground switch at 2.03 V.
+
+Cause: test mode aborts a conversion in flight and started tracking at the next falling edge, so
+every line that a decision had taken to a rail caught up with the input while the top plate was
+held. A 1.2 V swing of the whole array dragged the held top plate to about -0.28 V against the
+switch's gate at the supply. In normal conversions the idle cycle returns the lines to Vcm first,
+so no line swings more than 0.6 V.
+
+Fix: in test mode the controller returns the lines to Vcm for one cycle before tracking starts.
+The same bench, with lines at a rail until one cycle before the track (and C0 until the track
+itself, as after the check phase), kept XMP within 1.98 V.
+
+## Model off the transistors by up to 0.6 mV of top-plate level
+
+At ss_cold the transistors gave 431 and 593 for the inputs of -0.186 and +0.189 V and the model
+432 and 592. Comparing the top-plate difference before every decision of the CI run's convert
+runs with the model's showed the model 0.3 to 0.6 mV off, in a pattern that followed each
+capacitor's direction: C8's move 350 to 525 ppm smaller in the transistors than in the model, C7
+to C4 430 to 940 ppm larger, and the sampled input about 170 ppm larger.
+
+Cause: two errors of the model's parameters. The bench's extra 1.5 % capacitor on C8 was passed
+as 3.84 kit units, while the model's unit is a 511th of C8..C0 together with their extracted
+wiring to the top plate, so the model's C8 came out about 0.3 units too large (3.52, 3.43 and
+3.62 model units at tt, ss_cold and ff_hot). And the line steps moved each line up from Vcm only,
+while the top plate's capacitance rises with its voltage by about 0.2 % per volt, so a step down
+is longer than a step up (C8 by 560 ppm at tt and 690 ppm at ss_cold), and a conversion, which
+moves the halves in opposite directions, sees the mean of the two.
+
+Fix: the model's parameter runs add a second deck that steps every main line of one half down
+and the bench's capacitor up and down on its own plate. Each main-line weight takes the mean gain
+of the two directions, and the convert bench gives the model the capacitor in model units as
+measured at its corner. On the same CI run's transistor waveforms the largest residue error fell
+to 0.03 to 0.06 mV. The codes then agreed at ss_cold and differed by one at tt and ff_hot, each
+time on a decision that the transistor comparator took against the sign of its own input
+(-0.036 mV at tt, -0.116 mV at ff_hot): the comparator's clock edge kicks the top plates by up
+to 0.4 mV, depending on the recent line moves, and the kick decays within the comparator's
+integration. The model computes the plates from charge alone and cannot follow it.
