@@ -192,3 +192,87 @@ unless another configuration is named.
        steps of the middle.
      - The logic bench's +-12 mV cases with the parameters measured at tt
        (``tests/cases/model_typical.txt``); ``lvs`` and ``drc`` of ``signoff/cap_array.toml``.
+   * - W1
+     - A seventh CDAC8 bit makes each C8 search 13 cycles, so the planned count rises to 160 with
+       6-bit nulls and 162 with 7-bit ones, and the convert bench's test-mode window would open
+       before ``cal_done`` and shift only part of a 62-bit chain.
+     - serious
+     - Planned for the calibration of C4: the nulls stay at 6 bits and C4 stays out of the check
+       phase (158 cycles), and the test-mode window moves after ``cal_done``. Not built yet.
+     - ``calibration_cycles`` (logic bench, 132 cycles as built) and ``readout`` once the seventh bit
+       exists.
+   * - W2
+     - Without its integration capacitors the comparator still takes 0.81 of its 1.67 pJ, and the
+       dynamic candidates that could reach 0.6 pJ have no DC tail bias, so the held ``.noise``
+       instance cannot estimate their noise.
+     - serious
+     - Planned for the lower-energy comparator: capacitors sized for noise with the tail current
+       lowered to keep 27 ns of integration at ff_hot, and a dynamic candidate only with a noise
+       method that first reproduces the present 0.11 to 0.14 mV. Not built yet.
+     - ``comparator_noise``, ``residual`` and ``decision_accuracy`` at ff_hot, ``comparator_decision``
+       at ss_cold.
+   * - W3
+     - The CI budget on 2 cores left out the later steps: the recorded run times added to 79 to
+       114 minutes on 2 cores before any of them, and every step lengthens the convert runs.
+     - serious
+     - One calibration mode only, and CI cut to fit 60 minutes on 2 cores: KLU and device bypass
+       in the convert and line-step runs, line steps measured on one half and mirrored, the
+       sampler and driver benches stepped coarsely between edges, the flow at a lower placement
+       density on the cores that the run may use.
+     - ``.ci/run`` on a clean clone, on 8 cores and confined to 2, with each run's minutes, in the
+       README.
+   * - W4
+     - Once the comparator has its layout key, every bench simulates the netlist extracted from the
+       unchanged GDS, so the crossed-finger fault in ``cells/comparator.spice`` stops reaching any
+       simulation.
+     - minor
+     - Planned with the drawn comparator: the fault moves into ``layout/comparator.tcl`` with
+       ``build = "make layout"``. Not built yet; the comparator is still a schematic, so the
+       present fault still reaches ``comparator_noise``.
+     - The faults check (``comparator_crossed_fingers`` fails ``comparator_noise``).
+   * - W5
+     - A clock stopped in any state corrupts the next samples: the boost capacitor and the floating
+       top plates leak within milliseconds at ff_hot, and a stop before ``cal_done`` leaves a
+       wrong code stored.
+     - serious
+     - Planned with the converter's modes: standby as a parked state entered after ``cal_done`` at
+       the end of a conversion. Not built yet; the datasheet requires a running clock.
+     - A sampler bench with a 20 ms stop at ff_hot and a logic-bench case that parks, stops and
+       restarts the clock, once the mode exists.
+   * - X1
+     - The bootstrapped gate reaches vin + vdd, and a line at a rail when tracking starts could see
+       most of it across one oxide. Run on the schematic at ff_hot with a stiff source, the input
+       switches peaked at 2.10 V for under a nanosecond and held 1.92 V, because the boost rises
+       with the bottom plate of its capacitor and the lines follow. The bench found instead that a
+       conversion aborted by test mode tracked straight from the rails, which held the top-plate
+       switch at 2.26 V and the C8 line's switches at 2.03 V.
+     - serious
+     - Test mode returns the lines to Vcm for one cycle before it tracks, as every conversion
+       already did. The top-plate switch then stays within 1.98 V. The C8 line's switches still
+       reach 2.03 V at ff_hot, where the supply is the limit itself and later moves kick the
+       line 50 mV below ground, which stands open in ``signoff/pending``.
+     - ``switch_voltage`` and ``device_voltage`` (``device_voltage`` bench, every device of the
+       sampler and drivers, held 1 ns); the test-mode abort check of ``tests/rtl/tb_sar_ctrl.sv``.
+   * - X2
+     - The main_driver bench drove the switches' gate from a behavioural source, so driver settling
+       was judged without the sampler's real edge and droop.
+     - minor
+     - The bench now drives the gate from the sampler cell, loaded by the half's other drivers.
+     - ``driver_settling`` (main_driver).
+   * - X3
+     - At ss_cold the transistors gave 431 and 593 for -0.186 and +0.189 V and the model 432 and
+       592, so ``model_agreement`` sat at its limit.
+     - minor
+     - The model had the bench's extra C8 capacitor in kit units instead of its own and took every
+       line's weight from a step up alone, while the top plate's capacitance rises with its
+       voltage. Both are fixed (*Design failures*), which cut the model's residue error from 0.3
+       to 0.6 mV to 0.03 to 0.06 mV. Codes still differ by one where the transistor comparator
+       decides against the sign of its own input under the clock edge's kick, which the model
+       cannot follow.
+     - ``model_agreement`` (convert) at every corner.
+   * - X4
+     - The power row is taken on mid-range inputs only.
+     - minor
+     - The convert bench also prints the power over its ninth conversion, at -0.975 of full
+       scale, which the datasheet gives.
+     - ``power_fullscale_uw`` of the convert bench at tt, in the datasheet.

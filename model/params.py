@@ -529,12 +529,8 @@ def line_deck(header, netlist, kit):
     return step_deck("line_steps", header, netlist, kit, len(schedule), moves)
 
 
-def line_steps(time, plates, schedule):
-    """Top-plate step of every line on its own half (V), keyed by port, and each half's drift.
-
-    A slot's step is the top plate at AFTER_NS less that at BEFORE_NS. The mean step of the
-    slots in which no line moves is the drift, and is taken off every step of that half.
-    """
+def slot_moves(time, plates, schedule):
+    """Each slot's top-plate move on both halves, and each half's mean move in the quiet slots."""
     time = np.asarray(time, dtype=float)
     raw = []
     for slot in range(len(schedule)):
@@ -547,11 +543,20 @@ def line_steps(time, plates, schedule):
             after = value_at(time, plates[half], start + AFTER_NS * 1e-9)
             moves[half] = after - before
         raw.append(moves)
-
     quiet = [moves for line, moves in zip(schedule, raw) if line is None]
     if not quiet:
         raise ParamsError("the schedule has no slot without a moving line")
     drift = {half: float(np.mean([moves[half] for moves in quiet])) for half in HALVES}
+    return raw, drift
+
+
+def line_steps(time, plates, schedule):
+    """Top-plate step of every line on its own half (V), keyed by port, and each half's drift.
+
+    A slot's step is the top plate at AFTER_NS less that at BEFORE_NS. The mean step of the
+    slots in which no line moves is the drift, and is taken off every step of that half.
+    """
+    raw, drift = slot_moves(time, plates, schedule)
     steps = {}
     for line, moves in zip(schedule, raw):
         if line is not None:
@@ -608,23 +613,8 @@ def balance_deck(header, netlist, kit, extra=None):
 
 def balance_steps(time, plates, schedule):
     """Step of every slot on its own half (V), less that half's drift in the quiet slots."""
-    time = np.asarray(time, dtype=float)
     own = {name: ("p" if name.startswith("dn_p") else "n") for name in schedule if name}
-    raw = []
-    for slot in range(len(schedule)):
-        start = slot * SLOT_NS * 1e-9
-        moves = {}
-        for half in HALVES:
-            if half not in plates:
-                raise ParamsError(f"no top-plate waveform of the {half} half")
-            before = value_at(time, plates[half], start + BEFORE_NS * 1e-9)
-            after = value_at(time, plates[half], start + AFTER_NS * 1e-9)
-            moves[half] = after - before
-        raw.append(moves)
-    quiet = [moves for name, moves in zip(schedule, raw) if name is None]
-    if not quiet:
-        raise ParamsError("the balance schedule has no slot without a moving line")
-    drift = {half: float(np.mean([moves[half] for moves in quiet])) for half in HALVES}
+    raw, drift = slot_moves(time, plates, schedule)
     return {name: moves[own[name]] - drift[own[name]] for name, moves in zip(schedule, raw) if name}
 
 
