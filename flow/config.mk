@@ -25,8 +25,10 @@ export SLEW_MARGIN = 20
 export CAP_MARGIN = 20
 
 # Floorplan and placement
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY = 0.60
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY = 0.55
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 export PRE_DETAIL_PLACE_TCL = $(DAECAL_ROOT)/flow/tie_padding.tcl
 export PRE_CTS_TCL = $(DAECAL_ROOT)/flow/tie_padding.tcl
 export PRE_GLOBAL_ROUTE_TCL = $(DAECAL_ROOT)/flow/tie_padding.tcl
@@ -40,3 +42,9 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(DAECAL_ROOT)/flow/post_cts.tcl
 export DAECAL_SDC = $(SDC_FILE)
 
+
+# Global routing
+export FASTROUTE_TCL = $(DAECAL_ROOT)/flow/fastroute.tcl
+export DAECAL_MET1_ADJUSTMENT = 0.8
+export DAECAL_MET2_ADJUSTMENT = 0.5
+export PRE_GLOBAL_PLACE_TCL = $(DAECAL_ROOT)/flow/fanout_margin.tcl

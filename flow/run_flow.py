@@ -15,9 +15,10 @@ WORK = ROOT / "build" / "flow"
 RESULTS = WORK / "results" / "sky130hd" / "sar_ctrl" / "base"
 LOGS = WORK / "logs" / "sky130hd" / "sar_ctrl" / "base"
 TOOLS = ["make", "openroad", "yosys", "klayout"]
-# Every core: the sign-off run starts the flow once the convert runs have ended, and detailed
-# routing then takes most of its time.
-CORES = str(os.cpu_count() or 2)
+# Every core this process may run on, which taskset can make fewer than the machine's: the
+# sign-off run starts the flow once the convert runs have ended, and detailed routing then takes
+# most of its time.
+CORES = str(len(os.sched_getaffinity(0)))
 
 
 class FlowError(Exception):

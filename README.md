@@ -217,7 +217,9 @@ half a cycle later, makes 10 decisions and registers the word with a one-cycle `
 goes to the terminating unit, which swings Vref/2.
 
 In test mode, which is honoured only after `cal_done`, the 48 code bits form one shift register
-clocked at the falling edge. `test_out` carries the p half's C8 bit 5 first, then the rest of the p
+clocked at the falling edge. A conversion aborted by test mode first returns its lines to Vcm for
+one cycle, and tracking starts a cycle later, so that no line catches up with the input from a
+rail while the top plates are held. `test_out` carries the p half's C8 bit 5 first, then the rest of the p
 half (C8 to C5, bit 5 first) and the n half. `test_in` enters at the far end. A conversion in flight
 is aborted, and the first conversion after test mode starts with a fresh track.
 
@@ -231,7 +233,13 @@ capacitance, and a comparator with an offset and Gaussian noise on every decisio
 `model/params.py` takes its parameters from block simulations at the corner: the unit capacitance
 and its spread from 400 units, the comparator offset spread from 20 comparators (both with the
 corner's mismatch section), the comparator noise from .noise, and the weight of every controller
-line from its top-plate step through `cells/daecal_core.spice` on the extracted array. The
+line from its top-plate step through `cells/daecal_core.spice` on the extracted array. The steps
+are measured on the p half and mirrored, because the halves are one netlist and their steps
+agreed within 2e-5 when both were measured. A second deck steps every main line down as well,
+and each main weight takes the mean of the two directions, because the top plate's capacitance
+rises with its voltage and a conversion moves the halves in opposite directions. The same deck
+measures the convert bench's added C8 capacitor in the model's own unit (a 511th of C8..C0 with
+their wiring), which the model is given in `convert`. The
 `model` bench then calibrates 200 seeded draws, each with noise, converts a −1 dBFS sine in
 each, and prints the 5th percentile of their SNDR (Verilator, `make model`). The `convert` bench
 runs the model after the transistors on the same eight inputs with the transistors' stored codes
@@ -292,7 +300,7 @@ model and the flow, took 725 s.
 |---|---|
 | `cells/` | one subcircuit per block, and the core |
 | `rtl/` | controller and its d_cosim wrapper |
-| `benches/` | ngspice benches and the measurement code of the convert bench |
+| `benches/` | ngspice benches and the measurement code of the convert and terminal-voltage benches |
 | `tests/` | measurement tests (pytest), the logic bench and reset test, planted faults, test inputs (`tests/cases/`) |
 | `model/` | the real-number model, its bench, its parameter decks and the figures it computes |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
