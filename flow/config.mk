@@ -25,10 +25,14 @@ export SLEW_MARGIN = 20
 export CAP_MARGIN = 20
 
 # Floorplan and placement
+# A site kept free on either side of each cell leaves the detailed router room to reach the pins
+# and halves the time of pin access. The core is large enough for global routing to move wires
+# off met1 and met2 (see fastroute.tcl) without congestion, which it does not at 40%.
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.55
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+export PRE_GLOBAL_PLACE_TCL = $(DAECAL_ROOT)/flow/fanout_margin.tcl
 export PRE_DETAIL_PLACE_TCL = $(DAECAL_ROOT)/flow/tie_padding.tcl
 export PRE_CTS_TCL = $(DAECAL_ROOT)/flow/tie_padding.tcl
 export PRE_GLOBAL_ROUTE_TCL = $(DAECAL_ROOT)/flow/tie_padding.tcl
@@ -42,9 +46,5 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(DAECAL_ROOT)/flow/post_cts.tcl
 export DAECAL_SDC = $(SDC_FILE)
 
-
 # Global routing
 export FASTROUTE_TCL = $(DAECAL_ROOT)/flow/fastroute.tcl
-export DAECAL_MET1_ADJUSTMENT = 0.8
-export DAECAL_MET2_ADJUSTMENT = 0.5
-export PRE_GLOBAL_PLACE_TCL = $(DAECAL_ROOT)/flow/fanout_margin.tcl
