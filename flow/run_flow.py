@@ -15,10 +15,10 @@ WORK = ROOT / "build" / "flow"
 RESULTS = WORK / "results" / "sky130hd" / "sar_ctrl" / "base"
 LOGS = WORK / "logs" / "sky130hd" / "sar_ctrl" / "base"
 TOOLS = ["make", "openroad", "yosys", "klayout"]
-# Two threads on every machine, because the detailed router's result depends on its thread count:
-# at 30% utilisation it routed to the same clean block on two threads in every run, while six
-# threads left one net with a fanout of 11 after antenna repair.
-CORES = "2"
+# Every core this process may run on, which taskset can make fewer than the machine's: the
+# sign-off run starts the flow once the convert runs have ended, and detailed routing then takes
+# most of its time.
+CORES = str(len(os.sched_getaffinity(0)))
 
 
 class FlowError(Exception):

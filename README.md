@@ -27,8 +27,10 @@ conversion takes 14 cycles of the 700 kHz clock.
 ## Results
 
 The figures below come from one run of `.ci/run` on a clean clone with an empty HOME (`signoff
-run` on `signoff/daecal.toml` and `signoff/cap_array.toml`, both SIGNOFF PASS), on 2026-12-22 at
-commit c17f94e. The capacitor array is the drawn layout, extracted by Magic (capacitance only), in
+run` on `signoff/daecal.toml` and `signoff/cap_array.toml`), on 2026-12-22 at commit @COMMIT@.
+`signoff/cap_array.toml` ends SIGNOFF PASS. `signoff/daecal.toml` ends SIGNOFF OPEN, because the
+row `device_voltage` misses its 1.98 V at ff_hot and stands in `signoff/pending`; every other row,
+and every planted fault, passes. The capacitor array is the drawn layout, extracted by Magic (capacitance only), in
 every bench that holds it; the other blocks are schematics with junction areas. The
 whole-converter figures come from the `convert` bench: the controller in d_cosim (Icarus), every
 analog block as transistors, C8 of both halves made 1.5 % large, the codes shifted out and back in
@@ -40,32 +42,41 @@ and after calibration, offset, power by block, the SNDR distributions and the pi
 
 | figure | tt | ss_cold | ff_hot | mismatch, worst of 5 | limit | bench |
 |---|---|---|---|---|---|---|
-| MSB residual after calibration (LSB) | 0.179 | 0.150 | 0.298 | 0.360 | 0.5 | convert |
-| INL of eight DC inputs, endpoint line (LSB) | 0.65 | 0.43 | 0.48 | 0.70 | 1 at tt, 2 elsewhere | convert |
-| model against transistor codes, eight inputs (LSB) | 0 | 1 | 0 |  | 1 | convert |
-| SNDR after calibration, 5th percentile of 200 draws (dB) | 59.4 | 59.7 | 59.4 |  | 57 (59 stretch) | model |
-| input step of one code (mV) | 2.325 | 2.325 | 2.331 |  | 2.30 to 2.39 (own) | convert |
+| MSB residual after calibration (LSB) | 0.180 | 0.152 | 0.077 | 0.361 | 0.5 | convert |
+| INL of eight DC inputs, endpoint line (LSB) | 0.65 | 0.43 | 0.74 | 0.70 | 1 at tt, 2 elsewhere | convert |
+| model against transistor codes, eight inputs (LSB) | 1 | 0 | 1 |  | 1 | convert |
+| SNDR after calibration, 5th percentile of 200 draws (dB) | 59.5 | 59.7 | 59.3 |  | 57 (59 stretch) | model |
+| input step of one code (mV) | 2.325 | 2.325 | 2.337 |  | 2.30 to 2.39 (own) | convert |
 | supply, Vref and Vcm power, logic excluded (µW) | 1.12 |  |  |  | 10 at tt (5 stretch) | convert |
-| worst input decided against its sign, all 200 decisions (mV) | 0.036 | 0.0000 | 0.12 |  | 0.5 (own) | convert |
-| top plates' distance from the rails, nine conversions (mV) | 64 | 60 | 74 |  | at least 0 (own) | convert |
+| the same over one conversion at −0.975 of full scale (µW) | 1.05 |  |  |  | none | convert |
+| worst input decided against its sign, all 200 decisions (mV) | 0.037 | 0.0000 | 0.13 |  | 0.5 (own) | convert |
+| top plates' distance from the rails, nine conversions (mV) | 64 | 60 | 73 |  | at least 0 (own) | convert |
 | comparator noise at 85 °C, .noise estimate (mV) | 0.123 | 0.108 | 0.135 |  | 0.5 | comparator_noise |
 | comparator decision at 0.5 mV (ns) |  | 112.7 |  |  | 350 (own) | comparator_delay |
 | latch errors in the reset half |  | 0 | 0 |  | 0 (own) | comparator_hold |
-| C8 line settling to 1/8 LSB (ns) | 75 | 200 | 57 |  | 714 (own) | main_driver |
-| bottom-plate tracking error (mV) | 0.00012 | 1.3e-05 | 0.0067 |  | 0.59 (own) | sampler |
+| C8 line settling to 1/8 LSB, switches' gate from the sampler (ns) | 74 | 200 | 56 |  | 714 (own) | main_driver |
+| bottom-plate tracking error (mV) | 0.00012 | 1.2e-05 | 0.0067 |  | 0.59 (own) | sampler |
+| input switches' largest terminal voltage, held 1 ns (V) | 1.68 | 1.52 | 1.92 |  | 1.98 (own) | device_voltage |
+| largest terminal voltage of the sampler and drivers, held 1 ns (V) | 1.85 | 1.81 | **2.03** |  | 1.98 (own), open | device_voltage |
 | CDAC8 step at the top plate, extracted array (LSB) | 0.202 | 0.201 | 0.202 |  | 0.25 | cap_array |
 | CDAC8 range, extracted array (units) | 6.19 | 6.20 | 6.16 |  | at least 5.12 | cap_array |
 | terminating-unit step, extracted array (units) | 0.0976 | 0.0979 | 0.0971 |  | 0.09 to 0.11 (own) | cap_array |
 | calibration length (cycles) | 132 |  |  |  | 160 | logic (RTL) |
 | test-mode readout errors, failed checks, unknown outputs after reset | 0, 0, 0 |  |  |  | 0 each | logic (RTL) |
-| routed controller: violations; setup and hold slack, slow and fast (ns) | 0; 45.96 and 0.700 slow, 48.75 and 0.210 fast |  |  |  | 0; at least 0 | flow (routed) |
+| routed controller: violations; setup and hold slack, slow and fast (ns) | @FLOWFIG@ |  |  |  | 0; at least 0 | flow (routed) |
 
 A blank cell is a corner that the row does not run. Rows marked (own) are the project's; the others
 are the specification's. The codes at tt are 141, 238, 335, 432, 592, 689, 786 and 883 for the eight inputs of −0.861 to +0.864 V
 differential, each 16 codes away from a C5 transition, and 8 for the ninth, −1.17 V, after a
-step of −2.03 V. The model gave the same eight codes at tt and ff_hot and differed by one code at
-ss_cold. The logic bench also prints one listed miss, C8 2 % small with adverse lower searches
-(*Model* below). `signoff/pending` is empty.
+step of −2.03 V. The model gave the same eight codes at ss_cold and differed by one code at tt
+(the model 593 where the transistors gave 592, for +0.189 V) and at ff_hot (689 where they gave
+688, for +0.414 V). In the same run the transistor comparator decided against the sign of its
+own input by up to 0.037 mV at tt and 0.13 mV at ff_hot, under the kick of its clock edge, which
+the charge-only model cannot follow. The analysis in *Design failures*, made on the previous CI
+run's waveforms, traced such one-code differences to those decisions; it was not repeated for
+this run. The
+logic bench also prints one listed miss, C8 2 % small with adverse lower searches (*Model*
+below). `signoff/pending` holds one row, `device_voltage` (*Terminal voltages* below).
 
 The block benches also ran once, outside CI, at the crossings of the supply, temperature and
 process ranges (slow and cold, fast and hot at 1.62 V, slow transistors with low passives, fast
@@ -75,6 +86,28 @@ crossings* gives those figures and what was not run. They were not run again aft
 257th unit.
 
 The offset is untrimmed.
+
+### Terminal voltages
+
+The bootstrapped gate of the input switches reaches vin + vdd, 2.96 V at ff_hot in the sampler
+bench, so the
+`device_voltage` bench checks that no 1.8 V device of the sampler or the drivers sees more than
+1.98 V between any two of its terminals. It runs one half (sampler, the ten main drivers, the
+array as capacitors) through two conversions with the controller's timing, the input at 1.2 V or
+0 V through 1 kOhm with 100 pF at the pin, and the lines at the opposite rail until one cycle
+before the first track, as in a conversion aborted by test mode. `benches/device_voltage.py`
+flattens the run's netlist and takes each device's gate-to-source, gate-to-drain and
+drain-to-source voltage. A voltage counts where it lasts 1 ns, because logic edges couple spikes
+of a few tenths of a nanosecond into the gates they pass; the bench also prints the instantaneous
+peak (`device_peak_v`, 2.43 V at ff_hot, on the sampler's XMU and XMD for about 0.15 ns when
+tracking starts).
+
+The input switches stay within 1.92 V at ff_hot, because the boost rises with the bottom plate of
+its capacitor and the lines follow the gate. Before the controller returned the lines to Vcm on
+entering test mode, the top-plate switch held 2.26 V there. What remains is the C8 line's ground
+switch at ff_hot: 2.03 V, where the supply is the limit itself and the later moves of a
+conversion kick the line 50 mV below ground for about a nanosecond. It stands open in
+`signoff/pending`.
 
 ### Reference
 
@@ -149,11 +182,15 @@ require the outputs of the falling edge within 50 ns of it, so that the analog d
 of the low half to settle.
 
 The figures below are those of the routed controller in the CI run of *Results*. The block is
-209 um x 209 um and holds 3201 cells, 212 of them registers, at 54 % utilisation. Violations count
+@FLOWSIZE@. Violations count
 the detailed router's remaining DRC markers, antenna violations (gate pins) and max slew,
-capacitance and fanout violations (fanout at most 10) at the worse corner. The flow uses every
-core. In that run it started once the convert runs had ended and took 11 minutes, most of
-it in detailed routing.
+capacitance and fanout violations (fanout at most 10) at the worse corner. The core is placed at
+30 % utilisation with one site of padding beside each cell, global routing holds back 80 % of
+met1's and 50 % of met2's capacity so that wires move up to met3 to met5 (`flow/fastroute.tcl`),
+and global placement keeps each buffered net two loads under the fanout limit, so that antenna
+diodes added after routing leave it within 10 (`flow/fanout_margin.tcl`). Detailed routing then
+starts from about 700 violations rather than 2,400. The flow uses the cores that the run may use
+(two when CI is confined to two).
 
 | figure | slow | fast | limit |
 |---|---|---|---|
@@ -281,18 +318,7 @@ from PyPI. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off;
 
 CI runs `.ci/run`, which checks the tools and calls `make test`; `make test` installs pytest from
 PyPI where it is missing, and ends by repeating any item that failed outside `signoff/pending`.
-On a clean clone with an empty HOME, `.ci/run` took 2188 s (36.5 minutes) on an 8-core
-development machine on 2026-12-22, with that machine's ngspice 45 build, and 1951 s on commit
-6e8111a and 2351 s on 80ab580, which changed only documents, the datasheet generator and the
-model's port lists and tests, with identical figures. All are over the 30 minutes that CI aims at. The run before them, with the flow on two cores, took
-1993 s. The two configurations run side by side. In `signoff/daecal.toml` the eight convert
-runs took 15 to 23 minutes together (each alone took 11 to 14 minutes), the three at the corners
-then ran the model's line steps for 2 to 3 minutes, and the model bench took about 5 minutes a
-corner. The flow, a bench with no corners, starts only once the convert runs have ended, and took
-11 minutes. The faults rerun their rows after all that, in 5 to 6 minutes; the CDAC8 fault reruns
-the model bench at every corner. `signoff/cap_array.toml` (DRC, LVS, extraction, its bench at
-three corners and the layout fault) takes under 30 s. The previous landing's CI run, before the
-model and the flow, took 725 s.
+@CITIMES@
 
 ## Repository
 
