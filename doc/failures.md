@@ -339,3 +339,19 @@ time on a decision that the transistor comparator took against the sign of its o
 (-0.036 mV at tt, -0.116 mV at ff_hot): the comparator's clock edge kicks the top plates by up
 to 0.4 mV, depending on the recent line moves, and the kick decays within the comparator's
 integration. The model computes the plates from charge alone and cannot follow it.
+
+## Routed controller one load over its fanout limit
+
+With the core at 30 % and met1 and met2 held back in global routing, the routed controller ended
+with one net at a fanout of 11 against the SDC's 10 (`place886` at both corners), and
+`flow_violations` failed. The same setting had routed clean before the test-mode change to the
+controller.
+
+Cause: antenna repair after detailed routing adds a diode to long nets, and the diode counts as a
+load. Global placement buffers nets up to the limit, and about a hundred nets had exactly 10 loads.
+A margin of one load kept during global placement held on the earlier netlist but not after the
+controller changed.
+
+Fix: global placement keeps two loads spare (`flow/fanout_margin.tcl`, limit 8 there); the later
+steps and the timing check keep the SDC's 10. Tried on the new netlist beside one load of margin
+at 35 % utilisation (one violation) and at 0.50 placement density (clean).
