@@ -27,7 +27,7 @@ conversion takes 14 cycles of the 700 kHz clock.
 ## Results
 
 The figures below come from one run of `.ci/run` on a clean clone with an empty HOME (`signoff
-run` on `signoff/daecal.toml` and `signoff/cap_array.toml`), on 2026-12-22 at commit @COMMIT@.
+run` on `signoff/daecal.toml` and `signoff/cap_array.toml`), on 2026-12-22 at commit c96c36f.
 `signoff/cap_array.toml` ends SIGNOFF PASS. `signoff/daecal.toml` ends SIGNOFF OPEN, because the
 row `device_voltage` misses its 1.98 V at ff_hot and stands in `signoff/pending`; every other row,
 and every planted fault, passes. The capacitor array is the drawn layout, extracted by Magic (capacitance only), in
@@ -63,7 +63,7 @@ and after calibration, offset, power by block, the SNDR distributions and the pi
 | terminating-unit step, extracted array (units) | 0.0976 | 0.0979 | 0.0971 |  | 0.09 to 0.11 (own) | cap_array |
 | calibration length (cycles) | 132 |  |  |  | 160 | logic (RTL) |
 | test-mode readout errors, failed checks, unknown outputs after reset | 0, 0, 0 |  |  |  | 0 each | logic (RTL) |
-| routed controller: violations; setup and hold slack, slow and fast (ns) | @FLOWFIG@ |  |  |  | 0; at least 0 | flow (routed) |
+| routed controller: violations; setup and hold slack, slow and fast (ns) | 0; 45.81 and 0.704 slow, 48.71 and 0.211 fast |  |  |  | 0; at least 0 | flow (routed) |
 
 A blank cell is a corner that the row does not run. Rows marked (own) are the project's; the others
 are the specification's. The codes at tt are 141, 238, 335, 432, 592, 689, 786 and 883 for the eight inputs of −0.861 to +0.864 V
@@ -182,7 +182,7 @@ require the outputs of the falling edge within 50 ns of it, so that the analog d
 of the low half to settle.
 
 The figures below are those of the routed controller in the CI run of *Results*. The block is
-@FLOWSIZE@. Violations count
+242.6 um x 242.6 um and holds 3591 cells (tap cells included), 212 of them registers, at 42 % utilisation. Violations count
 the detailed router's remaining DRC markers, antenna violations (gate pins) and max slew,
 capacitance and fanout violations (fanout at most 10) at the worse corner. The core is placed at
 30 % utilisation with one site of padding beside each cell, global routing holds back 80 % of
@@ -318,7 +318,54 @@ from PyPI. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off;
 
 CI runs `.ci/run`, which checks the tools and calls `make test`; `make test` installs pytest from
 PyPI where it is missing, and ends by repeating any item that failed outside `signoff/pending`.
-@CITIMES@
+CI must end within 120 minutes on a machine of only two cores, and aims at 25 minutes on 8 cores
+and 60 confined to 2. The table gives each run's minutes in four clean-clone runs of `.ci/run`
+with an empty HOME on the 8-core development machine, on 2026-12-22: before the changes below
+(commit f824aaa, whose code is that of 8e5149b) on all 8 cores and confined to cores 0 and 1 (`taskset -c 0,1 bash .ci/run`),
+and after them. A run's minutes are taken from its folder under `build/signoff/` (created to last
+written), so runs that share the cores with others take longer than alone.
+
+| run | before, 8 cores | before, 2 cores | after, 8 cores | after, 2 cores |
+|---|---|---|---|---|
+| convert, tt | 14.9 | 11.3 | 9.9 | 8.8 |
+| convert, ss_cold | 15.5 | 11.9 | 10.2 | 9.3 |
+| convert, ff_hot | 14.8 | 13.1 | 9.9 | 8.3 |
+| convert, tt_sample_1 | 10.6 | 11.3 | 8.7 | 7.1 |
+| convert, tt_sample_2 | 10.6 | 11.6 | 8.2 | 7.0 |
+| convert, tt_sample_3 | 10.6 | 11.0 | 8.8 | 6.8 |
+| convert, tt_sample_4 | 11.0 | 10.9 | 8.3 | 7.9 |
+| convert, tt_sample_5 | 10.5 | 10.5 | 9.0 | 8.3 |
+| model, tt | 4.4 | 5.2 | 3.2 | 3.1 |
+| model, ss_cold | 4.8 | 5.8 | 3.4 | 4.5 |
+| model, ff_hot | 4.0 | 3.8 | 2.8 | 3.0 |
+| flow | 10.5 | 12.9 | 7.3 | 7.4 |
+| logic | 0.0 | 0.0 | 0.0 | 0.0 |
+| block benches, all corners | 5.5 | 6.5 | 3.2 | 2.6 |
+| faults (cdac8 / comparator / logic) | 4.2 / 0.2 / 0.0 | 6.5 / 0.6 / 0.1 | 3.9 / 0.2 / 0.0 | 6.4 / 0.5 / 0.1 |
+| cap_array configuration | 0.1 | 0.4 | 0.2 | 0.3 |
+| **`.ci/run` in all** | **25.9** | **71.6** | **20.4** | **50.9** |
+
+The 8-core run after the changes is that of commit 27c04fc, which differs from the final code only
+in the flow: one load of fanout margin where the final keeps two, and two threads where the final
+takes the cores that the run may use. Its flow ran to the end, with one net at a fanout of 11,
+and failed `flow_violations`. The 2-core run is that of the final code (commit c96c36f), and its
+`signoff/daecal.toml` ended SIGNOFF OPEN on the row in `signoff/pending` alone. The two configurations run side by
+side, and signoff starts its runs in the order of the rows, so on 8 cores the eight convert runs
+start first and the flow once the mismatch samples have ended; the faults rerun their rows after
+everything else.
+
+The time was cut without dropping a row, corner or sample:
+
+- The convert deck and the model's step decks use KLU and device bypass. Bypass alone gave the
+  top plates within 0.8 uV of the plain run over the first 40 cycles. KLU resolves the null
+  search's tie differently at the nominal corners, where the comparator has no offset, so the
+  stored codes moved by a step at ff_hot (residual 0.298 to 0.077 LSB, INL 0.48 to 0.74 LSB); at tt
+  the residual moved from 0.179 to 0.180 LSB, and the mismatch samples 1 and 2 by under 0.002 LSB.
+- The line steps are measured on one half and mirrored (the halves agreed within 2e-5).
+- The sampler and driver benches step up to 5 ns between edges. Their figures moved by under a
+  hundredth of their margins (driver settling 75, 200 and 57 ns before, 74, 200 and 56 after).
+- The flow places at 30 % with padding, holds met1 and met2 back in global routing, and uses the
+  cores that the run may use.
 
 ## Repository
 

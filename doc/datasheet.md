@@ -12,7 +12,7 @@ analog block as transistors and the capacitor array extracted from its layout (M
 only). *Model* means the real-number SystemVerilog model, whose parameters come from block
 simulations of the same corner on the extracted array. *RTL* means the controller in Icarus, and
 *routed* the controller after the OpenROAD flow. Unless a figure says otherwise it comes from one
-sign-off run (.ci/run on a clean clone of commit c17f94e, 2026-12-22). Corners are tt (1.8 V, 27 °C), ss_cold
+sign-off run (the CI run of .ci/run on a clean clone of commit c96c36f confined to two cores, 2026-12-22). Corners are tt (1.8 V, 27 °C), ss_cold
 (1.62 V, −40 °C, resistors and capacitors high) and ff_hot (1.98 V, 85 °C, low).
 
 ## Summary
@@ -23,9 +23,9 @@ sign-off run (.ci/run on a clean clone of commit c17f94e, 2026-12-22). Corners a
 | sample rate | 50 kS/s at a 700 kHz clock, 14 cycles a conversion | |
 | input full scale | ±Vref differential (±1.2 V), common mode Vcm | |
 | LSB | 2.325 mV at tt | transistors |
-| SNDR after calibration, −1 dBFS, 5th percentile of 200 mismatch draws | 59.4 dB at tt, 59.4 dB at the worst corner | model |
-| DNL / INL after calibration, draw 1 | 0.28 / 0.50 LSB at tt | model |
-| DNL / INL with every code at 32 (uncalibrated), C8 1.5 % large | 4.48 / 4.61 LSB at tt | model |
+| SNDR after calibration, −1 dBFS, 5th percentile of 200 mismatch draws | 59.5 dB at tt, 59.3 dB at the worst corner | model |
+| DNL / INL after calibration, draw 1 | 0.28 / 0.45 LSB at tt | model |
+| DNL / INL with every code at 32 (uncalibrated), C8 1.5 % large | 4.55 / 4.67 LSB at tt | model |
 | offset (untrimmed), 1 sigma | 1.04 LSB at tt | model |
 | power, supply, Vref and Vcm, logic excluded | 1.12 µW at tt | transistors |
 | calibration | 132 clock cycles after reset release (189 µs) | RTL |
@@ -88,8 +88,10 @@ The eight codes (C8, C7, C6 and C5 of the p half, then of the n half, bit 5 firs
 falling edge of `clk`. Read `test_out` before each falling edge, and change `test_in` after it.
 `test_out` gives bit 5 of the p half's C8 code first, and `test_in` enters at the far end, so 48
 cycles read the codes out and, with `test_in` driven, replace them. Loop `test_out` to `test_in`
-to read them without change. Raising `test_mode` aborts a conversion in flight. The first
-conversion after it is lowered starts with a fresh track of three cycles. Forcing every code to 32
+to read them without change. Raising `test_mode` aborts a conversion in flight, whose lines
+return to Vcm for one cycle before the inputs are tracked, so that no input switch or top-plate
+switch sees more than the supply. The first conversion after `test_mode` is lowered starts with
+a fresh track of three cycles. Forcing every code to 32
 gives the uncalibrated converter.
 
 | step | what you do |
@@ -109,9 +111,9 @@ transistor runs feed every pin so.
 
 | figure | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|
-| LSB, endpoint line of eight inputs (mV) | 2.325 | 2.325 | 2.331 | transistors |
-| INL of eight DC inputs, codes forced in (LSB) | 0.65 | 0.43 | 0.48 | transistors |
-| model and transistor codes, largest difference (LSB) | 0 | 1 | 0 | model against transistors |
+| LSB, endpoint line of eight inputs (mV) | 2.325 | 2.325 | 2.337 | transistors |
+| INL of eight DC inputs, codes forced in (LSB) | 0.65 | 0.43 | 0.74 | transistors |
+| model and transistor codes, largest difference (LSB) | 1 | 0 | 1 | model against transistors |
 
 ## Linearity
 
@@ -124,10 +126,10 @@ LSB, which calibration removes.
 
 | figure (model, draw 1, C8 1.5 % large) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| largest DNL before calibration (LSB) | 4.48 | 4.55 | 4.42 |
-| largest INL before calibration (LSB) | 4.61 | 4.55 | 4.54 |
-| largest DNL after calibration (LSB) | 0.28 | 0.16 | 0.36 |
-| largest INL after calibration (LSB) | 0.50 | 0.28 | 0.50 |
+| largest DNL before calibration (LSB) | 4.55 | 4.55 | 4.48 |
+| largest INL before calibration (LSB) | 4.67 | 4.61 | 4.61 |
+| largest DNL after calibration (LSB) | 0.28 | 0.16 | 0.30 |
+| largest INL after calibration (LSB) | 0.45 | 0.28 | 0.46 |
 | missing codes after calibration | 0 | 0 | 0 |
 
 The figures after calibration include the comparator's noise in the ramp. The capacitors below C5
@@ -145,9 +147,9 @@ draw, as in the calibration rows.
 
 | figure (model) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| SNDR exceeded by 95 % of draws (dB) | 59.4 | 59.7 | 59.4 |
-| median SNDR (dB) | 60.2 | 60.4 | 60.1 |
-| lowest SNDR (dB) | 59.1 | 59.1 | 58.8 |
+| SNDR exceeded by 95 % of draws (dB) | 59.5 | 59.7 | 59.3 |
+| median SNDR (dB) | 60.2 | 60.5 | 60.0 |
+| lowest SNDR (dB) | 59.1 | 59.4 | 58.7 |
 | searches that ended at code 0 or 63, of 2000 | 0 | 0 | 0 |
 | unit capacitor mismatch, 1 sigma (%) | 0.22 | 0.21 | 0.23 |
 | comparator offset at the top plate, 1 sigma (mV) | 2.08 | 2.04 | 2.48 |
@@ -178,7 +180,7 @@ comes from the comparator's input pair.
 |---|---|---|---|---|
 | comparator offset at the top plate, 1 sigma (mV) | 2.08 | 2.04 | 2.48 | transistors, 20 instances with the corner's mismatch |
 | converter offset, 1 sigma over 200 draws (LSB) | 1.04 | 1.02 | 1.24 | model |
-| converter offset, 1 sigma over 200 draws (mV at the input) | 2.41 | 2.36 | 2.88 | model |
+| converter offset, 1 sigma over 200 draws (mV at the input) | 2.41 | 2.37 | 2.89 | model |
 | comparator noise at 85 °C, .noise estimate (mV) | 0.123 | 0.108 | 0.135 | transistors (comparator bench) |
 
 ## Power
@@ -193,6 +195,11 @@ included.
 | vref: DAC switching | 0.2228 |
 | vcm | 0.0003 |
 | total | 1.12 |
+
+Near full scale the converter draws 1.05 µW, of which 0.1621 µW from Vref, taken over
+the ninth conversion of the same run, whose input is −1.17 V differential (−0.975 of full scale).
+A positive input of the same size was not simulated. Merged-capacitor switching moves the two
+halves as mirror images, so it is expected to draw the same.
 
 ## Capacitor array
 
@@ -213,7 +220,7 @@ OpenROAD flow (`make flow`).
 | figure (routed) | value |
 |---|---|
 | routing, antenna and design-rule violations | 0 |
-| setup slack, slow corner, 5 % derate (ns) | 45.96 |
+| setup slack, slow corner, 5 % derate (ns) | 45.81 |
 | hold slack, slow corner (ns) | 0.70 |
-| setup slack, fast corner (ns) | 48.75 |
+| setup slack, fast corner (ns) | 48.71 |
 | hold slack, fast corner (ns) | 0.21 |
