@@ -327,29 +327,27 @@ written), so runs that share the cores with others take longer than alone.
 
 | run | before, 8 cores | before, 2 cores | after, 8 cores | after, 2 cores |
 |---|---|---|---|---|
-| convert, tt | 14.9 | 11.3 | 9.9 | 8.8 |
-| convert, ss_cold | 15.5 | 11.9 | 10.2 | 9.3 |
+| convert, tt | 14.9 | 11.3 | 9.8 | 8.8 |
+| convert, ss_cold | 15.5 | 11.9 | 10.1 | 9.3 |
 | convert, ff_hot | 14.8 | 13.1 | 9.9 | 8.3 |
-| convert, tt_sample_1 | 10.6 | 11.3 | 8.7 | 7.1 |
+| convert, tt_sample_1 | 10.6 | 11.3 | 8.0 | 7.1 |
 | convert, tt_sample_2 | 10.6 | 11.6 | 8.2 | 7.0 |
-| convert, tt_sample_3 | 10.6 | 11.0 | 8.8 | 6.8 |
-| convert, tt_sample_4 | 11.0 | 10.9 | 8.3 | 7.9 |
-| convert, tt_sample_5 | 10.5 | 10.5 | 9.0 | 8.3 |
-| model, tt | 4.4 | 5.2 | 3.2 | 3.1 |
-| model, ss_cold | 4.8 | 5.8 | 3.4 | 4.5 |
-| model, ff_hot | 4.0 | 3.8 | 2.8 | 3.0 |
-| flow | 10.5 | 12.9 | 7.3 | 7.4 |
+| convert, tt_sample_3 | 10.6 | 11.0 | 7.9 | 6.8 |
+| convert, tt_sample_4 | 11.0 | 10.9 | 8.7 | 7.9 |
+| convert, tt_sample_5 | 10.5 | 10.5 | 7.7 | 8.3 |
+| model, tt | 4.4 | 5.2 | 4.1 | 3.1 |
+| model, ss_cold | 4.8 | 5.8 | 4.4 | 4.5 |
+| model, ff_hot | 4.0 | 3.8 | 3.6 | 3.0 |
+| flow | 10.5 | 12.9 | 6.9 | 7.4 |
 | logic | 0.0 | 0.0 | 0.0 | 0.0 |
-| block benches, all corners | 5.5 | 6.5 | 3.2 | 2.6 |
-| faults (cdac8 / comparator / logic) | 4.2 / 0.2 / 0.0 | 6.5 / 0.6 / 0.1 | 3.9 / 0.2 / 0.0 | 6.4 / 0.5 / 0.1 |
-| cap_array configuration | 0.1 | 0.4 | 0.2 | 0.3 |
-| **`.ci/run` in all** | **25.9** | **71.6** | **20.4** | **50.9** |
+| block benches, all corners | 5.5 | 6.5 | 4.7 | 2.6 |
+| faults (cdac8 / comparator / logic) | 4.2 / 0.2 / 0.0 | 6.5 / 0.6 / 0.1 | 5.2 / 0.2 / 0.0 | 6.4 / 0.5 / 0.1 |
+| cap_array configuration | 0.1 | 0.4 | 0.1 | 0.3 |
+| **`.ci/run` in all** | **25.9** | **71.6** | **20.5** | **50.9** |
 
-The 8-core run after the changes is that of commit 27c04fc, which differs from the final code only
-in the flow: one load of fanout margin where the final keeps two, and two threads where the final
-takes the cores that the run may use. Its flow ran to the end, with one net at a fanout of 11,
-and failed `flow_violations`. The 2-core run is that of the final code (commit c96c36f), and its
-`signoff/daecal.toml` ended SIGNOFF OPEN on the row in `signoff/pending` alone. The two configurations run side by
+Both runs after the changes are of the final code (commits c96c36f confined to two cores and
+53ddb04, which changed only documents, on 8 cores). Each ended with `signoff/cap_array.toml` at
+SIGNOFF PASS and `signoff/daecal.toml` at SIGNOFF OPEN on the row in `signoff/pending` alone. The two configurations run side by
 side, and signoff starts its runs in the order of the rows, so on 8 cores the eight convert runs
 start first and the flow once the mismatch samples have ended; the faults rerun their rows after
 everything else.
