@@ -67,7 +67,7 @@ pending:
 CROSSINGS_CONFIG := crossings/daecal_crossings.toml
 ARRAY_CROSSINGS_CONFIG := crossings/cap_array_crossings.toml
 CROSSING_CORNERS := ss_cold_rc_typ,ff_hot_1v62,ss_cold_rc_low,ff_hot_rc_high
-CROSSING_BENCHES := comparator_delay comparator_hold comparator_noise sampler main_driver
+CROSSING_BENCHES := comparator_delay comparator_hold comparator_overdrive comparator_noise sampler main_driver
 CROSSING_CONVERT := ss_cold_rc_typ
 
 crossings: SHELL := /bin/bash

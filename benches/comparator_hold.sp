@@ -28,6 +28,11 @@ Xdut inp inn ck outp outn vddc 0 comparator
 Xlp outp 0 0 vdd vdd lp sky130_fd_sc_hd__buf_1
 Xln outn 0 0 vdd vdd ln sky130_fd_sc_hd__buf_1
 
+* The DC solution leaves the NOR latch metastable, a state that no powered latch holds, and its
+* resolution at the first clock edge kicks the set nodes. The latch starts in the state opposite
+* to the first expected decision instead, so that the first decision must flip it.
+.ic v(outp)={vdd} v(outn)=0
+
 .save v(vdd) v(ck) v(outp) v(outn) v(expect) i(vcmp)
 
 .control

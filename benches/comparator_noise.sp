@@ -31,8 +31,9 @@ Vbias bias 0 0.2
 * because so large an inductance stalls the transient at tight tolerances.
 Lbp bias xint.dinp 1n
 Lbn bias xint.dinn 1n
+.nodeset v(xint.idle)={vdd}
 
-.save v(vdd) v(ck) v(xdut.setp) v(xdut.dinn)
+.save v(vdd) v(ck) v(xdut.setp) v(xdut.setn) v(xdut.dinn)
 
 * The result is an estimate, because ngspice's devices make no noise in a transient.
 * The input-referred density of the held instance is taken at 1/(2*tint), the noise
@@ -41,9 +42,12 @@ Lbn bias xint.dinn 1n
 echo "finding the integration time"
 tran 0.2n 800n
 
-* time from the clock edge until the set nodes reach the latch threshold (about 0.4 V)
+* time from the clock edge until the higher set node reaches the latch threshold (about 0.4 V);
+* setp is the one at the test's positive input, and the higher of the two is taken so that a
+* comparator that decides the wrong way still gives its integration time
 let vhalf = v(vdd)[0]/2
-meas tran tint TRIG v(ck) VAL=$&vhalf RISE=1 TARG v(xdut.setp) VAL=0.4 RISE=1
+let sethi = v(xdut.setp)*(v(xdut.setp) ge v(xdut.setn)) + v(xdut.setn)*(v(xdut.setp) lt v(xdut.setn))
+meas tran tint TRIG v(ck) VAL=$&vhalf RISE=1 TARG sethi VAL=0.4 RISE=1
 meas tran tedge WHEN v(ck)=$&vhalf RISE=1
 
 * bias the drains at their voltage halfway through the window

@@ -70,6 +70,8 @@ xmsb_p top_p c8_p sky130_fd_pr__cap_mim_m3_1 w=4.06 l=4.06
 xmsb_n top_n c8_n sky130_fd_pr__cap_mim_m3_1 w=4.06 l=4.06
 
 .control
+* One thread a run: CI runs the corners and mismatch samples side by side, one a core.
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk_a) v(pre) v(tmode_a) v(valid) v(caldone) v(testout) v(vinp) v(vinn) v(top_p) v(top_n) v(cmpclk) v(comp_p)

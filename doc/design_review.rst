@@ -206,11 +206,16 @@ unless another configuration is named.
        dynamic candidates that could reach 0.6 pJ have no DC tail bias, so the held ``.noise``
        instance cannot estimate their noise.
      - serious
-     - Planned for the lower-energy comparator: capacitors sized for noise with the tail current
-       lowered to keep 27 ns of integration at ff_hot, and a dynamic candidate only with a noise
-       method that first reproduces the present 0.11 to 0.14 mV. Not built yet.
-     - ``comparator_noise``, ``residual`` and ``decision_accuracy`` at ff_hot, ``comparator_decision``
-       at ss_cold.
+     - Built without a dynamic-bias candidate: the integration capacitors are 70 fF, sized for
+       the noise, and the tail device is longer, so its DC-biased current still integrates for
+       more than 27 ns at ff_hot and the held ``.noise`` instance still applies. The energy is
+       cut instead after the latch has decided: a dynamic node stops the tail only then, so the
+       integration, and its noise estimate, are as they were.
+     - ``comparator_noise`` and the own rows ``comparator_noise_budget`` (0.2 mV),
+       ``comparator_energy`` (0.9 pJ at tt), ``comparator_integration`` (27 ns at ff_hot) and
+       ``power_budget`` (0.75 uW at tt), with ``residual`` and ``decision_accuracy`` at ff_hot and
+       ``comparator_decision`` at ss_cold, all in ``signoff run signoff/daecal.toml`` on the
+       extracted comparator (CI run in the README).
    * - W3
      - The CI budget on 2 cores left out the later steps: the recorded run times added to 79 to
        114 minutes on 2 cores before any of them, and every step lengthens the convert runs.
@@ -226,10 +231,12 @@ unless another configuration is named.
        unchanged GDS, so the crossed-finger fault in ``cells/comparator.spice`` stops reaching any
        simulation.
      - minor
-     - Planned with the drawn comparator: the fault moves into ``layout/comparator.tcl`` with
-       ``build = "make layout"``. Not built yet; the comparator is still a schematic, so the
-       present fault still reaches ``comparator_noise``.
-     - The faults check (``comparator_crossed_fingers`` fails ``comparator_noise``).
+     - Fixed: the fault is a patch of ``layout/comparator.tcl`` that takes the lower row's gate
+       stubs to the wrong tracks, with ``build = "make layout"``, so the rebuilt GDS is extracted
+       and simulated.
+     - The faults check of ``signoff run`` on ``signoff/daecal.toml`` and on
+       ``signoff/comparator.toml`` (``comparator_crossed_fingers`` fails ``comparator_noise``; CI
+       run in the README).
    * - W5
      - A clock stopped in any state corrupts the next samples: the boost capacitor and the floating
        top plates leak within milliseconds at ff_hot, and a stop before ``cal_done`` leaves a
@@ -276,3 +283,20 @@ unless another configuration is named.
      - The convert bench also prints the power over its ninth conversion, at -0.975 of full
        scale, which the datasheet gives.
      - ``power_fullscale_uw`` of the convert bench at tt, in the datasheet.
+   * - X5
+     - With a full-scale input the input device on the lower input clamps the tail, and the tail
+       cut holds the set nodes near 0.85 V at ff_hot, under an even NOR latch's threshold: the
+       comparator kept its old decision and codes ran to the rail (a convert run at ff_hot with
+       mismatch).
+     - serious
+     - The NOR latch is ratioed and its set nfets are enabled by tailg after the decision
+       (*Design failures*).
+     - ``comparator_overdrive`` at every corner (own row, full-scale inputs of both signs).
+   * - X6
+     - The drawn comparator remembers its last decision by 0.35 mV at tt, through its outputs'
+       wiring couplings to the set nodes; the schematic's memory is 0.002 mV.
+     - minor
+     - None yet: 0.15 LSB, within the decision row's 0.5 mV. A drawing that balances each
+       output's coupling to the two set nodes is the next step (*Comparator layout*, Memory).
+     - ``offset_memory_mv`` of the model bench's systematic-offset ramp, in the datasheet; the
+       ``decision_accuracy`` row of the convert bench.

@@ -9,16 +9,7 @@ set NC 28
 set NR 34
 set TRACKS {0.56 1.00 2.06 2.50 2.94 3.38}   ;# met2 track x from a unit's origin, clear of via3
 
-proc fmt {v} { return [format %.3fum $v] }
-proc rect {layer x1 y1 x2 y2} {
-    box values [fmt $x1] [fmt $y1] [fmt $x2] [fmt $y2]
-    paint $layer
-}
-proc pin {name layer x1 y1 x2 y2} {
-    box values [fmt $x1] [fmt $y1] [fmt $x2] [fmt $y2]
-    label $name c $layer
-    port make
-}
+source [file join [file dirname [info script]] paint.tcl]
 proc X {c} { return [expr {$c * $::PX}] }
 proc Y {r} { return [expr {$r * $::PY}] }
 

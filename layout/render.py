@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
-"""Render the capacitor array's GDS to a small PNG.
+"""Render a drawn cell's GDS to a small PNG.
 
-    $PYTHON_EXE layout/render.py [GDS] [PNG]
+    $PYTHON_EXE layout/render.py [GDS] [PNG] [WIDTH]
 
-Generates doc/cap_array.png from build/layout/cap_array.gds (make layout-png). Needs the klayout
-module, which $PYTHON_EXE has; it draws without a display.
+Generates doc/cap_array.png from build/layout/cap_array.gds by default, and doc/comparator.png
+with make layout-png. Given WIDTH in pixels, the height follows the cell's shape. Needs the
+klayout module, which $PYTHON_EXE has; it draws without a display.
 """
 
 import sys
@@ -14,7 +15,11 @@ import klayout.lay as lay
 
 # (layer, datatype): (name, fill colour, stipple index); drawn bottom to top, the last on top
 LAYERS = [
+    ((64, 20), "nwell", 0xd8d0b0, 0),
+    ((65, 20), "diff", 0x5aa05a, 0),
     ((65, 44), "tap", 0x8a5a2b, 0),
+    ((66, 20), "poly", 0xc83a3a, 0),
+    ((67, 20), "li1", 0x9a5ac8, 0),
     ((68, 20), "met1", 0x3a68c8, 0),
     ((69, 20), "met2", 0xc8a03a, 0),
     ((70, 20), "met3", 0x8a8a8a, 0),
@@ -25,7 +30,7 @@ LAYERS = [
 SIZE = (1100, 800)
 
 
-def render(gds, png):
+def render(gds, png, width=None):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -45,13 +50,18 @@ def render(gds, png):
         view.insert_layer(view.end_layers(), props)
     view.max_hier()
     view.zoom_fit()
-    view.save_image(png, *SIZE)
+    size = SIZE
+    if width:
+        box = layout.top_cell().dbbox()
+        size = (width, round(width * box.height() / box.width()))
+    view.save_image(png, *size)
 
 
 def main(argv):
     gds = argv[1] if len(argv) > 1 else "build/layout/cap_array.gds"
     png = argv[2] if len(argv) > 2 else "doc/cap_array.png"
-    render(gds, png)
+    width = int(argv[3]) if len(argv) > 3 else None
+    render(gds, png, width)
     print("wrote %s" % png)
     return 0
 

@@ -1,4 +1,4 @@
-* comparator offset spread
+* comparator offset ramp
 .include @HEADER@
 .include @NETLIST@
 .include @KIT@
@@ -28,9 +28,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save @SAVES@
-echo "offset_spread: @COUNT@ comparators, @STEPS@ clock periods"
+echo "@NAME@: @COUNT@ comparators, @STEPS@ clock periods"
 tran @PERIOD@ @STOP@ 0 @MAXSTEP@
 linearize @VECTORS@
-wrdata offset_spread.dat @VECTORS@
+wrdata @NAME@.dat @VECTORS@
 .endc
 .end

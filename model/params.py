@@ -29,6 +29,8 @@ UNIT_FREQ = 1e6
 OFFSET_COUNT = 20
 RAMP_MV = 15.0
 RAMP_STEP_MV = 0.5
+SYSTEMATIC_MV = 1.0
+SYSTEMATIC_STEP_MV = 0.02
 PERIOD_NS = 1428.6
 
 # Array
@@ -174,10 +176,10 @@ def decisions(high, low, threshold):
     return ones.astype(int)
 
 
-def flip_point(inputs, record):
-    """Input at which a comparator's decision turns from 0 to 1, midway between readings.
+def ramp_record(inputs, record):
+    """The inputs and decisions of a ramp as arrays, once they are checked.
 
-    The inputs must rise, the record must start at 0, end at 1 and change once.
+    The inputs must rise, the decisions be 0 or 1, and the record start at 0 and end at 1.
     """
     inputs = np.asarray(inputs, dtype=float)
     record = np.asarray(record)
@@ -189,6 +191,15 @@ def flip_point(inputs, record):
         raise ParamsError("a decision is neither 0 nor 1")
     if record[0] != 0 or record[-1] != 1:
         raise ParamsError("the comparator never flips within the ramp")
+    return inputs, record
+
+
+def flip_point(inputs, record):
+    """Input at which a comparator's decision turns from 0 to 1, midway between readings.
+
+    The inputs must rise, the record must start at 0, end at 1 and change once.
+    """
+    inputs, record = ramp_record(inputs, record)
     changes = np.flatnonzero(np.diff(record))
     if len(changes) != 1:
         raise ParamsError(f"the decision changes {len(changes)} times along the ramp")
@@ -416,10 +427,10 @@ def unit_deck(header):
                 FREQ=f"{UNIT_FREQ:g}", PRINTS="\n".join(prints))
 
 
-def ramp_inputs():
-    """The differential inputs of the offset ramp in V, one a clock period."""
-    count = int(round(2 * RAMP_MV / RAMP_STEP_MV)) + 1
-    return (-RAMP_MV + RAMP_STEP_MV * np.arange(count)) * 1e-3
+def ramp_inputs(span_mv=RAMP_MV, step_mv=RAMP_STEP_MV):
+    """The differential inputs of an offset ramp in V, one a clock period."""
+    count = int(round(2 * span_mv / step_mv)) + 1
+    return (-span_mv + step_mv * np.arange(count)) * 1e-3
 
 
 def ramp_points(inputs, sign):
@@ -433,11 +444,21 @@ def ramp_points(inputs, sign):
     return points
 
 
-def offset_deck(header, netlist, kit):
+def systematic_inputs():
+    """The fine ramp about zero, after one period at the coarse ramp's start.
+
+    The first decision after the operating point is taken with the output latch metastable,
+    whose resolving edge kicks the set nodes by more than the fine ramp's millivolt, so that
+    decision is given a large input.
+    """
+    return np.r_[-RAMP_MV * 1e-3, ramp_inputs(SYSTEMATIC_MV, SYSTEMATIC_STEP_MV)]
+
+
+def offset_deck(header, netlist, kit, name="offset_spread", inputs=None, count=OFFSET_COUNT):
     template = (MODEL / "offset_spread.sp").read_text()
-    inputs = ramp_inputs()
+    inputs = ramp_inputs() if inputs is None else inputs
     instances, vectors = [], []
-    for index in range(OFFSET_COUNT):
+    for index in range(count):
         instances += [
             f"xcmp{index} inp inn ck outp{index} outn{index} avdd 0 comparator",
             f"xlp{index} outp{index} 0 0 avdd avdd dp{index} sky130_fd_sc_hd__buf_1",
@@ -448,7 +469,7 @@ def offset_deck(header, netlist, kit):
                 CLOCK_DELAY=f"{0.25 * PERIOD_NS:.6g}n", CLOCK_HIGH=f"{0.5 * PERIOD_NS - 2:.6g}n",
                 PERIOD=f"{PERIOD_NS:.6g}n", RAMP_P=wrap_points(ramp_points(inputs, 1)),
                 RAMP_N=wrap_points(ramp_points(inputs, -1)), INSTANCES="\n".join(instances),
-                SAVES=" ".join(vectors), VECTORS=" ".join(vectors), COUNT=OFFSET_COUNT,
+                SAVES=" ".join(vectors), VECTORS=" ".join(vectors), COUNT=count, NAME=name,
                 STEPS=len(inputs), STOP=f"{stop:.6g}n", MAXSTEP="50n")
 
 
@@ -737,6 +758,42 @@ def measure_offsets(folder, header, netlist, kit, threshold):
     return spread(offsets_mv(table, ramp_inputs(), OFFSET_COUNT, threshold))
 
 
+def flip_span(inputs, record):
+    """Centre and width of the band in which a comparator's decisions turn from 0 to 1.
+
+    A comparator that remembers its last decision alternates while the input is within that
+    memory of its threshold, so on a fine ramp the record may change several times. The band
+    runs from midway before the first 1 to midway after the last 0, and its centre is the
+    threshold; a record that changes once gives flip_point with a width of zero. The record
+    must start at 0 and end at 1, and the band may take at most half the ramp.
+    """
+    inputs, record = ramp_record(inputs, record)
+    first_one = int(np.flatnonzero(record == 1)[0])
+    last_zero = int(np.flatnonzero(record == 0)[-1])
+    low = (inputs[first_one - 1] + inputs[first_one]) / 2
+    high = (inputs[last_zero] + inputs[last_zero + 1]) / 2
+    low, high = min(low, high), max(low, high)
+    if high - low > (inputs[-1] - inputs[0]) / 2:
+        raise ParamsError(f"the decisions alternate over {1e3 * (high - low):.3g} mV, "
+                          "half the ramp or more")
+    return float((low + high) / 2), float(high - low)
+
+
+def systematic_offset(folder, threshold):
+    """Offset and memory of one comparator without mismatch in mV, from the finished fine ramp.
+
+    The memory is the width of the band in which the decisions alternate (flip_span).
+    """
+    table = read_table(folder / "offset_systematic.dat")
+    inputs = systematic_inputs()
+    time = column(table, "time")
+    moments = (np.arange(len(inputs)) + 1) * PERIOD_NS * 1e-9
+    high = [value_at(time, column(table, "v(dp0)"), moment) for moment in moments]
+    low = [value_at(time, column(table, "v(dn0)"), moment) for moment in moments]
+    centre, width = flip_span(inputs, decisions(high, low, threshold))
+    return 1e3 * centre, 1e3 * width
+
+
 def measure_noise(folder, header, netlist, kit, settings):
     includes = [f".include {header}", f".include {netlist}", f".include {kit}"]
     deck = noise_deck(NOISE_BENCH.read_text(), includes, corner_tail(settings))
@@ -771,6 +828,7 @@ def measure(nominal, extra=None):
     print(f"balance_steps: {len(balance_schedule(extra))} slots through the core", flush=True)
     balance_run = start(folder, "balance_steps", balance_deck(header, netlist, kit, extra))
     params = {"vref": settings["vref"], "vcm": settings["vcm"]}
+    systematic_run = None
     try:
         if nominal:
             # A nominal model has no mismatch, and a transient carries no device noise.
@@ -780,6 +838,12 @@ def measure(nominal, extra=None):
                           offset_sigma_mv=0.0, offset_mean_mv=0.0, offset_count=0.0,
                           noise_mv=0.0)
         else:
+            # The nominal comparator's offset is that of its drawing alone.
+            inputs = systematic_inputs()
+            print(f"offset_systematic: one comparator without mismatch, {len(inputs)} clock periods",
+                  flush=True)
+            systematic_run = start(folder, "offset_systematic",
+                                   offset_deck(header, netlist, kit, "offset_systematic", inputs, 1))
             spread_header = folder / "header_mismatch.spice"
             spread_header.write_text(mismatch_header(header.read_text(), SEED))
             print(f"unit_spread: {UNIT_COUNT} units with mismatch, seed {SEED}", flush=True)
@@ -795,11 +859,18 @@ def measure(nominal, extra=None):
             print("comparator_noise: .noise estimate", flush=True)
             params["noise_mv"] = measure_noise(folder, header, netlist, kit, settings)
 
+            print("offset_systematic: waiting", flush=True)
+            finish(folder, "offset_systematic", systematic_run, ["offset_systematic.dat"])
+            offset, memory = systematic_offset(folder, settings["vdd"] / 2)
+            params.update(offset_systematic_mv=offset, offset_memory_mv=memory)
+
         print("line_steps: waiting", flush=True)
         finish(folder, "line_steps", lines_run, ["line_steps.dat"])
         finish(folder, "balance_steps", balance_run, ["balance_steps.dat"])
     finally:
-        for process in (lines_run, balance_run):
+        for process in (lines_run, balance_run, systematic_run):
+            if process is None:
+                continue
             if process.poll() is None:
                 process.kill()
                 process.wait()

@@ -162,6 +162,9 @@ def main():
             measure_params(folder, nominal=False)
             params_path = folder / "model_params.txt"
         values = read_params(params_path)
+        for name in ("offset_systematic_mv", "offset_memory_mv", "noise_mv"):
+            if name not in values:
+                raise ModelError(f"the parameters lack {name}")
         for name in ("unit_sigma", "offset_sigma_mv"):
             if values.get(name, 0.0) <= 0.0:
                 raise ModelError(f"{name} is {values.get(name)}: the spread decks carried no mismatch")
@@ -189,6 +192,8 @@ def main():
     print(f"model: figures at {corner}")
     figures["unit_sigma_pct"] = 100 * values["unit_sigma"]
     figures["offset_sigma_mv"] = values["offset_sigma_mv"]
+    figures["offset_systematic_mv"] = values["offset_systematic_mv"]
+    figures["offset_memory_mv"] = values["offset_memory_mv"]
     figures["noise_mv"] = values["noise_mv"]
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")

@@ -63,6 +63,8 @@ def fields(runs, array_values, noise_study, flow_log, run_name):
         out[f"SAT_{key}"] = str(int(figure(model, "saturated_searches", where)))
         out[f"UNIT_{key}"] = text(figure(model, "unit_sigma_pct", where), 2)
         out[f"OFFSETMV_{key}"] = text(figure(model, "offset_sigma_mv", where), 2)
+        out[f"SYSOFF_{key}"] = text(figure(model, "offset_systematic_mv", where), 2)
+        out[f"MEMORY_{key}"] = text(figure(model, "offset_memory_mv", where), 2)
         out[f"NOISE_{key}"] = text(figure(model, "noise_mv", where), 3)
         for name in ("before", "after"):
             out[f"DNL_{name.upper()}_{key}"] = text(figure(model, f"dnl_{name}_lsb", where), 2)
@@ -78,6 +80,12 @@ def fields(runs, array_values, noise_study, flow_log, run_name):
         noise = bench(runs, "comparator_noise", f"{corner}_temp_85", "run.log")
         out[f"NOISE85_{key}"] = text(figure(noise, "noise_mv", f"comparator_noise at {corner}, 85 C"), 3)
     out["SNDR_WORST"] = text(min(sndr.values()), 1)
+
+    hold = bench(runs, "comparator_hold", "tt", "run.log")
+    out["CMP_ENERGY_TT"] = text(figure(hold, "energy_pj", "comparator_hold at tt"), 2)
+    for key, corner in (("FF", "ff_hot"), ("SS", "ss_cold")):
+        delay = bench(runs, "comparator_delay", corner, "run.log")
+        out[f"CMP_DECISION_{key}"] = text(figure(delay, "decision_ns", f"comparator_delay at {corner}"), 1)
 
     convert = bench(runs, "convert", "tt", "post.log")
     out["POWER_TT"] = text(figure(convert, "power_uw", "convert at tt"), 2)

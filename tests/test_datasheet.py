@@ -22,7 +22,8 @@ def synthetic(tmp_path, drop=None):
         model = {"sndr_db": 60.0 - scale, "sndr_median_db": 61.0, "sndr_worst_db": 59.0 - scale,
                  "saturated_searches": 2, "unit_sigma_pct": 0.22, "offset_sigma_mv": 2.0 * scale,
                  "noise_mv": 0.1, "dnl_before_lsb": 4.5, "inl_before_lsb": 4.6, "dnl_after_lsb": 0.3,
-                 "inl_after_lsb": 0.4, "missing_codes_after": 0, "offset_sigma_lsb": 1.5}
+                 "inl_after_lsb": 0.4, "missing_codes_after": 0, "offset_sigma_lsb": 1.5,
+                 "offset_systematic_mv": -0.01 * scale, "offset_memory_mv": 0.05 * scale}
         convert = {"lsb_mv": 2.0 * scale, "inl_lsb": 0.7, "model_error_lsb": 1, "power_uw": 1.19,
                    "power_switches_uw": 0.5, "power_comparator_uw": 0.4, "power_vref_uw": 0.29,
                    "power_vcm_uw": 0.001,
@@ -32,6 +33,8 @@ def synthetic(tmp_path, drop=None):
         write(runs / "model" / corner / "command.log", model)
         write(runs / "convert" / corner / "post.log", convert)
         write(runs / "comparator_noise" / f"{corner}_temp_85" / "run.log", {"noise_mv": "1.23e-01"})
+        write(runs / "comparator_hold" / corner / "run.log", {"energy_pj": 0.4 * scale, "hold_errors": 0})
+        write(runs / "comparator_delay" / corner / "run.log", {"decision_ns": 30.0 * scale})
     flow = {"violations": 0, "setup_slack_slow_ns": 500.5, "hold_slack_slow_ns": 0.3,
             "setup_slack_fast_ns": 600.0, "hold_slack_fast_ns": -0.02}
     write(tmp_path / "flow.log", flow)
@@ -53,6 +56,11 @@ def test_fields_take_each_corner_and_the_worst(tmp_path):
     assert values["OFFSET_INMV_FF"] == "9.00"
     assert values["NOISE85_TT"] == "0.123"
     assert values["CDAC_STEP"] == "0.202"
+    assert values["SYSOFF_FF"] == "-0.03"
+    assert values["MEMORY_SS"] == "0.10"
+    assert values["CMP_ENERGY_TT"] == "0.40"
+    assert values["CMP_DECISION_FF"] == "90.0"
+    assert values["CMP_DECISION_SS"] == "60.0"
     assert "| 0.3 | 58.1 |" in values["NOISE_TABLE"]
     assert "-0.02" in values["FLOW_TABLE"]
 
@@ -66,6 +74,13 @@ def test_missing_figure_fails(tmp_path):
 def test_missing_run_fails(tmp_path):
     runs, array, noise, flow = synthetic(tmp_path)
     (runs / "convert" / "ss_cold" / "post.log").unlink()
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.fields(runs, array, noise, flow, "a run")
+
+
+def test_missing_comparator_bench_fails(tmp_path):
+    runs, array, noise, flow = synthetic(tmp_path)
+    (runs / "comparator_hold" / "tt" / "run.log").unlink()
     with pytest.raises(datasheet.DatasheetError):
         datasheet.fields(runs, array, noise, flow, "a run")
 

@@ -184,6 +184,84 @@ def test_offsets_refuse_a_missing_comparator():
         params.offsets_mv(table, inputs, 2, 0.5)
 
 
+def test_flip_span_of_a_single_flip_is_the_flip_point():
+    inputs = np.arange(-3, 4) * 0.5e-3
+    record = [0, 0, 0, 0, 1, 1, 1]
+    centre, width = params.flip_span(inputs, record)
+    assert centre == pytest.approx(params.flip_point(inputs, record))
+    assert width == 0.0
+
+
+def test_flip_span_centres_an_alternating_band():
+    # Decisions alternate from the 5th reading to the 8th: the band runs from midway before
+    # the first 1 (0.25 mV) to midway after the last 0 (2.25 mV).
+    inputs = np.arange(-3, 8) * 0.5e-3
+    centre, width = params.flip_span(inputs, [0, 0, 0, 0, 1, 0, 1, 0, 1, 1, 1])
+    assert centre == pytest.approx(1.25e-3)
+    assert width == pytest.approx(2.0e-3)
+
+
+def test_flip_span_of_a_band_below_zero():
+    inputs = np.arange(-3, 8) * 0.5e-3
+    centre, width = params.flip_span(inputs, [0, 1, 0, 1, 1, 1, 1, 1, 1, 1, 1])
+    assert centre == pytest.approx(-0.75e-3)
+    assert width == pytest.approx(1.0e-3)
+
+
+@pytest.mark.parametrize("record", [[0] * 7, [1] * 7, [1, 1, 1, 0, 0, 0, 0],
+                                    [0, 1, 0, 1, 0, 1, 1], [0, 0, 2, 1, 1, 1, 1], [0, 1]])
+def test_flip_span_refuses_bad_records(record):
+    # The fourth record alternates over 2.5 of the ramp's 3 mV, more than half of it.
+    with pytest.raises(ParamsError):
+        params.flip_span(np.arange(-3, 4) * 0.5e-3, record)
+
+
+def write_systematic(folder, flip_mv, rows=None, band_mv=0.0):
+    inputs = params.systematic_inputs()
+    time = np.arange(len(inputs) + 1) * params.PERIOD_NS * 1e-9
+    ones = inputs >= flip_mv * 1e-3
+    band = np.abs(inputs - flip_mv * 1e-3) < band_mv * 1e-3 / 2
+    ones = np.where(band, np.arange(len(inputs)) % 2 == 1, ones)
+    high = np.r_[0.0, np.where(ones, 1.8, 0.0)]
+    lines = ["time v(dp0) v(dn0)"]
+    lines += [f"{t:.9e} {h:.4f} {1.8 - h:.4f}" for t, h in zip(time, high)][:rows]
+    (folder / "offset_systematic.dat").write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("flip_mv", [0.31, -0.47])
+def test_systematic_offset_known_flip(tmp_path, flip_mv):
+    # The ramp steps by 0.02 mV, and the flip is read midway between two steps.
+    write_systematic(tmp_path, flip_mv)
+    found, memory = params.systematic_offset(tmp_path, 0.9)
+    assert found == pytest.approx(flip_mv, abs=0.011)
+    assert np.sign(found) == np.sign(flip_mv)
+    assert memory == 0.0
+
+
+@pytest.mark.parametrize("flip_mv", [0.31, -0.47])
+def test_systematic_offset_of_a_comparator_with_memory(tmp_path, flip_mv):
+    # Decisions alternate over a band 0.15 mV wide about the threshold; each edge of the band
+    # is read to one ramp step of 0.02 mV.
+    write_systematic(tmp_path, flip_mv, band_mv=0.15)
+    found, memory = params.systematic_offset(tmp_path, 0.9)
+    assert found == pytest.approx(flip_mv, abs=0.021)
+    assert memory == pytest.approx(0.15, abs=0.041)
+
+
+def test_systematic_offset_beyond_the_ramp_raises(tmp_path):
+    write_systematic(tmp_path, 1.5)
+    with pytest.raises(ParamsError):
+        params.systematic_offset(tmp_path, 0.9)
+
+
+def test_systematic_offset_refuses_missing_or_short_runs(tmp_path):
+    with pytest.raises(ParamsError):
+        params.systematic_offset(tmp_path, 0.9)
+    write_systematic(tmp_path, 0.2, rows=40)
+    with pytest.raises(ParamsError):
+        params.systematic_offset(tmp_path, 0.9)
+
+
 # weights from steps
 
 def test_main_weights_scale_to_511():

@@ -26,6 +26,56 @@ conversion takes 14 cycles of the 700 kHz clock.
 
 ## Results
 
+### This commit
+
+The comparator is redesigned for energy and drawn (*Comparator* below), and every bench of
+`signoff/daecal.toml` simulates its extracted netlist. No clean-clone run of `.ci/run` has ended
+on this design yet. One on 8 cores, started 2026-12-23 05:28 UTC, still had all eight convert
+runs going after 24 minutes and ended them after about 36, where they had taken 8 to 10 minutes
+on the previous comparator, so CI misses its aim of 25 minutes on 8 cores and 60 confined to 2;
+the run confined to 2 cores was not made. The 8-core run was still rerunning its planted faults
+when this commit was made, so `.ci/run` has not yet passed whole on a clean clone of this design,
+and the README gives no CI time for it. Scratch runs put an eighth of that on the redesign and
+a tenth on the extraction (*Design failures*, "Convert runs too slow for CI with the redesigned
+comparator"). Until CI has ended on this design, the table further down stands for the
+previous design, at commit c96c36f, and not for this one.
+
+The comparator's own benches ran on the extracted comparator of this commit, one bench at one
+corner at a time (`signoff sim signoff/daecal.toml BENCH --corner C`, 2026-12-23):
+
+| figure | tt | ss_cold | ff_hot | limit | bench |
+|---|---|---|---|---|---|
+| energy a decision (pJ) | 0.860 | 0.746 | 1.114 | 0.9 at tt (own) | comparator_hold |
+| decision at 0.5 mV, clock edge to output (ns) | 81.1 | 187.1 | 49.1 | 350, and at least 27 at ff_hot (own) | comparator_delay |
+| noise at 85 °C, .noise estimate (mV) | 0.121 | 0.106 | 0.134 | 0.5, and 0.2 (own) | comparator_noise |
+| latch errors in the reset half | 0 | 0 | 0 | 0 (own) | comparator_hold |
+| wrong or unheld decisions at full scale | 0 | 0 | 0 | 0 (own) | comparator_overdrive |
+
+In that clean-clone run, `signoff run signoff/comparator.toml` and `signoff run
+signoff/cap_array.toml` both ended SIGNOFF PASS, the comparator's with no DRC error, an LVS match
+of 35 devices and 7 ports, the noise row met at every corner and the planted fault in the drawing
+caught. The convert and model runs of that CI run are of this commit (read from their `post.log` and
+`command.log` under `build/signoff/daecal/spec/` at 06:18 UTC, before the run had ended, when the
+model run at ss_cold had not ended):
+
+| figure | tt | ss_cold | ff_hot | mismatch, worst of 5 | limit | bench |
+|---|---|---|---|---|---|---|
+| MSB residual after calibration (LSB) | 0.265 | 0.054 | 0.286 | 0.244 | 0.5 | convert |
+| INL of eight DC inputs, endpoint line (LSB) | 0.65 | 0.48 | 0.56 | 0.87 | 1 at tt, 2 elsewhere | convert |
+| input step of one code (mV) | 2.328 | 2.331 | 2.357 | 2.350 | 2.30 to 2.39 (own) | convert |
+| worst input decided against its sign (mV) | 0.29 | 0.23 | 0.37 |  | 0.5 (own) | convert |
+| supply, Vref and Vcm power, logic excluded (µW) | **0.762** |  |  |  | 0.75 at tt (own), open | convert |
+| SNDR after calibration, 5th percentile of 200 draws (dB) | 59.5 | not ended | 59.3 |  | 57 (59 stretch) | model |
+| comparator offset, 1 sigma of 20 (mV) | 2.09 | not ended | 2.16 |  | 3 (own) | model |
+| offset without mismatch, centre of the alternating band (mV) | 0.17 | not ended | 0.17 |  | -0.5 to 0.5 (own) | model |
+| memory, width of that band (mV) | 0.36 | not ended | 0.56 |  | none | model |
+
+The power row misses its 0.75 µW by 0.012 µW and stands in `signoff/pending`: the comparator
+takes 0.386 µW, as on an earlier drawing, and Vref 0.326 µW, where that drawing's run gave
+0.221 µW. The figures are from the extracted array and the extracted comparator.
+
+### The previous design
+
 The figures below come from one run of `.ci/run` on a clean clone with an empty HOME (`signoff
 run` on `signoff/daecal.toml` and `signoff/cap_array.toml`), on 2026-12-22 at commit c96c36f.
 `signoff/cap_array.toml` ends SIGNOFF PASS. `signoff/daecal.toml` ends SIGNOFF OPEN, because the
@@ -203,7 +253,7 @@ starts from about 700 violations rather than 2,400. The flow uses the cores that
 | block | file | contents |
 |---|---|---|
 | sampler | `cells/sampler.spice` | bootstrapped gate for the input switches, top-plate switch to Vcm |
-| comparator | `cells/comparator.spice` | StrongARM with a `pfet_01v8_lvt` input pair, NOR latch |
+| comparator | `cells/comparator.spice`, `layout/comparator.tcl` | integrating comparator: `pfet_01v8_lvt` input pair as a cross-coupled quad on 70 fF MIM capacitors, latch, NOR latch, a tail stopped once the latch has decided; drawn and extracted |
 | main_driver | `cells/main_driver.spice` | bottom-plate driver to Vref, Vcm or ground, input switch; k widens every device for the C8 and C7 lines |
 | cdac_driver | `cells/cdac_driver.spice` | inverter from Vref to ground |
 | cap_array | `cells/cap_array.spice`, `layout/cap_array.tcl` | one half: 513 main units (C8 of 257), four CDACs with 16-unit bridges; drawn and extracted |
@@ -291,6 +341,20 @@ lower searches is a listed miss: CDAC8 runs out about 2 steps short there and th
 reads 0.58 LSB (the logic bench of the CI run in *Results*). `tests/rtl/tb_reset.sv` holds reset with every other input unknown and fails on
 any unknown output.
 
+### Comparator
+
+![drawn comparator](doc/comparator.png)
+
+The comparator is drawn by `layout/comparator.tcl`, 25.0 um x 41.5 um, and every bench simulates
+its extracted netlist, the model's offset and noise decks among them. Its input pair is a
+cross-coupled quad of four 5 um x 4 um `pfet_01v8_lvt` fingers with a dummy at each row end, in a
+well of its own with a tap ring, under the two 70 fF MIM integration capacitors. The halves are
+mirror images with p and n swapped, and each pair of nets that crosses the axis swaps tracks
+there. The document *Comparator layout* describes the drawing, its symmetry and what it leaves:
+a threshold within 0.05 mV of the schematic's and a memory of 0.35 mV of the last decision.
+`signoff run signoff/comparator.toml` judges the drawn cell alone: DRC, LVS, and the noise row
+on its extracted netlist, with the crossed-finger fault planted in the drawing.
+
 ## Using the project
 
 You need the SKY130 kit in `$PDK_ROOT` (sky130A), ngspice 45 with the Icarus d_cosim shim,
@@ -309,8 +373,8 @@ from PyPI. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off;
 | `make model` | builds the model bench in Verilator (`build/model/model_bench`) |
 | `make datasheet` | redraws the datasheet's plots and writes `doc/datasheet.md` from the runs of the last `make signoff` |
 | `make noise-study` | the model's SNDR at 0.3 and 0.5 mV of comparator noise, with and without the majorities, into `doc/noise_study.md`; outside CI |
-| `make layout` | draws the capacitor array in Magic (`layout/cap_array.tcl`) into `build/layout/cap_array.gds` |
-| `make layout-png` | redraws `doc/cap_array.png` from that GDS |
+| `make layout` | draws the capacitor array and the comparator in Magic (`layout/cap_array.tcl`, `layout/comparator.tcl`) into `build/layout/` |
+| `make layout-png` | redraws `doc/cap_array.png` and `doc/comparator.png` from those GDS files |
 | `signoff extract signoff/cap_array.toml`, then `python3 layout/extraction_table.py` | the array's extracted netlist, and its parasitics and ratio errors beside the schematic's |
 | `signoff sim signoff/daecal.toml BENCH --corner tt` | one bench at one corner while you work |
 | `make flow` | the controller through OpenROAD-flow-scripts into `build/flow/`, timed at the slow and fast corners (*Flow* above) |
@@ -376,7 +440,7 @@ The time was cut without dropping a row, corner or sample:
 | `model/` | the real-number model, its bench, its parameter decks and the figures it computes |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
 | `crossings/` | configuration of the corner crossings, kept out of CI |
-| `doc/` | design review table, notes on design failures, the corner crossings and the array layout |
+| `doc/` | design review table, notes on design failures, the corner crossings and the array and comparator layouts |
 | `scripts/` | netlist generators, the datasheet and its plots, the noise study |
-| `layout/` | the capacitor array's Magic script, its PNG renderer and its extraction figures |
+| `layout/` | the Magic scripts of the capacitor array and the comparator, the PNG renderer and the array's extraction figures |
 | `flow/` | the controller's flow configuration, constraints and timing script, and the code that reads their reports |

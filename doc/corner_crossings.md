@@ -8,7 +8,7 @@ every figure of the latest such run beside its limit.
 
 ## Running them
 
-`make crossings` runs the five benches of the comparator, sampler and main driver at the four
+`make crossings` runs the six benches of the comparator, sampler and main driver at the four
 crossings, the capacitor array's bench at the same four, and one convert run (the whole
 converter) at ss_cold_rc_typ. `make test` leaves it out. It needs `build/rtl/sar_cosim.vvp` and
 `build/layout/cap_array.gds`, which the target builds first (`make rtl layout`). The block and
@@ -52,6 +52,36 @@ does not move with the corner. The benches' own loads (the 5.5 pF top plates of 
 benches, the 2.4 pF line of the main_driver bench and the array of the sampler bench) are ideal
 capacitors, which is why main_driver gives the same figure at ss_cold_rc_typ, ss_cold_rc_low and
 ss_cold.
+
+## After the comparator was drawn
+
+`make crossings` ran again on 2026-12-23, with the comparator drawn and extracted and C8 at 257
+units (block and array parts ended 03:04 UTC, the convert part 03:38 UTC). It ran on an
+intermediate drawing of the comparator, before its NOR latch was ratioed and enabled after the
+decision (*Design failures*, "Comparator deciding against a full-scale input"); the final
+comparator and the bench `comparator_overdrive` have not been run at the crossings. The target
+failed, on one row:
+
+| row (bench) | limit | ss_cold_rc_typ | ff_hot_1v62 | ss_cold_rc_low | ff_hot_rc_high |
+|---|---|---|---|---|---|
+| comparator_noise (comparator_noise), mV, at 85 °C | ≤ 0.5 | 0.112 | 0.127 | 0.116 | 0.127 |
+| comparator_noise_budget (comparator_noise), mV, at 85 °C | ≤ 0.2 (own) | 0.112 | 0.127 | 0.116 | 0.127 |
+| comparator_decision (comparator_delay), ns | ≤ 350 (own) | 169.5 | 88.4 | 157.1 | 55.5 |
+| comparator_integration (comparator_delay), ns | ≥ 27 (own) | 169.5 | 88.4 | 157.1 | 55.5 |
+| comparator_energy (comparator_hold), pJ | ≤ 0.9 (own, held at tt) | 0.673 | 0.893 | 0.641 | **1.572, missed** |
+| comparator_hold (comparator_hold), halves | ≤ 0 (own) | 0 | 0 | 0 | 0 |
+| sampler_track, sampler_first_track, driver_settling, cdac rows | as below | met | met | met | met |
+
+The miss is the energy row, which signoff/daecal.toml holds at tt alone, because the converter's
+power is budgeted at tt; `--corner` judges it at every crossing. Fast transistors at 1.98 V and
+85 °C take 1.57 pJ a decision, as ff_hot does (1.49 pJ on the same drawing). Nothing was mended
+for it. The convert run at ss_cold_rc_typ met every row: residual 0.276 LSB, INL 0.48 LSB,
+lsb_size 2.331 mV, decision_accuracy 0.140 mV, top_plate_rails 61.5 mV, power 0.623 µW
+(power_budget 0.75 µW), model_agreement 0 LSB, codes 142, 239, 335, 432, 592, 689, 785, 882 and
+10.
+
+The sections below are those of the run of 2026-12-22, on the schematic comparator with C8 at
+256 units.
 
 ## Block figures
 
@@ -147,8 +177,10 @@ well, the convert rows included, which costs CI one more convert run.
   ideal references.
 - Mismatch samples at any crossing (`--samples 0`). The sign-off draws them at tt only.
 - The logic bench, which runs the RTL, on which no corner bears.
-- Any extracted block other than the capacitor array. The comparator, sampler, drivers and CDAC
-  reset switches are not drawn yet.
+- The final comparator at any crossing, and its full-scale bench `comparator_overdrive` (see
+  *After the comparator was drawn*).
+- Any extracted block other than the capacitor array and the comparator. The sampler, drivers
+  and CDAC reset switches are not drawn yet.
 - Other crossings that the ranges allow: slow transistors hot or at 1.98 V, fast transistors
   cold, and the supply's and temperature's middles.
 - Rows with no figure yet: model_agreement, sndr and the flow's rows.

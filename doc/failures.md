@@ -355,3 +355,120 @@ controller changed.
 Fix: global placement keeps two loads spare (`flow/fanout_margin.tcl`, limit 8 there); the later
 steps and the timing check keep the SDC's 10. Tried on the new netlist beside one load of margin
 at 35 % utilisation (one violation) and at 0.50 placement density (clean).
+
+## Comparator energy held by a static tail cut
+
+The first attempt at a lower comparator energy stopped the tail once the latch had decided,
+through a static NOR of the two set nodes and a NAND with the clock. At ff_hot the comparator then
+took 18.8 pJ a decision, eleven times the 1.7 pJ of the comparator without the cut, and 2.1 pJ at
+tt (`signoff sim signoff/daecal.toml comparator_hold`, schematic, 2026-12-23).
+
+Cause: a set node rises only as far as its integration node, which the cut itself stops at about
+1.3 V. With the NOR's long nfets chosen to trip after the output latch, the loop settled with the
+NOR's output at 0.22 V and its pfets half on, so 11.5 uA flowed through the NOR for the rest of the
+decision phase.
+
+Fix: idle is a dynamic node, precharged while the clock is low and discharged by either set
+node through a minimum nfet, with a weak keeper fed back from the NAND's output. No path conducts
+once the decision is held. The energy fell to 0.75 pJ at tt with the 133 fF capacitors, which
+then took most of it, and to 0.48 pJ with 70 fF capacitors and a tail of half the current.
+
+## Drawn comparator deciding against 0.5 mV
+
+The first extracted comparator decided every 0.5 mV input the same way: `comparator_delay` found
+no output edge at tt or ff_hot, `comparator_hold` counted 3 wrong halves, and its threshold, found
+by bisection on one clock cycle with ideal inputs, stood at +0.87 mV against 0.001 mV for the
+schematic (tt, 2026-12-23). LVS matched and DRC was clean.
+
+Cause: wiring capacitance that differs between the two halves. The pairs dinp and dinn, setp
+and setn, outp and outn ran on separate tracks where they cross the cell's axis, so each had other
+neighbours: dinn lay beside the vdd track and dinp beside the set nodes, 0.68 fF apart on 90 fF.
+Setting each mirrored pair of coupling capacitors to its mean in the extracted netlist moved the
+threshold to -0.10 mV; doing so for the dinp and dinn couplings alone moved it most. With the
+pairs crossed over, the totals matched within 0.01 fF and the threshold was still -0.28 mV: the
+clock's inverse and the tail gate, which switch as integration starts, ran only on the left, and
+0.08 fF more of either on one side was worth 0.2 to 0.4 mV.
+
+Fix: every pair that crosses the axis in a channel takes two tracks and swaps them at the axis,
+the met3 jog taken by the p net in one channel and by the n net in the next; clkb, tailg, idle
+and clk have a met3 feedthrough at each side and tracks that reach equally far each way. The
+threshold came to +0.035 mV, and the comparator benches pass at every corner on the extracted
+netlist.
+
+## Drawn comparator's offset ramp changing more than once
+
+On the extracted comparator the model's systematic-offset ramp stopped the model bench: comparator
+0 changed its decision 9 times along the ramp of 0.02 mV steps (`signoff sim signoff/daecal.toml
+model --corner tt`, 2026-12-23). The measurement required a single change.
+
+Cause: the drawn comparator remembers its last decision. After a 1 its threshold stood 0.15 mV
+higher than after a 0 (one cycle after each, bisected on the extracted netlist at tt), so within
+that band the decisions alternate. The schematic has no such band (0.002 mV).
+
+Fix: the layout's share was measured and traced to the outputs' coupling to the set nodes
+(*Comparator layout*, "Memory"); it stays, at 0.15 LSB after the NOR latch was ratioed (below). The systematic offset is now the centre of
+the band where the decisions alternate, and the band's width is printed beside it. The offset
+spread keeps the single-change rule, since its 0.5 mV steps are wider than the band.
+
+## Comparator deciding against a full-scale input
+
+In a convert run at ff_hot with mismatch (`signoff sim signoff/daecal.toml convert --corner
+ff_hot`, sample 4, 2026-12-23) the first and last of the eight inputs, -0.861 and +0.864 V, came
+out as codes 1023 and 0. The first decision of each saw 0.76 V across the top plates and went
+the wrong way, and the search ran to the rail. CI had not shown it: mismatch samples run at tt
+only. On scratch decks with the inputs at 0 and 1.2 V through 10 kOhm and 5.5 pF, the schematic
+comparator of the previous commit decided wrongly at ff_hot in 6 of 12 draws with the upper
+input on inp and in 4 of 12 with it on inn, the nominal draw among them.
+
+Cause: a set node rises only as far as its integration node, and that only as far as the tail.
+With a large input the input device on the lower input conducts hard and clamps the tail near
+that input plus its gate voltage, and the tail cut then stops it there: the set node stood at
+0.96 V with the lower input at 0.22 V, and at 0.85 V with it at 0 V (ff_hot, 1.98 V). The latch
+had decided rightly, but the NOR latch, whose threshold at 1.98 V is near 1 V, stayed in the old
+state with one output half-way.
+
+Fix: the NOR latch is ratioed: its set nfets are 1 um wide against pfets of 0.42/0.3 um, and
+each set nfet has an enable in series, gated by tailg, so it conducts only after the decision
+and the output held high does not sag during integration. A pull-up of the winning set node to
+the supply was tried first: it drove the integration node and the pair back up through the
+latch pfet, and the energy at tt rose to 1.86 pJ. With pfets of 1 um the ratioed NOR still
+failed in 4 and 5 of 12 draws at ff_hot; with the long pfets every draw decided rightly at ff_hot and
+ss_cold, at both signs. The new bench `comparator_overdrive` gives the full-scale decisions a
+row at every corner; the previous comparator fails it at ff_hot with 3 wrong halves.
+
+The `comparator_hold` bench then counted one wrong half at ss_cold: the DC solution left the NOR
+latch metastable at 0.7 V, and its resolution at the first clock edge kicked the set nodes so
+that the first decision went the wrong way. The hold and overdrive benches now start the latch
+in the state opposite to their first expected decision, so that the first decision must flip it.
+
+## Convert runs too slow for CI with the redesigned comparator
+
+In a clean-clone run of `.ci/run` on 8 cores (2026-12-23, started 05:28 UTC) the eight convert
+runs were all still going after 24 minutes, each on one core at 98 %, against 8 to 10 minutes in
+the CI run of 2026-12-22 on the previous comparator. CI then misses its 25 and 60 minutes, and a
+run confined to 2 cores would take about four times as long as the convert runs on 8.
+
+Cause: not found yet, and mostly not the comparator. On scratch copies of the tt convert deck
+cut to its first 120 us, on one thread each and beside that CI run, the previous comparator took
+11.6 minutes (7.7 of processor time) and the redesigned schematic 13.2 (8.7); cut to 40 us, the
+previous comparator, the redesigned schematic and the extracted drawing took 88, 88 and 98 s. So
+the redesign adds about an eighth, and the extraction about a tenth, while the deck as a whole,
+unchanged but for the comparator, ran three to four times as long as in the CI run of
+2026-12-22. The convert runs of this CI run ended after about 36 minutes. The convert deck had
+run on as many threads as ngspice took, and now sets one a run, as the other decks do.
+
+Fix: open. A whole convert run on the previous comparator, timed alone on this machine against
+the CI run of 2026-12-22, comes first, to tell the machine from the design.
+
+## Converter power over its budget on the final comparator
+
+The convert run at tt of the clean-clone CI run of 2026-12-23 gave 0.762 uW against the power
+budget of 0.75 uW: comparator 0.386, Vref 0.326, switches 0.050 uW. A convert run at tt on an
+earlier drawing of the comparator, before its NOR latch was ratioed, had given 0.660 uW, with the
+comparator at 0.391 and Vref at 0.221 uW (`signoff sim signoff/daecal.toml convert --corner tt`).
+
+Cause: not analysed. The comparator's own share did not move; the Vref power follows the codes
+that the calibration stores and that the eight conversions switch, and the codes differ between
+the two runs.
+
+Fix: open; the row stands in `signoff/pending` (one attempt).
