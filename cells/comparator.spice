@@ -6,7 +6,7 @@ XCKP clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 XCKN clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives four small gates
 
 * switch the tail current
-XTAIL tail tailg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak inversion, integrates 36 ns at ff_hot
+XTAIL tail tailg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak inversion, integrates 32 ns at ff_hot (extracted)
 
 * stop the tail once the latch has decided
 * Without this the tail pulls the pair's source to vdd after every decision, and the pair's
@@ -31,8 +31,8 @@ XIN1 dinn inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10
 XIN2 dinn inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ offset, 40 um2 a side
 
 * set the integration capacitance
-XCIP dinp vss sky130_fd_pr__cap_mim_m3_1 w=5.75 l=5.75 $ 70 fF, noise 0.15 mV at 85 C
-XCIN dinn vss sky130_fd_pr__cap_mim_m3_1 w=5.75 l=5.75 $ 70 fF, noise 0.15 mV at 85 C
+XCIP dinp vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6 $ 45 fF and 21 fF of wiring: noise 0.15 mV at 85 C, integration 32 ns at ff_hot (floor 27)
+XCIN dinn vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6 $ 45 fF and 21 fF of wiring: noise 0.15 mV at 85 C, integration 32 ns at ff_hot (floor 27)
 
 * regenerate
 * The side fed by the inn device rises first when inp is higher, so it is the set side (setp).

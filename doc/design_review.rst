@@ -206,8 +206,9 @@ unless another configuration is named.
        dynamic candidates that could reach 0.6 pJ have no DC tail bias, so the held ``.noise``
        instance cannot estimate their noise.
      - serious
-     - Built without a dynamic-bias candidate: the integration capacitors are 70 fF, sized for
-       the noise, and the tail device is longer, so its DC-biased current still integrates for
+     - Built without a dynamic-bias candidate: the integration capacitors are 45 fF, sized for
+       the 27 ns integration floor at ff_hot with the noise well inside its 0.2 mV, and the tail
+       device is longer, so its DC-biased current still integrates for
        more than 27 ns at ff_hot and the held ``.noise`` instance still applies. The energy is
        cut instead after the latch has decided: a dynamic node stops the tail only then, so the
        integration, and its noise estimate, are as they were.

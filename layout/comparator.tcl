@@ -332,17 +332,18 @@ foreach {net x channels} {
 # ---------------------------------------------------------------- integration capacitors
 
 # MiM over the input pair, mirrored, with the bottom-plate tabs (vss) meeting on the axis
-set YC [expr {$R1B + 1.3}]
-set XC 4.025
-set cap [gen cap_mim_m3_1 w 5.75 l 5.75]
+set CW 4.6           ;# the capacitors' side, as in the schematic
+set YC [expr {$R1B - 1.575 + $CW / 2.0}]   ;# lower edge under the centre channel's far track
+set XC [expr {$CW / 2.0 + 1.15}]
+set cap [gen cap_mim_m3_1 w $CW l $CW]
 place $cap XCIP -$XC $YC
 place $cap XCIN $XC $YC 1
-rect m4 -0.72 [expr {$YC - 3.015}] 0.72 [expr {$YC + 3.015}]
+rect m4 -0.72 [expr {$YC - $CW / 2.0 - 0.14}] 0.72 [expr {$YC + $CW / 2.0 + 0.14}]
 
 # top plates out to the dinp and dinn columns
 foreach side {-1 1} {
     set xm [expr {$side * $DCOL}]
-    set xp [expr {$side * ($XC + 3.3)}]
+    set xp [expr {$side * ($XC + $CW / 2.0 + 0.425)}]
     rect m4 [expr {min($xm, $xp) - 0.25}] [expr {$YC - 0.25}] [expr {max($xm, $xp) + 0.25}] [expr {$YC + 0.25}]
     via3 $xm $YC
     via2 $xm $YC

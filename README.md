@@ -253,7 +253,7 @@ starts from about 700 violations rather than 2,400. The flow uses the cores that
 | block | file | contents |
 |---|---|---|
 | sampler | `cells/sampler.spice` | bootstrapped gate for the input switches, top-plate switch to Vcm |
-| comparator | `cells/comparator.spice`, `layout/comparator.tcl` | integrating comparator: `pfet_01v8_lvt` input pair as a cross-coupled quad on 70 fF MIM capacitors, latch, NOR latch, a tail stopped once the latch has decided; drawn and extracted |
+| comparator | `cells/comparator.spice`, `layout/comparator.tcl` | integrating comparator: `pfet_01v8_lvt` input pair as a cross-coupled quad on 45 fF MIM capacitors, latch, NOR latch, a tail stopped once the latch has decided; drawn and extracted |
 | main_driver | `cells/main_driver.spice` | bottom-plate driver to Vref, Vcm or ground, input switch; k widens every device for the C8 and C7 lines |
 | cdac_driver | `cells/cdac_driver.spice` | inverter from Vref to ground |
 | cap_array | `cells/cap_array.spice`, `layout/cap_array.tcl` | one half: 513 main units (C8 of 257), four CDACs with 16-unit bridges; drawn and extracted |
@@ -348,7 +348,7 @@ any unknown output.
 The comparator is drawn by `layout/comparator.tcl`, 25.0 um x 41.5 um, and every bench simulates
 its extracted netlist, the model's offset and noise decks among them. Its input pair is a
 cross-coupled quad of four 5 um x 4 um `pfet_01v8_lvt` fingers with a dummy at each row end, in a
-well of its own with a tap ring, under the two 70 fF MIM integration capacitors. The halves are
+well of its own with a tap ring, under the two 45 fF MIM integration capacitors. The halves are
 mirror images with p and n swapped, and each pair of nets that crosses the axis swaps tracks
 there. The document *Comparator layout* describes the drawing, its symmetry and what it leaves:
 a threshold within 0.05 mV of the schematic's and a memory of 0.35 mV of the last decision.

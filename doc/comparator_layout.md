@@ -30,9 +30,9 @@ the middle and taken down the axis in met1 to the tail device. Both rows' gates 
 channel, where inp and inn run on met2 out to ports at the left and right edges. The drains go to
 channels above and below the quad and on to met1 columns down each side (dinp left, dinn right).
 
-The two 70 fF integration capacitors (`cap_mim_m3_1`, 5.75 um square) lie over the quad, one each
-side of the axis and mirrored. Their met3 plates, which LVS reads as vss, cover the centre channel
-and shield it from their met4 plates. Their met4 plates reach the dinp and dinn columns through
+The two 45 fF integration capacitors (`cap_mim_m3_1`, 4.6 um square) lie over the quad, one each
+side of the axis and mirrored, their lower edges at the far side of the centre channel. Their met3 plates,
+which LVS reads as vss, cover the centre channel and shield it from their met4 plates. Their met4 plates reach the dinp and dinn columns through
 via3 to via1 at the columns.
 
 ## Symmetry

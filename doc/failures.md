@@ -448,7 +448,7 @@ runs were all still going after 24 minutes, each on one core at 98 %, against 8 
 the CI run of 2026-12-22 on the previous comparator. CI then misses its 25 and 60 minutes, and a
 run confined to 2 cores would take about four times as long as the convert runs on 8.
 
-Cause: not found yet, and mostly not the comparator. On scratch copies of the tt convert deck
+Cause: the machine, not the design. On scratch copies of the tt convert deck
 cut to its first 120 us, on one thread each and beside that CI run, the previous comparator took
 11.6 minutes (7.7 of processor time) and the redesigned schematic 13.2 (8.7); cut to 40 us, the
 previous comparator, the redesigned schematic and the extracted drawing took 88, 88 and 98 s. So
@@ -457,8 +457,16 @@ unchanged but for the comparator, ran three to four times as long as in the CI r
 2026-12-22. The convert runs of this CI run ended after about 36 minutes. The convert deck had
 run on as many threads as ngspice took, and now sets one a run, as the other decks do.
 
-Fix: open. A whole convert run on the previous comparator, timed alone on this machine against
-the CI run of 2026-12-22, comes first, to tell the machine from the design.
+Timed alone on the machine of the next session (`signoff sim signoff/daecal.toml convert --corner
+tt --samples 0 -j 1`, three runs side by side on 8 cores, 2026-12-23 07:35 UTC), whole convert
+runs at tt took 459 s on the previous comparator (commit c695a0d), 505 s on the redesigned
+schematic and 538 s on the extracted drawing, against 8 to 10 minutes in the CI run of
+2026-12-22. So the redesign adds a tenth and the extraction another fifteenth, as the scratch
+runs had found, and the fourfold time was the machine's: the same runs took four times as long
+on the machine of the earlier session, the previous comparator's among them (the scratch runs above).
+
+Fix: none needed in the design. The clean-clone CI runs of this design, on 8 cores and confined
+to 2, are timed in the README's table of run times.
 
 ## Converter power over its budget on the final comparator
 
@@ -467,8 +475,34 @@ budget of 0.75 uW: comparator 0.386, Vref 0.326, switches 0.050 uW. A convert ru
 earlier drawing of the comparator, before its NOR latch was ratioed, had given 0.660 uW, with the
 comparator at 0.391 and Vref at 0.221 uW (`signoff sim signoff/daecal.toml convert --corner tt`).
 
-Cause: not analysed. The comparator's own share did not move; the Vref power follows the codes
-that the calibration stores and that the eight conversions switch, and the codes differ between
-the two runs.
+Cause, from the waveforms of three convert runs at tt (`signoff sim signoff/daecal.toml convert
+--corner tt --samples 0`, 2026-12-23): the Vref charge of each conversion follows the codes that
+the calibration stored. A CDAC rests at its middle code, 32, and moves by half of (32 - c) in its
+capacitor's direction, so a move below 32 turns the 32-unit bit off and the lower bits on, and
+the return turns the 32-unit bit on again; a move above 32 adds only its own units. The last
+cycle of a conversion, where every CDAC returns, drew 0.27 pC from Vref with the stored codes 53,
+32, 32, 32 on both halves (previous comparator, 0.223 uW of Vref power), and 0.8 to 1.7 pC with
+58, 34, 33, 33 and 45, 27, 29, 30 (extracted comparator, 0.326 uW). Which codes a nominal run
+stores turns on the null search's tie and the comparator's memory (review finding Z1). The
+comparator's own share comes from the wiring of the drawing: removing the extracted wiring
+capacitance from its netlist took the energy a decision from 0.86 pJ back to the schematic's 0.47
+pJ at tt (70 fF capacitors), and removing every wiring capacitance of the set nodes, of the
+tail gate or of idle alone saved 0.10 to 0.15 pJ.
 
-Fix: open; the row stands in `signoff/pending` (one attempt).
+Attempts, each on the extracted comparator at tt (`signoff sim signoff/daecal.toml comparator_hold
+--corner tt`):
+
+1. Channel tracks at a pitch of 0.8 um instead of 0.62 um (the cell 46.4 um tall): 0.861 pJ a
+   decision against 0.860. The coupling sits in the device rows and the met3 feedthroughs, not
+   between the channel tracks. Not kept.
+2. The met3 feedthroughs of the clock, its inverse, idle, the set nodes and the outputs spread to
+   a pitch of 1.7 um: 0.867 pJ. Not kept.
+3. The integration capacitors cut from 70 fF to 45 fF (4.6 um square), as far as the 27 ns floor
+   of integration at ff_hot allows: 0.771 pJ a decision at tt, integration 31.8 ns at ff_hot,
+   noise 0.134, 0.119 and 0.146 mV at tt, ss_cold and ff_hot (limit 0.2). The convert run at tt
+   then gave 0.697 uW (comparator 0.348, Vref 0.299 uW, stored codes 58, 34, 33, 33 and 49, 29,
+   30, 31), and every row of that run was met.
+
+Fix: the third attempt. The Vref share still moves with the stored codes; a CDAC that does not
+cross its middle code on every move would cut it, and belongs with the calibration's rework
+(the converter's gain, review finding Z1).
