@@ -43,9 +43,10 @@ To run the whole converter at another crossing, give it by hand:
 signoff sim crossings/daecal_crossings.toml convert --corner ss_cold_rc_low --samples 0 -j 1 --out build/crossings/convert2
 ```
 
-Every bench of the converter simulates the capacitor array as extracted from
-`build/layout/cap_array.gds`. The comparator, sampler, main driver, CDAC driver and CDAC reset
-switches are schematics. No block holds a kit resistor, so the resistor half of a corner bears on
+Every bench of the converter simulates the capacitor array and the comparator as extracted from
+`build/layout/cap_array.gds` and `build/layout/comparator.gds` (in the sections from the run of
+2026-12-22, the comparator was still a schematic). The sampler, main driver, CDAC driver and CDAC
+reset switches are schematics. No block holds a kit resistor, so the resistor half of a corner bears on
 nothing. The capacitor half moves the MIM capacitors: the comparator's integration capacitors,
 the sampler's boost capacitor and the array's units. The array's extracted wiring capacitance
 does not move with the corner. The benches' own loads (the 5.5 pF top plates of the comparator
@@ -55,30 +56,33 @@ ss_cold.
 
 ## After the comparator was drawn
 
-`make crossings` ran again on 2026-12-23, with the comparator drawn and extracted and C8 at 257
-units (block and array parts ended 03:04 UTC, the convert part 03:38 UTC). It ran on an
-intermediate drawing of the comparator, before its NOR latch was ratioed and enabled after the
-decision (*Design failures*, "Comparator deciding against a full-scale input"); the final
-comparator and the bench `comparator_overdrive` have not been run at the crossings. The target
-failed, on one row:
+`make crossings` ran again on 2026-12-23 (started 07:55 UTC, ended 08:05 UTC), on the final
+drawn comparator with its 45 fF integration capacitors, extracted, and the extracted array with C8
+at 257 units; the bench `comparator_overdrive` ran with the others. The target failed, on one row:
 
 | row (bench) | limit | ss_cold_rc_typ | ff_hot_1v62 | ss_cold_rc_low | ff_hot_rc_high |
 |---|---|---|---|---|---|
-| comparator_noise (comparator_noise), mV, at 85 °C | ≤ 0.5 | 0.112 | 0.127 | 0.116 | 0.127 |
-| comparator_noise_budget (comparator_noise), mV, at 85 °C | ≤ 0.2 (own) | 0.112 | 0.127 | 0.116 | 0.127 |
-| comparator_decision (comparator_delay), ns | ≤ 350 (own) | 169.5 | 88.4 | 157.1 | 55.5 |
-| comparator_integration (comparator_delay), ns | ≥ 27 (own) | 169.5 | 88.4 | 157.1 | 55.5 |
-| comparator_energy (comparator_hold), pJ | ≤ 0.9 (own, held at tt) | 0.673 | 0.893 | 0.641 | **1.572, missed** |
+| comparator_noise (comparator_noise), mV, at 85 °C | ≤ 0.5 | 0.124 | 0.139 | 0.128 | 0.138 |
+| comparator_noise_budget (comparator_noise), mV, at 85 °C | ≤ 0.2 (own) | 0.124 | 0.139 | 0.128 | 0.138 |
+| comparator_decision (comparator_delay), ns | ≤ 350 (own) | 141.6 | 75.6 | 133.5 | 46.4 |
+| comparator_integration (comparator_delay), ns | ≥ 27 (own) | 141.6 | 75.6 | 133.5 | 46.4 |
+| comparator_energy (comparator_hold), pJ | ≤ 0.9 (own, held at tt) | 0.628 | 0.679 | 0.606 | **1.081, missed** |
 | comparator_hold (comparator_hold), halves | ≤ 0 (own) | 0 | 0 | 0 | 0 |
-| sampler_track, sampler_first_track, driver_settling, cdac rows | as below | met | met | met | met |
+| comparator_overdrive (comparator_overdrive), halves | ≤ 0 (own) | 0 | 0 | 0 | 0 |
+| sampler_track (sampler), mV | ≤ 0.59 (own) | 0.00001 | 0.0053 | 0.00001 | 0.0066 |
+| sampler_first_track (sampler), mV | ≤ 0.59 (own) | 0 | 0.005 | 0 | 0.005 |
+| driver_settling (main_driver), ns | ≤ 714 (own) | 199.6 | 81.4 | 199.6 | 56.1 |
+| cdac_step (cap_array, extracted array), LSB | ≤ 0.25 | met, worst 0.2021 | | | |
+| cdac_range (cap_array, extracted array), units | ≥ 5.12 | met, least 6.164 | | | |
+| cdac_half_step (cap_array, extracted array), units | 0.09 to 0.11 (own) | met, 0.0971 to 0.0979 | | | |
 
-The miss is the energy row, which signoff/daecal.toml holds at tt alone, because the converter's
-power is budgeted at tt; `--corner` judges it at every crossing. Fast transistors at 1.98 V and
-85 °C take 1.57 pJ a decision, as ff_hot does (1.49 pJ on the same drawing). Nothing was mended
-for it. The convert run at ss_cold_rc_typ met every row: residual 0.276 LSB, INL 0.48 LSB,
-lsb_size 2.331 mV, decision_accuracy 0.140 mV, top_plate_rails 61.5 mV, power 0.623 µW
-(power_budget 0.75 µW), model_agreement 0 LSB, codes 142, 239, 335, 432, 592, 689, 785, 882 and
-10.
+The array rows give the worst over the four crossings, as the run printed them. The miss is the
+energy row, which signoff/daecal.toml holds at tt alone, because the converter's power is
+budgeted at tt; `--corner` judges it at every crossing. Fast transistors at 1.98 V and 85 °C take
+1.08 pJ a decision (ff_hot, 1.03 pJ on the same drawing). Nothing was mended for it. The convert
+run at ss_cold_rc_typ met every row: residual 0.276 LSB, INL 0.48 LSB, lsb_size 2.331 mV,
+decision_accuracy 0.139 mV, top_plate_rails 61.5 mV, power 0.612 µW (power_budget 0.75 µW),
+model_agreement 0 LSB, codes 142, 239, 335, 432, 592, 689, 785, 882 and 10.
 
 The sections below are those of the run of 2026-12-22, on the schematic comparator with C8 at
 256 units.
@@ -177,8 +181,6 @@ well, the convert rows included, which costs CI one more convert run.
   ideal references.
 - Mismatch samples at any crossing (`--samples 0`). The sign-off draws them at tt only.
 - The logic bench, which runs the RTL, on which no corner bears.
-- The final comparator at any crossing, and its full-scale bench `comparator_overdrive` (see
-  *After the comparator was drawn*).
 - Any extracted block other than the capacitor array and the comparator. The sampler, drivers
   and CDAC reset switches are not drawn yet.
 - Other crossings that the ranges allow: slow transistors hot or at 1.98 V, fast transistors
