@@ -14,7 +14,8 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CORNERS = {"TT": "tt", "SS": "ss_cold", "FF": "ff_hot"}
-FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$")
+# `print` writes "name = value"; `.meas` pads the name: "decision_ns         =  4.21915e+01"
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*)\s+=\s+(-?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$")
 
 
 class DatasheetError(Exception):

@@ -85,6 +85,27 @@ def test_missing_comparator_bench_fails(tmp_path):
         datasheet.fields(runs, array, noise, flow, "a run")
 
 
+def test_padded_meas_lines_are_read(tmp_path):
+    # the layout of ngspice's .meas results in a comparator_delay log
+    log = tmp_path / "run.log"
+    log.write_text("tpos                =  4.219147e-08 targ=  1.671430e-06 trig=  1.629239e-06\n"
+                   "decision_pos_ns     =  4.21915e+01\n"
+                   "decision_ns         =  8.43830e+01\n"
+                   "Total analysis time (seconds) = 5.59166\n")
+    found = datasheet.printed(log)
+    assert found["decision_ns"] == pytest.approx(84.383)
+    assert found["decision_pos_ns"] == pytest.approx(42.1915)
+    # a line with more after its number is not a figure
+    assert "tpos" not in found
+
+
+def test_garbled_figure_is_not_read(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("decision_ns         =  4.2x1e+01\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.printed(log)
+
+
 def test_missing_noise_study_fails(tmp_path):
     runs, array, noise, flow = synthetic(tmp_path)
     noise.unlink()

@@ -60,16 +60,19 @@ of each other, with p and n swapped:
 
 ## Extraction
 
-Magic extracts capacitance only (`signoff/comparator.toml`, no wire resistance), 198 fF of wiring
+Magic extracts capacitance only (`signoff/comparator.toml`, no wire resistance), 194 fF of wiring
 in all. On the extracted netlist of the layout in this commit, the two integration nodes have
-20.95 and 20.95 fF of wiring, the set nodes 17.00 and 17.04 fF, and the first clock cycle with
-ideal inputs decides at -0.03 mV (tt, bisected on scratch decks; the schematic, 0.001 mV).
+19.7 and 19.7 fF of wiring and the set nodes 17.0 and 17.0 fF. With the earlier 70 fF capacitors
+the first clock cycle with ideal inputs decided at -0.03 mV (tt, bisected on scratch decks; the
+schematic, 0.001 mV). That bisection was not repeated with the 45 fF capacitors; there the
+model's ramp puts the offset without mismatch at 0.09 mV and the band of alternating decisions
+at 0.32 mV (`signoff sim signoff/daecal.toml model --corner tt`, 2026-12-23, before the CI run).
 
 ## Memory
 
 The drawn comparator remembers its last decision. One clock cycle after a decision of each sign,
 with ideal inputs, its threshold stood at +0.34 and -0.01 mV, a memory of 0.35 mV (tt, on the
-extracted netlist of the layout in this commit, bisected on scratch decks); the schematic's is
+extracted netlist of the layout with 70 fF capacitors, bisected on scratch decks); the schematic's is
 0.002 mV. Taking the wiring couplings of the outputs and the NOR latch's inner nodes out of the
 extracted netlist left 0.014 mV, so the memory comes through them: each output couples to the
 set node on its own side by 2.9 fF and to the other by 1.4 fF, through the NOR latch's gates,
@@ -81,6 +84,7 @@ The NOR latch, ratioed so that it flips from a set node clamped near 0.85 V (*De
 holds its high output through long, narrow pfets, and the memory rose from 0.15 mV with the even
 NOR to 0.35 mV. Moving the output feedthroughs away from the set nodes' brought the earlier
 0.15 mV to 0.10 mV but moved the offset from 0.04 to 0.13 mV, and was not kept. The model's
-systematic-offset ramp prints the band in which the decisions alternate as `offset_memory_mv`;
-0.35 mV is 0.15 LSB. It stays open in the design review.
+systematic-offset ramp prints the band in which the decisions alternate as `offset_memory_mv`:
+0.32 mV at tt with the 45 fF capacitors (0.14 LSB), and the CI run's figures at each corner stand
+in the README. It stays open in the design review.
 
