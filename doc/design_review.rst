@@ -297,7 +297,8 @@ unless another configuration is named.
      - The drawn comparator remembers its last decision by 0.35 mV at tt, through its outputs'
        wiring couplings to the set nodes; the schematic's memory is 0.002 mV.
      - minor
-     - None yet: 0.15 LSB, within the decision row's 0.5 mV. A drawing that balances each
+     - None yet: with the 45 fF capacitors the band is 0.32, 0.20 and 0.52 mV wide at tt, ss_cold
+       and ff_hot (CI run in the README), at most 0.22 LSB, within the decision row's 0.5 mV. A drawing that balances each
        output's coupling to the two set nodes is the next step (*Comparator layout*, Memory).
      - ``offset_memory_mv`` of the model bench's systematic-offset ramp, in the datasheet; the
        ``decision_accuracy`` row of the convert bench.

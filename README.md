@@ -1,7 +1,7 @@
 # daecal
 
 daecal is a 10-bit, 50 kS/s fully differential SAR ADC hard IP for SKY130 (sky130A). It is the
-readout converter of low-power sensor chips and draws about 1.1 µW at typical (figure below). At power-up it
+readout converter of low-power sensor chips and draws about 0.7 µW at typical (figure below). At power-up it
 measures its four most significant capacitors against the capacitors below them (Lee-Hodges
 self-calibration) and stores one 6-bit code per capacitor and half. Each code drives a small
 calibration DAC (CDAC) that is coupled to the top plate through a bridge capacitor and moves with
@@ -29,50 +29,68 @@ conversion takes 14 cycles of the 700 kHz clock.
 ### This commit
 
 The comparator is redesigned for energy and drawn (*Comparator* below), and every bench of
-`signoff/daecal.toml` simulates its extracted netlist. No clean-clone run of `.ci/run` has ended
-on this design yet. One on 8 cores, started 2026-12-23 05:28 UTC, still had all eight convert
-runs going after 24 minutes and ended them after about 36, where they had taken 8 to 10 minutes
-on the previous comparator, so CI misses its aim of 25 minutes on 8 cores and 60 confined to 2;
-the run confined to 2 cores was not made. The 8-core run was still rerunning its planted faults
-when this commit was made, so `.ci/run` has not yet passed whole on a clean clone of this design,
-and the README gives no CI time for it. Scratch runs put an eighth of that on the redesign and
-a tenth on the extraction (*Design failures*, "Convert runs too slow for CI with the redesigned
-comparator"). Until CI has ended on this design, the table further down stands for the
-previous design, at commit c96c36f, and not for this one.
-
-The comparator's own benches ran on the extracted comparator of this commit, one bench at one
-corner at a time (`signoff sim signoff/daecal.toml BENCH --corner C`, 2026-12-23):
-
-| figure | tt | ss_cold | ff_hot | limit | bench |
-|---|---|---|---|---|---|
-| energy a decision (pJ) | 0.860 | 0.746 | 1.114 | 0.9 at tt (own) | comparator_hold |
-| decision at 0.5 mV, clock edge to output (ns) | 81.1 | 187.1 | 49.1 | 350, and at least 27 at ff_hot (own) | comparator_delay |
-| noise at 85 °C, .noise estimate (mV) | 0.121 | 0.106 | 0.134 | 0.5, and 0.2 (own) | comparator_noise |
-| latch errors in the reset half | 0 | 0 | 0 | 0 (own) | comparator_hold |
-| wrong or unheld decisions at full scale | 0 | 0 | 0 | 0 (own) | comparator_overdrive |
-
-In that clean-clone run, `signoff run signoff/comparator.toml` and `signoff run
-signoff/cap_array.toml` both ended SIGNOFF PASS, the comparator's with no DRC error, an LVS match
-of 35 devices and 7 ports, the noise row met at every corner and the planted fault in the drawing
-caught. The convert and model runs of that CI run are of this commit (read from their `post.log` and
-`command.log` under `build/signoff/daecal/spec/` at 06:18 UTC, before the run had ended, when the
-model run at ss_cold had not ended):
+`signoff/daecal.toml` simulates its extracted netlist beside the extracted capacitor array; the
+sampler, drivers and CDAC reset switches are schematics with junction areas. The figures below
+come from one run of `.ci/run` on a clean clone with an empty HOME, confined to cores 0 and 1
+(`taskset -c 0,1`), on 2026-12-23 at commit 758e783, read from its `build/signoff/` (the
+`values.csv` and `post.log` and `command.log` files of each run). An earlier clean-clone run on 8 cores,
+of commit fe001aa, the same design, gave the same figures; its last step, the datasheet, failed
+on a reading error that 758e783 mended (*Design failures*). Both ended with `signoff/cap_array.toml`
+and `signoff/comparator.toml` at SIGNOFF PASS and `signoff/daecal.toml` at SIGNOFF OPEN on the
+row in `signoff/pending` alone, `device_voltage`; every other row and all four planted faults
+(CDAC8's bits swapped, the comparator's crossed fingers in its drawing, the null held on the
+searched half, one C8 unit strapped to C7's line in the array's drawing) passed. The comparator's
+configuration found no DRC error and an LVS match of 35 devices and 7 ports. Corners: tt (1.8 V,
+27 °C), ss_cold (1.62 V, −40 °C, passives high), ff_hot (1.98 V, 85 °C, passives low); mismatch
+is five fixed-seed samples at tt. A blank cell is a corner that the row does not run. Rows marked
+(own) are the project's; the others are the specification's. The
+[datasheet](doc/datasheet.md) was written from the same run.
 
 | figure | tt | ss_cold | ff_hot | mismatch, worst of 5 | limit | bench |
 |---|---|---|---|---|---|---|
-| MSB residual after calibration (LSB) | 0.265 | 0.054 | 0.286 | 0.244 | 0.5 | convert |
-| INL of eight DC inputs, endpoint line (LSB) | 0.65 | 0.48 | 0.56 | 0.87 | 1 at tt, 2 elsewhere | convert |
-| input step of one code (mV) | 2.328 | 2.331 | 2.357 | 2.350 | 2.30 to 2.39 (own) | convert |
-| worst input decided against its sign (mV) | 0.29 | 0.23 | 0.37 |  | 0.5 (own) | convert |
-| supply, Vref and Vcm power, logic excluded (µW) | **0.762** |  |  |  | 0.75 at tt (own), open | convert |
-| SNDR after calibration, 5th percentile of 200 draws (dB) | 59.5 | not ended | 59.3 |  | 57 (59 stretch) | model |
-| comparator offset, 1 sigma of 20 (mV) | 2.09 | not ended | 2.16 |  | 3 (own) | model |
-| offset without mismatch, centre of the alternating band (mV) | 0.17 | not ended | 0.17 |  | -0.5 to 0.5 (own) | model |
-| memory, width of that band (mV) | 0.36 | not ended | 0.56 |  | none | model |
+| MSB residual after calibration (LSB) | 0.239 | 0.256 | 0.182 | 0.242 | 0.5 | convert |
+| INL of eight DC inputs, endpoint line (LSB) | 0.57 | 0.00 | 0.78 | 0.87 | 1 at tt, 2 elsewhere | convert |
+| model against transistor codes, eight inputs (LSB) | 0 | 0 | 1 |  | 1 | convert |
+| SNDR after calibration, 5th percentile of 200 draws (dB) | 59.5 | 59.6 | 59.2 |  | 57 (59 stretch) | model |
+| DNL and INL after calibration, 200 draws (LSB) | 0.36, 0.44 | 0.22, 0.40 | 0.29, 0.51 |  | none | model |
+| input step of one code (mV) | 2.325 | 2.344 | 2.350 |  | 2.30 to 2.39 (own) | convert |
+| supply, Vref and Vcm power, logic excluded (µW) | 0.697 |  |  |  | 10 at tt (5 stretch), 0.75 at tt (own) | convert |
+| the same by block: comparator, Vref, switches (µW) | 0.348, 0.299, 0.050 |  |  |  | none | convert |
+| worst input decided against its sign, all 200 decisions (mV) | 0.22 | 0.10 | 0.36 |  | 0.5 (own) | convert |
+| top plates' distance from the rails, nine conversions (mV) | 62 | 57 | 66 |  | at least 0 (own) | convert |
+| comparator energy a decision (pJ) | 0.771 |  |  |  | 0.9 (own) | comparator_hold |
+| comparator decision at 0.5 mV, clock edge to output (ns) |  | 150.6 | 42.2 |  | 350 at ss_cold, at least 27 at ff_hot (own) | comparator_delay |
+| comparator noise at 85 °C, .noise estimate (mV) | 0.134 | 0.119 | 0.146 |  | 0.5, and 0.2 (own) | comparator_noise |
+| comparator offset, 1 sigma of 20 (mV) | 2.16 | 2.10 | 1.98 |  | 3 (own) | model |
+| comparator offset without mismatch, centre of the alternating band (mV) | 0.09 | 0.07 | 0.05 |  | −0.5 to 0.5 (own) | model |
+| comparator memory, width of that band (mV) | 0.32 | 0.20 | 0.52 |  | none | model |
+| latch errors in the reset half; wrong or unheld decisions at full scale | 0; 0 | 0; 0 | 0; 0 |  | 0 each (own) | comparator_hold, comparator_overdrive |
+| C8 line settling to 1/8 LSB, switches' gate from the sampler (ns) | 74 | 200 | 56 |  | 714 (own) | main_driver |
+| bottom-plate tracking error; first track after power-up (mV) | 0.0001; 0 | 0.00001; 0 | 0.0067; 0.004 |  | 0.59 each (own) | sampler |
+| input switches' largest terminal voltage, held 1 ns (V) | 1.68 | 1.52 | 1.92 |  | 1.98 (own) | device_voltage |
+| largest terminal voltage of the sampler and drivers, held 1 ns (V) | 1.85 | 1.81 | **2.03** |  | 1.98 (own), open | device_voltage |
+| CDAC8 step at the top plate, extracted array (LSB) | 0.202 | 0.201 | 0.202 |  | 0.25 | cap_array |
+| CDAC8 range, extracted array (units) | 6.19 | 6.20 | 6.16 |  | at least 5.12 | cap_array |
+| terminating-unit step, extracted array (units) | 0.0976 | 0.0979 | 0.0971 |  | 0.09 to 0.11 (own) | cap_array |
+| calibration length (cycles) | 132 |  |  |  | 160 | logic (RTL) |
+| test-mode readout errors, failed checks, unknown outputs after reset | 0, 0, 0 |  |  |  | 0 each | logic (RTL) |
+| routed controller: violations; setup and hold slack, slow and fast (ns) | 0; 45.81 and 0.704 slow, 48.71 and 0.211 fast |  |  |  | 0; at least 0 | flow (routed) |
 
-The power row misses its 0.75 µW by 0.012 µW and stands in `signoff/pending`: the comparator
-takes 0.386 µW, as on an earlier drawing, and Vref 0.326 µW, where that drawing's run gave
-0.221 µW. The figures are from the extracted array and the extracted comparator.
+Every convert and model figure is of the extracted array and the extracted comparator, and so
+are the comparator benches' figures; the sampler and driver figures are of their schematics. The
+convert runs also printed the power at ss_cold and ff_hot, where no row judges it: 0.763 µW
+(Vref 0.442 µW) and 1.474 µW (switches 0.683 µW). The codes at tt are 141,
+238, 334, 431, 593, 690, 786 and 883 for the eight inputs of −0.861 to +0.864 V differential, and
+8 for the ninth, −1.17 V, after a step of −2.03 V.
+
+Against the previous design (below), the comparator takes 0.77 pJ a decision where it took
+1.67 pJ, and the converter 0.70 µW at tt where it took 1.12 µW. The Vref share moves with the
+codes that the calibration stores: a CDAC that moves below its middle code turns its 32-unit bit
+off and back on in every conversion (*Design failures*, "Converter power over its budget on the
+final comparator"). The comparator's figures at the corner crossings, with those of the other
+blocks and a convert run at slow and cold, are in *Corner crossings*; every row but the energy,
+which is held at tt, was met there. The logic bench also prints one listed miss, C8 2 % small
+with adverse lower searches (*Model* below). The offset is untrimmed.
 
 ### The previous design
 
@@ -351,7 +369,8 @@ cross-coupled quad of four 5 um x 4 um `pfet_01v8_lvt` fingers with a dummy at e
 well of its own with a tap ring, under the two 45 fF MIM integration capacitors. The halves are
 mirror images with p and n swapped, and each pair of nets that crosses the axis swaps tracks
 there. The document *Comparator layout* describes the drawing, its symmetry and what it leaves:
-a threshold within 0.05 mV of the schematic's and a memory of 0.35 mV of the last decision.
+an offset without mismatch of 0.05 to 0.09 mV and a memory of 0.20 to 0.52 mV of the last decision
+over the three corners (the model's ramp on the extracted comparator, CI run in *Results*).
 `signoff run signoff/comparator.toml` judges the drawn cell alone: DRC, LVS, and the noise row
 on its extracted netlist, with the crossed-finger fault planted in the drawing.
 

@@ -12,7 +12,7 @@ analog block as transistors and the capacitor array extracted from its layout (M
 only). *Model* means the real-number SystemVerilog model, whose parameters come from block
 simulations of the same corner on the extracted array. *RTL* means the controller in Icarus, and
 *routed* the controller after the OpenROAD flow. Unless a figure says otherwise it comes from one
-sign-off run (the CI run of .ci/run on a clean clone of commit c96c36f confined to two cores, 2026-12-22). Corners are tt (1.8 V, 27 °C), ss_cold
+sign-off run (make datasheet after make signoff, 2026-12-23). Corners are tt (1.8 V, 27 °C), ss_cold
 (1.62 V, −40 °C, resistors and capacitors high) and ff_hot (1.98 V, 85 °C, low).
 
 ## Summary
@@ -23,11 +23,11 @@ sign-off run (the CI run of .ci/run on a clean clone of commit c96c36f confined 
 | sample rate | 50 kS/s at a 700 kHz clock, 14 cycles a conversion | |
 | input full scale | ±Vref differential (±1.2 V), common mode Vcm | |
 | LSB | 2.325 mV at tt | transistors |
-| SNDR after calibration, −1 dBFS, 5th percentile of 200 mismatch draws | 59.5 dB at tt, 59.3 dB at the worst corner | model |
-| DNL / INL after calibration, draw 1 | 0.28 / 0.45 LSB at tt | model |
-| DNL / INL with every code at 32 (uncalibrated), C8 1.5 % large | 4.55 / 4.67 LSB at tt | model |
-| offset (untrimmed), 1 sigma | 1.04 LSB at tt | model |
-| power, supply, Vref and Vcm, logic excluded | 1.12 µW at tt | transistors |
+| SNDR after calibration, −1 dBFS, 5th percentile of 200 mismatch draws | 59.5 dB at tt, 59.2 dB at the worst corner | model |
+| DNL / INL after calibration, draw 1 | 0.36 / 0.44 LSB at tt | model |
+| DNL / INL with every code at 32 (uncalibrated), C8 1.5 % large | 4.55 / 4.64 LSB at tt | model |
+| offset (untrimmed), 1 sigma | 1.07 LSB at tt | model |
+| power, supply, Vref and Vcm, logic excluded | 0.70 µW at tt | transistors |
 | calibration | 132 clock cycles after reset release (189 µs) | RTL |
 | supply | 1.62 V to 1.98 V, −40 °C to 85 °C | |
 
@@ -111,9 +111,9 @@ transistor runs feed every pin so.
 
 | figure | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|
-| LSB, endpoint line of eight inputs (mV) | 2.325 | 2.325 | 2.337 | transistors |
-| INL of eight DC inputs, codes forced in (LSB) | 0.65 | 0.43 | 0.74 | transistors |
-| model and transistor codes, largest difference (LSB) | 1 | 0 | 1 | model against transistors |
+| LSB, endpoint line of eight inputs (mV) | 2.325 | 2.344 | 2.350 | transistors |
+| INL of eight DC inputs, codes forced in (LSB) | 0.57 | 0.00 | 0.78 | transistors |
+| model and transistor codes, largest difference (LSB) | 0 | 0 | 1 | model against transistors |
 
 ## Linearity
 
@@ -126,10 +126,10 @@ LSB, which calibration removes.
 
 | figure (model, draw 1, C8 1.5 % large) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| largest DNL before calibration (LSB) | 4.55 | 4.55 | 4.48 |
-| largest INL before calibration (LSB) | 4.67 | 4.61 | 4.61 |
-| largest DNL after calibration (LSB) | 0.28 | 0.16 | 0.30 |
-| largest INL after calibration (LSB) | 0.45 | 0.28 | 0.46 |
+| largest DNL before calibration (LSB) | 4.55 | 4.55 | 4.42 |
+| largest INL before calibration (LSB) | 4.64 | 4.61 | 4.56 |
+| largest DNL after calibration (LSB) | 0.36 | 0.22 | 0.29 |
+| largest INL after calibration (LSB) | 0.44 | 0.40 | 0.51 |
 | missing codes after calibration | 0 | 0 | 0 |
 
 The figures after calibration include the comparator's noise in the ramp. The capacitors below C5
@@ -147,13 +147,13 @@ draw, as in the calibration rows.
 
 | figure (model) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| SNDR exceeded by 95 % of draws (dB) | 59.5 | 59.7 | 59.3 |
-| median SNDR (dB) | 60.2 | 60.5 | 60.0 |
-| lowest SNDR (dB) | 59.1 | 59.4 | 58.7 |
+| SNDR exceeded by 95 % of draws (dB) | 59.5 | 59.6 | 59.2 |
+| median SNDR (dB) | 60.1 | 60.4 | 60.0 |
+| lowest SNDR (dB) | 59.1 | 58.9 | 58.5 |
 | searches that ended at code 0 or 63, of 2000 | 0 | 0 | 0 |
 | unit capacitor mismatch, 1 sigma (%) | 0.22 | 0.21 | 0.23 |
-| comparator offset at the top plate, 1 sigma (mV) | 2.08 | 2.04 | 2.48 |
-| comparator noise at the corner's temperature, .noise estimate (mV) | 0.104 | 0.069 | 0.135 |
+| comparator offset at the top plate, 1 sigma (mV) | 2.16 | 2.10 | 1.98 |
+| comparator noise at the corner's temperature, .noise estimate (mV) | 0.115 | 0.083 | 0.146 |
 
 The model's draws at tt were also run once outside CI with the comparator noise forced to 0.3
 and 0.5 mV, with the majorities of three and with one decision on each of the last two bits
@@ -178,10 +178,10 @@ comes from the comparator's input pair.
 
 | figure | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|
-| comparator offset at the top plate, 1 sigma (mV) | 2.08 | 2.04 | 2.48 | transistors, 20 instances with the corner's mismatch |
-| converter offset, 1 sigma over 200 draws (LSB) | 1.04 | 1.02 | 1.24 | model |
-| converter offset, 1 sigma over 200 draws (mV at the input) | 2.41 | 2.37 | 2.89 | model |
-| comparator noise at 85 °C, .noise estimate (mV) | 0.123 | 0.108 | 0.135 | transistors (comparator bench) |
+| comparator offset at the top plate, 1 sigma (mV) | 2.16 | 2.10 | 1.98 | transistors, 20 instances with the corner's mismatch |
+| converter offset, 1 sigma over 200 draws (LSB) | 1.07 | 1.04 | 0.98 | model |
+| converter offset, 1 sigma over 200 draws (mV at the input) | 2.49 | 2.44 | 2.31 | model |
+| comparator noise at 85 °C, .noise estimate (mV) | 0.134 | 0.119 | 0.146 | transistors (comparator bench) |
 
 ## Power
 
@@ -190,13 +190,13 @@ included.
 
 | rail or block | power (µW) |
 |---|---|
-| vdd: sampler bootstrap and bottom-plate drivers | 0.0474 |
-| vdc: comparator | 0.8478 |
-| vref: DAC switching | 0.2228 |
-| vcm | 0.0003 |
-| total | 1.12 |
+| vdd: sampler bootstrap and bottom-plate drivers | 0.0498 |
+| vdc: comparator | 0.3479 |
+| vref: DAC switching | 0.2989 |
+| vcm | 0.0001 |
+| total | 0.70 |
 
-Near full scale the converter draws 1.05 µW, of which 0.1621 µW from Vref, taken over
+Near full scale the converter draws 0.55 µW, of which 0.1664 µW from Vref, taken over
 the ninth conversion of the same run, whose input is −1.17 V differential (−0.975 of full scale).
 A positive input of the same size was not simulated. Merged-capacitor switching moves the two
 halves as mirror images, so it is expected to draw the same.
@@ -211,6 +211,42 @@ units with 16-unit bridges) and 119 dummies, 188.6 um x 135.8 um. C8 has one uni
 which centres CDAC8's range on the array's own ratio errors (*Capacitor array layout*). Each CDAC
 moves the top plate by 0.202 LSB a code over a range of 6.19 units of C8's unit
 (extracted array, `signoff/cap_array.toml`).
+
+## Comparator
+
+![drawn comparator](comparator.png)
+
+The comparator integrates the input pair's current onto two 45 fF MIM capacitors and resolves it
+in a cross-coupled latch, whose decision a NOR latch holds through the reset half of the clock. The
+pair is a cross-coupled quad of low-threshold pfets, 40 um2 of gate a side, biased in weak
+inversion by a long tail device. Once either set node rises, a dynamic node stops the tail, so
+the pair's source never climbs to the supply and its channel never reaches strong inversion.
+With the earlier 133 fF capacitors the cut alone took the energy a decision at tt from 1.73 pJ to
+0.75 pJ (schematic, *Design failures*). The tail current was then halved and the capacitors cut
+to 45 fF, as far as the 27 ns integration floor at ff_hot allows on the extracted comparator; the
+noise stays well inside its 0.2 mV. Every bench simulates the comparator extracted from its
+layout (`layout/comparator.tcl`, *Comparator layout*), whose 194 fF of wiring (about 20 fF on
+each integration node and 12 to 18 fF on each set, clock and tail-gate net) raised the energy
+from the schematic's 0.39 pJ at tt (`signoff sim signoff/daecal.toml comparator_hold --corner tt
+--schematic`, 2026-12-23). The NOR latch is ratioed and enabled only
+after the decision, because with a large input the set nodes rise only to about 0.85 V at ff_hot
+(*Design failures*).
+
+| figure | value | source |
+|---|---|---|
+| energy a decision, six decisions of alternating sign, tt | 0.77 pJ | transistors, comparator bench |
+| decision at 0.5 mV from the clock edge, ff_hot (integration) | 42.2 ns | transistors, comparator bench |
+| decision at 0.5 mV from the clock edge, ss_cold | 150.6 ns | transistors, comparator bench |
+| offset without mismatch, tt / ss_cold / ff_hot | 0.09 / 0.07 / 0.05 mV | transistors, one comparator on a ramp of 0.02 mV steps |
+| memory: width of the band where decisions alternate, tt / ss_cold / ff_hot | 0.32 / 0.20 / 0.52 mV | the same ramp |
+
+The integration must outlast the top plates' kick transient of about 10 ns, which is why it is
+held above 27 ns at ff_hot. The noise and the offset's spread are given under *Offset*.
+
+The offset without mismatch is the centre of the band in which the decisions alternate. The
+schematic decides alike after either earlier decision. The drawn comparator leans against its
+last decision by the band's width, through the wiring couplings of its outputs, each of which
+couples to one set node twice as much as to the other (*Comparator layout*).
 
 ## Controller
 

@@ -506,3 +506,15 @@ Attempts, each on the extracted comparator at tt (`signoff sim signoff/daecal.to
 Fix: the third attempt. The Vref share still moves with the stored codes; a CDAC that does not
 cross its middle code on every move would cut it, and belongs with the calibration's rework
 (the converter's gain, review finding Z1).
+
+## Datasheet step failing on the comparator's decision time
+
+The clean-clone run of `.ci/run` on 8 cores of 2026-12-23 (commit fe001aa) ended every sign-off
+run and then failed in `make datasheet`: `comparator_delay/ff_hot/run.log holds no figures`.
+
+Cause: the datasheet script read only `name = value` lines with one space either side, as
+`print` writes them. The comparator's decision time comes from `.meas`, which pads the name with
+spaces, and the script's tests wrote only the `print` form.
+
+Fix: the script reads a name and a number separated by any spaces, and a line with more after its
+number is still not a figure; two tests read the padded form and refuse a garbled number.
