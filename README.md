@@ -402,40 +402,45 @@ from PyPI. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off;
 CI runs `.ci/run`, which checks the tools and calls `make test`; `make test` installs pytest from
 PyPI where it is missing, and ends by repeating any item that failed outside `signoff/pending`.
 CI must end within 120 minutes on a machine of only two cores, and aims at 25 minutes on 8 cores
-and 60 confined to 2. The table gives each run's minutes in four clean-clone runs of `.ci/run`
-with an empty HOME on the 8-core development machine, on 2026-12-22: before the changes below
-(commit f824aaa, whose code is that of 8e5149b) on all 8 cores and confined to cores 0 and 1 (`taskset -c 0,1 bash .ci/run`),
-and after them. A run's minutes are taken from its folder under `build/signoff/` (created to last
-written), so runs that share the cores with others take longer than alone.
+and 60 confined to 2. The table gives each run's minutes in clean-clone runs of `.ci/run` with an
+empty HOME on the 8-core development machine, on all 8 cores and confined to cores 0 and 1
+(`taskset -c 0,1 bash .ci/run`): for the previous design on 2026-12-22 (commits 53ddb04 on 8
+cores and c96c36f on 2), and for this design on 2026-12-23 (commit 98ff91a on 8 cores and 758e783
+on 2, whose code is the same). A run's minutes are taken from its folder under `build/signoff/`
+(created to last written), so runs that share the cores with others take longer than alone; the
+block benches' row gives the time from the first one's start to the last one's end, as they run
+in the gaps between the others.
 
-| run | before, 8 cores | before, 2 cores | after, 8 cores | after, 2 cores |
+| run | previous design, 8 cores | previous design, 2 cores | this design, 8 cores | this design, 2 cores |
 |---|---|---|---|---|
-| convert, tt | 14.9 | 11.3 | 9.8 | 8.8 |
-| convert, ss_cold | 15.5 | 11.9 | 10.1 | 9.3 |
-| convert, ff_hot | 14.8 | 13.1 | 9.9 | 8.3 |
-| convert, tt_sample_1 | 10.6 | 11.3 | 8.0 | 7.1 |
-| convert, tt_sample_2 | 10.6 | 11.6 | 8.2 | 7.0 |
-| convert, tt_sample_3 | 10.6 | 11.0 | 7.9 | 6.8 |
-| convert, tt_sample_4 | 11.0 | 10.9 | 8.7 | 7.9 |
-| convert, tt_sample_5 | 10.5 | 10.5 | 7.7 | 8.3 |
-| model, tt | 4.4 | 5.2 | 4.1 | 3.1 |
-| model, ss_cold | 4.8 | 5.8 | 4.4 | 4.5 |
-| model, ff_hot | 4.0 | 3.8 | 3.6 | 3.0 |
-| flow | 10.5 | 12.9 | 6.9 | 7.4 |
-| logic | 0.0 | 0.0 | 0.0 | 0.0 |
-| block benches, all corners | 5.5 | 6.5 | 4.7 | 2.6 |
-| faults (cdac8 / comparator / logic) | 4.2 / 0.2 / 0.0 | 6.5 / 0.6 / 0.1 | 5.2 / 0.2 / 0.0 | 6.4 / 0.5 / 0.1 |
-| cap_array configuration | 0.1 | 0.4 | 0.1 | 0.3 |
-| **`.ci/run` in all** | **25.9** | **71.6** | **20.5** | **50.9** |
+| convert, tt | 9.8 | 8.8 | @tt@ | 10.3 |
+| convert, ss_cold | 10.1 | 9.3 | @ss@ | 10.4 |
+| convert, ff_hot | 9.9 | 8.3 | @ff@ | 9.6 |
+| convert, tt_sample_1 | 8.0 | 7.1 | @s1@ | 8.3 |
+| convert, tt_sample_2 | 8.2 | 7.0 | @s2@ | 8.7 |
+| convert, tt_sample_3 | 7.9 | 6.8 | @s3@ | 8.4 |
+| convert, tt_sample_4 | 8.7 | 7.9 | @s4@ | 8.0 |
+| convert, tt_sample_5 | 7.7 | 8.3 | @s5@ | 8.7 |
+| model, tt | 4.1 | 3.1 | @mtt@ | 6.6 |
+| model, ss_cold | 4.4 | 4.5 | @mss@ | 8.1 |
+| model, ff_hot | 3.6 | 3.0 | @mff@ | 6.0 |
+| flow | 6.9 | 7.4 | @flow@ | 8.9 |
+| logic | 0.0 | 0.0 | @logic@ | 0.0 |
+| block benches, all corners | 4.7 | 2.6 | @blocks@ | 15.9 |
+| faults (cdac8 / comparator / logic) | 5.2 / 0.2 / 0.0 | 6.4 / 0.5 / 0.1 | @faults@ | 17.7 / 0.4 / 0.1 |
+| cap_array configuration | 0.1 | 0.3 | @cap@ | 0.4 |
+| comparator configuration |  |  | @cmp@ | 0.6 |
+| **`.ci/run` in all** | **20.5** | **50.9** | **@all8@** | **72.1** |
 
-Both runs after the changes are of the final code (commits c96c36f confined to two cores and
-53ddb04, which changed only documents, on 8 cores). Each ended with `signoff/cap_array.toml` at
-SIGNOFF PASS and `signoff/daecal.toml` at SIGNOFF OPEN on the row in `signoff/pending` alone. The two configurations run side by
-side, and signoff starts its runs in the order of the rows, so on 8 cores the eight convert runs
-start first and the flow once the mismatch samples have ended; the faults rerun their rows after
-everything else.
+This design misses the aim of 60 minutes on 2 cores by 12 minutes, and stays inside the 120
+that CI allows. The extracted comparator adds under a minute to each convert run and one to two
+to each model run, but most of the rise is the CDAC8 fault, whose model runs at the three corners
+start only after every other run has ended and then take 17.7 minutes on the two cores alone.
+The block benches' row of the earlier columns was not measured as a span, so it does not
+compare with this one. Nothing was cut for it in this design; aiming the
+CDAC8 fault at a shorter bench than the model's three corners is the next step.
 
-The time was cut without dropping a row, corner or sample:
+The previous design's time was cut without dropping a row, corner or sample:
 
 - The convert deck and the model's step decks use KLU and device bypass. Bypass alone gave the
   top plates within 0.8 uV of the plain run over the first 40 cycles. KLU resolves the null

@@ -518,3 +518,16 @@ spaces, and the script's tests wrote only the `print` form.
 
 Fix: the script reads a name and a number separated by any spaces, and a line with more after its
 number is still not a figure; two tests read the padded form and refuse a garbled number.
+
+## CI over its 60 minutes on two cores
+
+The clean-clone run of `.ci/run` confined to two cores (`taskset -c 0,1`, commit 758e783,
+2026-12-23) took 72.1 minutes, against the aim of 60 and 50.9 minutes for the previous design;
+it passed, inside the 120 minutes that CI allows.
+
+Cause: each convert run took 8.0 to 10.4 minutes against 6.8 to 9.3, and each model run 6.0 to
+8.1 against 3.0 to 4.5, with the extracted comparator; and the CDAC8 fault's model runs at the
+three corners start only after every other run has ended, so their 17.7 minutes stand alone at
+the end of the run (the README's table of run times).
+
+Fix: open. The fault could be aimed at a shorter bench than the model's three corners.
