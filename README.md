@@ -33,9 +33,10 @@ The comparator is redesigned for energy and drawn (*Comparator* below), and ever
 sampler, drivers and CDAC reset switches are schematics with junction areas. The figures below
 come from one run of `.ci/run` on a clean clone with an empty HOME, confined to cores 0 and 1
 (`taskset -c 0,1`), on 2026-12-23 at commit 758e783, read from its `build/signoff/` (the
-`values.csv` and `post.log` and `command.log` files of each run). An earlier clean-clone run on 8 cores,
-of commit fe001aa, the same design, gave the same figures; its last step, the datasheet, failed
-on a reading error that 758e783 mended (*Design failures*). Both ended with `signoff/cap_array.toml`
+`values.csv` and `post.log` and `command.log` files of each run). A clean-clone run on all 8 cores of
+commit 98ff91a, which changed only documents, passed in 21.1 minutes and gave the same figures and
+the same datasheet; an earlier one of commit fe001aa, the same design, gave them too, but its last
+step, the datasheet, failed on a reading error that 758e783 mended (*Design failures*). Both ended with `signoff/cap_array.toml`
 and `signoff/comparator.toml` at SIGNOFF PASS and `signoff/daecal.toml` at SIGNOFF OPEN on the
 row in `signoff/pending` alone, `device_voltage`; every other row and all four planted faults
 (CDAC8's bits swapped, the comparator's crossed fingers in its drawing, the null held on the
@@ -413,27 +414,27 @@ in the gaps between the others.
 
 | run | previous design, 8 cores | previous design, 2 cores | this design, 8 cores | this design, 2 cores |
 |---|---|---|---|---|
-| convert, tt | 9.8 | 8.8 | @tt@ | 10.3 |
-| convert, ss_cold | 10.1 | 9.3 | @ss@ | 10.4 |
-| convert, ff_hot | 9.9 | 8.3 | @ff@ | 9.6 |
-| convert, tt_sample_1 | 8.0 | 7.1 | @s1@ | 8.3 |
-| convert, tt_sample_2 | 8.2 | 7.0 | @s2@ | 8.7 |
-| convert, tt_sample_3 | 7.9 | 6.8 | @s3@ | 8.4 |
-| convert, tt_sample_4 | 8.7 | 7.9 | @s4@ | 8.0 |
-| convert, tt_sample_5 | 7.7 | 8.3 | @s5@ | 8.7 |
-| model, tt | 4.1 | 3.1 | @mtt@ | 6.6 |
-| model, ss_cold | 4.4 | 4.5 | @mss@ | 8.1 |
-| model, ff_hot | 3.6 | 3.0 | @mff@ | 6.0 |
-| flow | 6.9 | 7.4 | @flow@ | 8.9 |
-| logic | 0.0 | 0.0 | @logic@ | 0.0 |
-| block benches, all corners | 4.7 | 2.6 | @blocks@ | 15.9 |
-| faults (cdac8 / comparator / logic) | 5.2 / 0.2 / 0.0 | 6.4 / 0.5 / 0.1 | @faults@ | 17.7 / 0.4 / 0.1 |
-| cap_array configuration | 0.1 | 0.3 | @cap@ | 0.4 |
-| comparator configuration |  |  | @cmp@ | 0.6 |
-| **`.ci/run` in all** | **20.5** | **50.9** | **@all8@** | **72.1** |
+| convert, tt | 9.8 | 8.8 | 8.8 | 10.3 |
+| convert, ss_cold | 10.1 | 9.3 | 9.5 | 10.4 |
+| convert, ff_hot | 9.9 | 8.3 | 10.0 | 9.6 |
+| convert, tt_sample_1 | 8.0 | 7.1 | 8.9 | 8.3 |
+| convert, tt_sample_2 | 8.2 | 7.0 | 8.3 | 8.7 |
+| convert, tt_sample_3 | 7.9 | 6.8 | 8.5 | 8.4 |
+| convert, tt_sample_4 | 8.7 | 7.9 | 7.8 | 8.0 |
+| convert, tt_sample_5 | 7.7 | 8.3 | 7.6 | 8.7 |
+| model, tt | 4.1 | 3.1 | 5.0 | 6.6 |
+| model, ss_cold | 4.4 | 4.5 | 5.8 | 8.1 |
+| model, ff_hot | 3.6 | 3.0 | 4.6 | 6.0 |
+| flow | 6.9 | 7.4 | 5.3 | 8.9 |
+| logic | 0.0 | 0.0 | 0.0 | 0.0 |
+| block benches, all corners | 4.7 | 2.6 | 2.9 | 15.9 |
+| faults (cdac8 / comparator / logic) | 5.2 / 0.2 / 0.0 | 6.4 / 0.5 / 0.1 | 6.9 / 0.1 / 0.0 | 17.7 / 0.4 / 0.1 |
+| cap_array configuration | 0.1 | 0.3 | 0.2 | 0.4 |
+| comparator configuration |  |  | 0.2 | 0.6 |
+| **`.ci/run` in all** | **20.5** | **50.9** | **21.1** | **72.1** |
 
-This design misses the aim of 60 minutes on 2 cores by 12 minutes, and stays inside the 120
-that CI allows. The extracted comparator adds under a minute to each convert run and one to two
+This design keeps the aim of 25 minutes on 8 cores (21.1) but misses the aim of 60 minutes on
+2 cores by 12 minutes (72.1), and stays inside the 120 that CI allows. The extracted comparator adds under a minute to each convert run and one to two
 to each model run, but most of the rise is the CDAC8 fault, whose model runs at the three corners
 start only after every other run has ended and then take 17.7 minutes on the two cores alone.
 The block benches' row of the earlier columns was not measured as a span, so it does not
