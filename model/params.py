@@ -676,23 +676,26 @@ def extra_units(down, weight):
     return weight * added / c8
 
 
+def ramp_decisions(table, inputs, index, threshold):
+    """Decisions of comparator index along a ramp deck's inputs, one a clock period."""
+    time = column(table, "time")
+    # Readings are taken at the end of each period, where linearize put its points.
+    moments = (np.arange(len(inputs)) + 1) * PERIOD_NS * 1e-9
+    high = [value_at(time, column(table, f"v(dp{index})"), moment) for moment in moments]
+    low = [value_at(time, column(table, f"v(dn{index})"), moment) for moment in moments]
+    return decisions(high, low, threshold)
+
+
 def offsets_mv(table, inputs, count, threshold):
     """Offset of every comparator in mV: the input (top_p - top_n) at which comp_p turns high.
 
     A positive offset means that the comparator needs top_p above top_n by that much, as in
     the model's decision comp_n = (top_n - top_p + offset) > 0.
     """
-    time = column(table, "time")
-    # Readings are taken at the end of each period, where linearize put its points.
-    moments = (np.arange(len(inputs)) + 1) * PERIOD_NS * 1e-9
     offsets = []
     for index in range(count):
-        high = column(table, f"v(dp{index})")
-        low = column(table, f"v(dn{index})")
-        sample_high = [value_at(time, high, moment) for moment in moments]
-        sample_low = [value_at(time, low, moment) for moment in moments]
         try:
-            record = decisions(sample_high, sample_low, threshold)
+            record = ramp_decisions(table, inputs, index, threshold)
             offsets.append(1e3 * flip_point(inputs, record))
         except ParamsError as error:
             raise ParamsError(f"comparator {index}: {error}") from None
@@ -786,11 +789,7 @@ def systematic_offset(folder, threshold):
     """
     table = read_table(folder / "offset_systematic.dat")
     inputs = systematic_inputs()
-    time = column(table, "time")
-    moments = (np.arange(len(inputs)) + 1) * PERIOD_NS * 1e-9
-    high = [value_at(time, column(table, "v(dp0)"), moment) for moment in moments]
-    low = [value_at(time, column(table, "v(dn0)"), moment) for moment in moments]
-    centre, width = flip_span(inputs, decisions(high, low, threshold))
+    centre, width = flip_span(inputs, ramp_decisions(table, inputs, 0, threshold))
     return 1e3 * centre, 1e3 * width
 
 
