@@ -36,7 +36,10 @@ come from one run of `.ci/run` on a clean clone with an empty HOME, confined to 
 `values.csv` and `post.log` and `command.log` files of each run). A clean-clone run on all 8 cores of
 commit 98ff91a, which changed only documents, passed in 21.1 minutes and gave the same figures and
 the same datasheet; an earlier one of commit fe001aa, the same design, gave them too, but its last
-step, the datasheet, failed on a reading error that 758e783 mended (*Design failures*). Both ended with `signoff/cap_array.toml`
+step, the datasheet, failed on a reading error that 758e783 mended (*Design failures*). The
+last code change, commit 4e9ff35, only gathers how the model reads its ramp decks into one place;
+its clean-clone run on all 8 cores passed in 23.4 minutes with the same figures and datasheet,
+and it was not run confined to 2 cores. Both ended with `signoff/cap_array.toml`
 and `signoff/comparator.toml` at SIGNOFF PASS and `signoff/daecal.toml` at SIGNOFF OPEN on the
 row in `signoff/pending` alone, `device_voltage`; every other row and all four planted faults
 (CDAC8's bits swapped, the comparator's crossed fingers in its drawing, the null held on the
