@@ -27,8 +27,20 @@ SEED = 2412
 UNIT_COUNT = 400
 UNIT_FREQ = 1e6
 OFFSET_COUNT = 20
-RAMP_MV = 15.0
-RAMP_STEP_MV = 0.5
+# Each comparator's offset is found by a binary search of its own input, as a converter's
+# search finds a sample: after one period far below the range, the first trial is at zero and
+# each decision moves the next trial by half the step before, down after a 1 and up after a 0.
+# Eight trials reach plus or minus 15.9 mV with 0.0625 mV left, in nine clock periods where a
+# ramp at 0.5 mV over that range took 61.
+SEARCH_FIRST_MV = 8.0
+SEARCH_STEPS = 8
+FLUSH_MV = -20.0
+# Each decision is sampled from 150 to 100 ns before the end of its period, while the output
+# latch holds it, onto a hold capacitor that sets the next trials.
+STROBE_NS = (150.0, 100.0)
+HOLD_FF = 100.0
+# The holds leak through their 1 TOhm by 2 uV of input over a search; the last step is 62.5 uV.
+SEARCH_TOLERANCE = 10e-6
 SYSTEMATIC_MV = 1.0
 SYSTEMATIC_STEP_MV = 0.02
 PERIOD_NS = 1428.6
@@ -192,19 +204,6 @@ def ramp_record(inputs, record):
     if record[0] != 0 or record[-1] != 1:
         raise ParamsError("the comparator never flips within the ramp")
     return inputs, record
-
-
-def flip_point(inputs, record):
-    """Input at which a comparator's decision turns from 0 to 1, midway between readings.
-
-    The inputs must rise, the record must start at 0, end at 1 and change once.
-    """
-    inputs, record = ramp_record(inputs, record)
-    changes = np.flatnonzero(np.diff(record))
-    if len(changes) != 1:
-        raise ParamsError(f"the decision changes {len(changes)} times along the ramp")
-    index = changes[0]
-    return float((inputs[index] + inputs[index + 1]) / 2)
 
 
 # Line steps to model weights
@@ -427,7 +426,7 @@ def unit_deck(header):
                 FREQ=f"{UNIT_FREQ:g}", PRINTS="\n".join(prints))
 
 
-def ramp_inputs(span_mv=RAMP_MV, step_mv=RAMP_STEP_MV):
+def ramp_inputs(span_mv, step_mv):
     """The differential inputs of an offset ramp in V, one a clock period."""
     count = int(round(2 * span_mv / step_mv)) + 1
     return (-span_mv + step_mv * np.arange(count)) * 1e-3
@@ -445,18 +444,17 @@ def ramp_points(inputs, sign):
 
 
 def systematic_inputs():
-    """The fine ramp about zero, after one period at the coarse ramp's start.
+    """The fine ramp about zero, after one flush period at FLUSH_MV.
 
     The first decision after the operating point is taken with the output latch metastable,
     whose resolving edge kicks the set nodes by more than the fine ramp's millivolt, so that
-    decision is given a large input.
+    decision is given a large input, as is the first of a search.
     """
-    return np.r_[-RAMP_MV * 1e-3, ramp_inputs(SYSTEMATIC_MV, SYSTEMATIC_STEP_MV)]
+    return np.r_[FLUSH_MV * 1e-3, ramp_inputs(SYSTEMATIC_MV, SYSTEMATIC_STEP_MV)]
 
 
-def offset_deck(header, netlist, kit, name="offset_spread", inputs=None, count=OFFSET_COUNT):
+def offset_deck(header, netlist, kit, name, inputs, count):
     template = (MODEL / "offset_spread.sp").read_text()
-    inputs = ramp_inputs() if inputs is None else inputs
     instances, vectors = [], []
     for index in range(count):
         instances += [
@@ -471,6 +469,75 @@ def offset_deck(header, netlist, kit, name="offset_spread", inputs=None, count=O
                 RAMP_N=wrap_points(ramp_points(inputs, -1)), INSTANCES="\n".join(instances),
                 SAVES=" ".join(vectors), VECTORS=" ".join(vectors), COUNT=count, NAME=name,
                 STEPS=len(inputs), STOP=f"{stop:.6g}n", MAXSTEP="50n")
+
+
+def search_steps_mv():
+    """The search's steps in mV, the first at SEARCH_FIRST_MV and each half the one before."""
+    return [SEARCH_FIRST_MV / 2 ** index for index in range(SEARCH_STEPS)]
+
+
+def search_trials(record):
+    """Trial inputs in V of a search whose decisions (1: comp_p high) are record, and the
+    input that would follow the last, which is the search's estimate of the threshold."""
+    record = np.asarray(record)
+    if record.shape != (SEARCH_STEPS,) or not np.all((record == 0) | (record == 1)):
+        raise ParamsError(f"a search needs {SEARCH_STEPS} decisions of 0 or 1")
+    trials = [0.0]
+    for step, decision in zip(search_steps_mv(), record):
+        trials.append(trials[-1] + step * (1e-3 if decision == 0 else -1e-3))
+    return np.array(trials[:-1]), trials[-1]
+
+
+def search_timing():
+    """PWL sources of the flush, strobe and step-enable nodes, 0 to 1 V."""
+    def pwl(points):
+        return "pwl(" + " ".join(f"{time:.6g}n {level}" for time, level in points) + ")"
+
+    # Inputs move 5% into a period, as on the ramp decks.
+    first = 0.05 * PERIOD_NS
+    lines = [f"vfl fl 0 {pwl([(0, 1), (PERIOD_NS + first, 1), (PERIOD_NS + first + RISE_NS, 0)])}"]
+    for index in range(SEARCH_STEPS):
+        # Trial index is taken in period index + 1, after the flush period.
+        end = (index + 2) * PERIOD_NS
+        on, off = end - STROBE_NS[0], end - STROBE_NS[1]
+        lines.append(f"vstrobe{index} strobe{index} 0 "
+                     f"{pwl([(0, 0), (on, 0), (on + RISE_NS, 1), (off, 1), (off + RISE_NS, 0)])}")
+        start = end + first
+        lines.append(f"ven{index} en{index} 0 {pwl([(0, 0), (start, 0), (start + RISE_NS, 1)])}")
+    return lines
+
+
+def search_instance(index):
+    """One comparator of a search deck with its loads, holds and input sources."""
+    lines = [f"xcmp{index} inp{index} inn{index} ck outp{index} outn{index} avdd 0 comparator",
+             f"xlp{index} outp{index} 0 0 avdd avdd dp{index} sky130_fd_sc_hd__buf_1",
+             f"xln{index} outn{index} 0 0 avdd avdd dn{index} sky130_fd_sc_hd__buf_1"]
+    terms = [f"{FLUSH_MV * 1e-3:.6g}*v(fl)"]
+    for bit, step in enumerate(search_steps_mv()):
+        hold = f"h{index}_{bit}"
+        lines += [f"bh{index}_{bit} 0 {hold} i = 1m*v(strobe{bit})*(v(dp{index})-v({hold}))",
+                  f"ch{index}_{bit} {hold} 0 {HOLD_FF:g}f",
+                  f"rh{index}_{bit} {hold} 0 1T"]
+        terms.append(f"{step * 1e-3:.6g}*v(en{bit})*(1-2*v({hold})/{{vdd}})")
+    difference = " + ".join(terms)
+    lines += [f"bip{index} inp{index} 0 v = {{vcm}} + 0.5*({difference})",
+              f"bin{index} inn{index} 0 v = {{vcm}} - 0.5*({difference})"]
+    return lines
+
+
+def search_deck(header, netlist, kit, name="offset_spread", count=OFFSET_COUNT):
+    template = (MODEL / "offset_search.sp").read_text()
+    instances, vectors = [], []
+    for index in range(count):
+        instances += search_instance(index)
+        vectors += [f"v(dp{index})", f"v(dn{index})", f"v(inp{index})", f"v(inn{index})"]
+    steps = SEARCH_STEPS + 1
+    return fill(template, HEADER=header, NETLIST=netlist, KIT=kit,
+                CLOCK_DELAY=f"{0.25 * PERIOD_NS:.6g}n", CLOCK_HIGH=f"{0.5 * PERIOD_NS - 2:.6g}n",
+                PERIOD=f"{PERIOD_NS:.6g}n", TIMING="\n".join(search_timing()),
+                INSTANCES="\n".join(instances), SAVES=wrap_points(vectors),
+                VECTORS=wrap_points(vectors), COUNT=count, NAME=name, STEPS=steps,
+                STOP=f"{steps * PERIOD_NS:.6g}n", MAXSTEP="50n")
 
 
 def wrap_points(points, width=8):
@@ -686,22 +753,6 @@ def ramp_decisions(table, inputs, index, threshold):
     return decisions(high, low, threshold)
 
 
-def offsets_mv(table, inputs, count, threshold):
-    """Offset of every comparator in mV: the input (top_p - top_n) at which comp_p turns high.
-
-    A positive offset means that the comparator needs top_p above top_n by that much, as in
-    the model's decision comp_n = (top_n - top_p + offset) > 0.
-    """
-    offsets = []
-    for index in range(count):
-        try:
-            record = ramp_decisions(table, inputs, index, threshold)
-            offsets.append(1e3 * flip_point(inputs, record))
-        except ParamsError as error:
-            raise ParamsError(f"comparator {index}: {error}") from None
-    return offsets
-
-
 # Runs
 
 def environment():
@@ -755,10 +806,44 @@ def measure_units(folder, header):
     return unit_spread(list(capacitances.values()))
 
 
+def searched_offsets_mv(table, count, threshold):
+    """Offset of every comparator of a search deck in mV: the input (top_p - top_n) at which
+    comp_p turns high.
+
+    A positive offset means that the comparator needs top_p above top_n by that much, as in
+    the model's decision comp_n = (top_n - top_p + offset) > 0.
+
+    The decisions and the deck's own inputs are read at the end of each trial's period, where
+    linearize put its points, and the inputs must be the trials that the decisions give, to
+    SEARCH_TOLERANCE: a deck that does not follow its decisions fails. A search whose decisions all agree ran out of its range.
+    """
+    time = column(table, "time")
+    moments = (np.arange(SEARCH_STEPS) + 2) * PERIOD_NS * 1e-9
+    offsets = []
+    for index in range(count):
+        try:
+            high = [value_at(time, column(table, f"v(dp{index})"), moment) for moment in moments]
+            low = [value_at(time, column(table, f"v(dn{index})"), moment) for moment in moments]
+            record = decisions(high, low, threshold)
+            if np.all(record == record[0]):
+                raise ParamsError(f"every decision is {record[0]}: the threshold lies beyond "
+                                  f"the search's {2 * SEARCH_FIRST_MV:g} mV")
+            trials, estimate = search_trials(record)
+            applied = np.array([value_at(time, column(table, f"v(inp{index})"), moment)
+                                - value_at(time, column(table, f"v(inn{index})"), moment)
+                                for moment in moments])
+            if np.max(np.abs(applied - trials)) > SEARCH_TOLERANCE:
+                raise ParamsError("the deck's inputs did not follow its decisions")
+            offsets.append(1e3 * estimate)
+        except ParamsError as error:
+            raise ParamsError(f"comparator {index}: {error}") from None
+    return offsets
+
+
 def measure_offsets(folder, header, netlist, kit, threshold):
-    run(folder, "offset_spread", offset_deck(header, netlist, kit), ["offset_spread.dat"])
+    run(folder, "offset_spread", search_deck(header, netlist, kit), ["offset_spread.dat"])
     table = read_table(folder / "offset_spread.dat")
-    return spread(offsets_mv(table, ramp_inputs(), OFFSET_COUNT, threshold))
+    return spread(searched_offsets_mv(table, OFFSET_COUNT, threshold))
 
 
 def flip_span(inputs, record):
@@ -767,8 +852,8 @@ def flip_span(inputs, record):
     A comparator that remembers its last decision alternates while the input is within that
     memory of its threshold, so on a fine ramp the record may change several times. The band
     runs from midway before the first 1 to midway after the last 0, and its centre is the
-    threshold; a record that changes once gives flip_point with a width of zero. The record
-    must start at 0 and end at 1, and the band may take at most half the ramp.
+    threshold; a record that changes once gives the midpoint of that change and a width of
+    zero. The record must start at 0 and end at 1, and the band may take at most half the ramp.
     """
     inputs, record = ramp_record(inputs, record)
     first_one = int(np.flatnonzero(record == 1)[0])
@@ -849,8 +934,8 @@ def measure(nominal, extra=None):
             unit_ff, sigma, count = measure_units(folder, spread_header)
             params.update(unit_ff=unit_ff, unit_sigma=sigma, unit_count=float(count))
 
-            print(f"offset_spread: {OFFSET_COUNT} comparators with mismatch, "
-                  f"{len(ramp_inputs())} clock periods", flush=True)
+            print(f"offset_spread: {OFFSET_COUNT} comparators with mismatch, a search of "
+                  f"{SEARCH_STEPS + 1} clock periods each", flush=True)
             mean, sigma, count = measure_offsets(folder, spread_header, netlist, kit,
                                                  settings["vdd"] / 2)
             params.update(offset_sigma_mv=sigma, offset_mean_mv=mean, offset_count=float(count))

@@ -132,24 +132,6 @@ def test_unit_spread_refuses_negative_mean():
 
 # offset from a decision record
 
-def test_flip_point_midway():
-    inputs = np.arange(-3, 4) * 0.5e-3
-    assert params.flip_point(inputs, [0, 0, 0, 0, 1, 1, 1]) == pytest.approx(0.25e-3)
-    assert params.flip_point(inputs, [0, 1, 1, 1, 1, 1, 1]) == pytest.approx(-1.25e-3)
-
-
-@pytest.mark.parametrize("record", [[0] * 7, [1] * 7, [1, 1, 1, 0, 0, 0, 0],
-                                    [0, 0, 1, 0, 1, 1, 1], [0, 0, 2, 1, 1, 1, 1], [0, 1]])
-def test_flip_point_refuses_bad_records(record):
-    with pytest.raises(ParamsError):
-        params.flip_point(np.arange(-3, 4) * 0.5e-3, record)
-
-
-def test_flip_point_refuses_falling_inputs():
-    with pytest.raises(ParamsError):
-        params.flip_point([2e-3, 1e-3, 0.0], [0, 1, 1])
-
-
 def test_decisions_follow_comp_p():
     record = params.decisions([0.0, 1.8, 1.8], [1.8, 0.0, 0.0], 0.9)
     assert list(record) == [0, 1, 1]
@@ -162,34 +144,10 @@ def test_decisions_refuse_outputs_that_agree(high, low):
         params.decisions(high, low, 0.9)
 
 
-def test_offsets_sign_follows_top_p_minus_top_n():
-    # Comparator 0 turns comp_p high only at +1 mV, comparator 1 already at -2 mV.
-    inputs = np.arange(-3, 4) * 1e-3
-    period = params.PERIOD_NS * 1e-9
-    time = np.arange(len(inputs) + 1) * period
-    table = {"time": time}
-    for index, flip in enumerate((1e-3, -2e-3)):
-        high = np.r_[0.0, np.where(inputs >= flip, 1.8, 0.0)]
-        table[f"v(dp{index})"] = high
-        table[f"v(dn{index})"] = 1.8 - high
-    offsets = params.offsets_mv(table, inputs, 2, 0.9)
-    assert offsets == pytest.approx([0.5, -2.5])
-
-
-def test_offsets_refuse_a_missing_comparator():
-    inputs = np.arange(-3, 4) * 1e-3
-    table = {"time": np.arange(len(inputs) + 1) * params.PERIOD_NS * 1e-9,
-             "v(dp0)": np.zeros(len(inputs) + 1), "v(dn0)": np.ones(len(inputs) + 1)}
-    with pytest.raises(ParamsError):
-        params.offsets_mv(table, inputs, 2, 0.5)
-
-
-def test_flip_span_of_a_single_flip_is_the_flip_point():
+def test_flip_span_of_a_single_flip_is_midway():
     inputs = np.arange(-3, 4) * 0.5e-3
-    record = [0, 0, 0, 0, 1, 1, 1]
-    centre, width = params.flip_span(inputs, record)
-    assert centre == pytest.approx(params.flip_point(inputs, record))
-    assert width == 0.0
+    assert params.flip_span(inputs, [0, 0, 0, 0, 1, 1, 1]) == pytest.approx((0.25e-3, 0.0))
+    assert params.flip_span(inputs, [0, 1, 1, 1, 1, 1, 1]) == pytest.approx((-1.25e-3, 0.0))
 
 
 def test_flip_span_centres_an_alternating_band():
@@ -214,6 +172,11 @@ def test_flip_span_refuses_bad_records(record):
     # The fourth record alternates over 2.5 of the ramp's 3 mV, more than half of it.
     with pytest.raises(ParamsError):
         params.flip_span(np.arange(-3, 4) * 0.5e-3, record)
+
+
+def test_flip_span_refuses_falling_inputs():
+    with pytest.raises(ParamsError):
+        params.flip_span([2e-3, 1e-3, 0.0], [0, 1, 1])
 
 
 def write_systematic(folder, flip_mv, rows=None, band_mv=0.0):
@@ -535,11 +498,106 @@ def test_kit_subcircuits_copy_only_the_named():
         params.kit_subcircuits(library, ["cell_c"])
 
 
+# offset search
+
+def test_search_steps_halve_from_8_mv():
+    assert params.search_steps_mv() == pytest.approx([8, 4, 2, 1, 0.5, 0.25, 0.125, 0.0625])
+
+
+def test_search_trials_step_down_after_a_1_and_up_after_a_0():
+    trials, estimate = params.search_trials([1, 0, 0, 0, 0, 0, 0, 1])
+    assert trials == pytest.approx(np.array([0, -8, -4, -2, -1, -0.5, -0.25, -0.125]) * 1e-3)
+    assert estimate == pytest.approx(-0.1875e-3)
+    trials, estimate = params.search_trials([0, 1, 1, 1, 1, 1, 1, 0])
+    assert trials == pytest.approx(np.array([0, 8, 4, 2, 1, 0.5, 0.25, 0.125]) * 1e-3)
+    assert estimate == pytest.approx(0.1875e-3)
+
+
+@pytest.mark.parametrize("record", [[0] * 7, [0] * 9, [0, 1, 2, 0, 1, 0, 1, 0], []])
+def test_search_trials_refuse_a_bad_record(record):
+    with pytest.raises(ParamsError):
+        params.search_trials(record)
+
+
+def search_table(thresholds_mv, vdd=1.8, garble=None):
+    """Table of a search deck's readings for comparators with the given thresholds.
+
+    Rows are at every period's end, as linearize writes them; the flush period decides 0.
+    """
+    periods = params.SEARCH_STEPS + 1
+    table = {"time": np.arange(periods + 1) * params.PERIOD_NS * 1e-9}
+    for index, threshold in enumerate(thresholds_mv):
+        inputs, decided, trial = [params.FLUSH_MV * 1e-3], [0], 0.0
+        for step in params.search_steps_mv():
+            inputs.append(trial)
+            decided.append(int(trial >= threshold * 1e-3))
+            trial += step * 1e-3 * (-1 if decided[-1] else 1)
+        inputs, decided = np.array(inputs), np.array(decided)
+        if garble == index:
+            inputs[3] += 0.1e-3
+        high = np.r_[0.0, decided * vdd]
+        table[f"v(dp{index})"] = high
+        table[f"v(dn{index})"] = vdd - high
+        table[f"v(inp{index})"] = np.r_[0.6, 0.6 + inputs / 2]
+        table[f"v(inn{index})"] = np.r_[0.6, 0.6 - inputs / 2]
+    return table
+
+
+def test_searched_offsets_find_known_thresholds_with_their_sign():
+    # Within the last step of 0.0625 mV, in either order of the two comparators
+    for thresholds in ([1.3, -2.7], [-2.7, 1.3], [0.02, 14.0]):
+        found = params.searched_offsets_mv(search_table(thresholds), 2, 0.9)
+        assert found == pytest.approx(thresholds, abs=0.0625)
+
+
+def test_searched_offsets_refuse_a_threshold_beyond_the_range():
+    with pytest.raises(ParamsError, match="comparator 1.*beyond"):
+        params.searched_offsets_mv(search_table([1.0, 17.0]), 2, 0.9)
+
+
+def test_searched_offsets_refuse_inputs_that_did_not_follow_the_decisions():
+    with pytest.raises(ParamsError, match="comparator 1.*did not follow"):
+        params.searched_offsets_mv(search_table([1.0, -3.0], garble=1), 2, 0.9)
+
+
+def test_searched_offsets_refuse_a_missing_comparator_or_a_short_run():
+    with pytest.raises(ParamsError):
+        params.searched_offsets_mv(search_table([1.0]), 2, 0.9)
+    table = {name: values[:-2] for name, values in search_table([1.0]).items()}
+    with pytest.raises(ParamsError):
+        params.searched_offsets_mv(table, 1, 0.9)
+
+
+def test_search_deck_holds_each_decision_and_sums_the_steps():
+    deck = params.search_deck("/run/header.spice", "/run/cells.spice", "/run/kit.spice", count=3)
+    assert deck.count(" comparator\n") == 3
+    assert deck.count("sky130_fd_sc_hd__buf_1") == 6
+    assert deck.count("\nbh") == 3 * params.SEARCH_STEPS
+    # The p input of comparator 2 takes the flush and eight held steps, the n input their negative
+    source = next(line for line in deck.split("\n") if line.startswith("bip2 inp2 0 v = {vcm} + 0.5*("))
+    assert "-0.02*v(fl)" in source and "0.008*v(en0)*(1-2*v(h2_0)/{vdd})" in source
+    assert "6.25e-05*v(en7)*(1-2*v(h2_7)/{vdd})" in source
+    assert "bin2 inn2 0 v = {vcm} - 0.5*(" in deck
+    assert "tran 1428.6n 12857.4n 0 50n uic\n" in deck
+
+
+def test_search_timing_samples_before_the_reading_and_steps_after():
+    lines = {line.split()[0]: line for line in params.search_timing()}
+    period = params.PERIOD_NS
+    # Decision 0 is taken in period 1 and read at its end, 2 periods in.
+    strobe = lines["vstrobe0"]
+    assert f" {2 * period - 150:.6g}n 0 " in strobe and f" {2 * period - 100 + 2:.6g}n 0)" in strobe
+    assert f" {2.05 * period:.6g}n 0 " in lines["ven0"]
+    assert f" {9.05 * period:.6g}n 0 " in lines["ven7"]
+    assert f" {1.05 * period:.6g}n 1 " in lines["vfl"]
+
+
 def test_ramp_inputs_cover_the_range():
-    inputs = params.ramp_inputs()
-    assert inputs[0] == pytest.approx(-params.RAMP_MV * 1e-3)
-    assert inputs[-1] == pytest.approx(params.RAMP_MV * 1e-3)
-    assert np.diff(inputs) == pytest.approx(params.RAMP_STEP_MV * 1e-3)
+    inputs = params.ramp_inputs(15.0, 0.5)
+    assert len(inputs) == 61
+    assert inputs[0] == pytest.approx(-15e-3)
+    assert inputs[-1] == pytest.approx(15e-3)
+    assert np.diff(inputs) == pytest.approx(0.5e-3)
 
 
 def deck_sources(deck):
@@ -584,9 +642,10 @@ def test_line_deck_instance_follows_the_core_ports():
 
 
 def test_offset_deck_ramps_about_vcm():
-    deck = params.offset_deck("/run/header.spice", "/run/cells.spice", "/run/kit.spice")
-    assert deck.count(" comparator\n") == params.OFFSET_COUNT
-    assert deck.count("sky130_fd_sc_hd__buf_1") == 2 * params.OFFSET_COUNT
+    deck = params.offset_deck("/run/header.spice", "/run/cells.spice", "/run/kit.spice",
+                              "offset_ramp", params.ramp_inputs(15.0, 0.5), 3)
+    assert deck.count(" comparator\n") == 3
+    assert deck.count("sky130_fd_sc_hd__buf_1") == 6
     ramp = deck[deck.index("vrampp inp 0 pwl("):].split(")")[0]
     assert ramp.startswith("vrampp inp 0 pwl(0 {vcm-0.0075} 1500.03n {vcm-0.0075} 1502.03n "
                            "{vcm-0.00725}")

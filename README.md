@@ -341,7 +341,9 @@ one value a unit capacitor, each CDAC node coupled through its bridge, the top p
 capacitance, and a comparator with an offset and Gaussian noise on every decision.
 `model/params.py` takes its parameters from block simulations at the corner: the unit capacitance
 and its spread from 400 units, the comparator offset spread from 20 comparators (both with the
-corner's mismatch section), the comparator noise from .noise, and the weight of every controller
+corner's mismatch section; each comparator's offset is found by a binary search of its own input,
+eight trials from 8 mV down to 0.0625 mV, as the converter's own search would find it), the
+comparator noise from .noise, and the weight of every controller
 line from its top-plate step through `cells/daecal_core.spice` on the extracted array. The steps
 are measured on the p half and mirrored, because the halves are one netlist and their steps
 agreed within 2e-5 when both were measured. A second deck steps every main line down as well,

@@ -530,4 +530,29 @@ Cause: each convert run took 8.0 to 10.4 minutes against 6.8 to 9.3, and each mo
 three corners start only after every other run has ended, so their 17.7 minutes stand alone at
 the end of the run (the README's table of run times).
 
-Fix: open. The fault could be aimed at a shorter bench than the model's three corners.
+Analysis: the model runs were mostly the comparator offset spread. Its ramp stepped twenty
+extracted comparators through 61 clock periods, 0.5 mV a step over plus or minus 15 mV, and took
+215 s of one core at tt in ngspice alone (3.6 of the fault run's 4.7 minutes at tt); the line-step
+and balance decks beside it took about one minute each. Two ramps, a coarse one shared by all
+and a fine one of its own about each coarse flip, took 130 s: 30 periods, each dearer.
+
+Fix: each comparator finds its own offset by a binary search of its input (`model/offset_search.sp`),
+eight trials from 8 mV down to 0.0625 mV after one flush period, the decisions held on capacitors
+that set the next trials. Nine periods took 66 s at tt, and on the same draw (seed 2412) the
+twenty offsets lay within 0.2 mV of the ramp's; the model bench at tt took 75 s on eight cores
+(2026-12-23). The CDAC8 fault stays on `sndr` at every corner.
+
+## Offset search deck failing its operating point at ss_cold
+
+The first run of the search deck at ss_cold (2026-12-23) failed its operating point: direct
+Newton, gmin stepping and source stepping all failed, and ngspice reached the operating point
+only through its transient fallback, which the model refuses as a solver fault. The ramp deck
+before it had converged with the same twenty comparators.
+
+Cause: each comparator's output latch sits between its two states at rest, and twenty of them
+make the operating point fragile; a flush input of -15 mV instead of -20 mV converged, which
+shows how narrow it was.
+
+Fix: the search deck starts from zero (`uic`) with no operating point, and its flush period
+settles every latch and hold before the first trial. At ss_cold the twenty offsets equalled,
+to the last digit, those of the run that had taken the transient fallback.
