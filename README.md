@@ -30,20 +30,20 @@ conversion takes 14 cycles of the 700 kHz clock.
 
 The comparator is redesigned for energy and drawn (*Comparator* below), and every bench of
 `signoff/daecal.toml` simulates its extracted netlist beside the extracted capacitor array; the
-sampler, drivers and CDAC reset switches are schematics with junction areas. The figures below
-come from one run of `.ci/run` on a clean clone with an empty HOME, confined to cores 0 and 1
-(`taskset -c 0,1`), on 2026-12-23 at commit 758e783, read from its `build/signoff/` (the
-`values.csv` and `post.log` and `command.log` files of each run). A clean-clone run on all 8 cores of
-commit 98ff91a, which changed only documents, passed in 21.1 minutes and gave the same figures and
-the same datasheet; an earlier one of commit fe001aa, the same design, gave them too, but its last
-step, the datasheet, failed on a reading error that 758e783 mended (*Design failures*). The
-last code change, commit 4e9ff35, only gathers how the model reads its ramp decks into one place;
-its clean-clone run on all 8 cores passed in 23.4 minutes with the same figures and datasheet,
-and it was not run confined to 2 cores. Both ended with `signoff/cap_array.toml`
-and `signoff/comparator.toml` at SIGNOFF PASS and `signoff/daecal.toml` at SIGNOFF OPEN on the
-row in `signoff/pending` alone, `device_voltage`; every other row and all four planted faults
-(CDAC8's bits swapped, the comparator's crossed fingers in its drawing, the null held on the
-searched half, one C8 unit strapped to C7's line in the array's drawing) passed. The comparator's
+sampler, drivers and CDAC reset switches are schematics with junction areas. The model now finds
+each comparator's offset by a binary search of its own input instead of a ramp (*Model* below),
+which took CI confined to two cores from 72.1 to 45.0 minutes (*Design failures*, "CI over its 60
+minutes on two cores"). The figures below come from one run of `.ci/run` on a clean clone with an
+empty HOME, confined to cores 0 and 1 (`taskset -c 0,1`), on 2026-12-23 at commit fd7e561, read
+from its `build/signoff/` (the `values.csv` and `post.log` and `command.log` files of each run);
+a clean-clone run of the same commit on all 8 cores passed in 15.4 minutes and gave the same
+figures and the same datasheet. Against the run of the ramp's last commit, 758e783, the offset spreads, the SNDR and the
+model's DNL and INL moved with the searched offsets, and every other figure is the same. The run
+ended with `signoff/cap_array.toml` and `signoff/comparator.toml` at SIGNOFF PASS and
+`signoff/daecal.toml` at SIGNOFF OPEN on the row in `signoff/pending` alone, `device_voltage`;
+every other row and all four planted faults (CDAC8's bits swapped, the comparator's crossed
+fingers in its drawing, the null held on the searched half, one C8 unit strapped to C7's line in
+the array's drawing) passed. The comparator's
 configuration found no DRC error and an LVS match of 35 devices and 7 ports. Corners: tt (1.8 V,
 27 °C), ss_cold (1.62 V, −40 °C, passives high), ff_hot (1.98 V, 85 °C, passives low); mismatch
 is five fixed-seed samples at tt. A blank cell is a corner that the row does not run. Rows marked
@@ -55,8 +55,8 @@ is five fixed-seed samples at tt. A blank cell is a corner that the row does not
 | MSB residual after calibration (LSB) | 0.239 | 0.256 | 0.182 | 0.242 | 0.5 | convert |
 | INL of eight DC inputs, endpoint line (LSB) | 0.57 | 0.00 | 0.78 | 0.87 | 1 at tt, 2 elsewhere | convert |
 | model against transistor codes, eight inputs (LSB) | 0 | 0 | 1 |  | 1 | convert |
-| SNDR after calibration, 5th percentile of 200 draws (dB) | 59.5 | 59.6 | 59.2 |  | 57 (59 stretch) | model |
-| DNL and INL after calibration, 200 draws (LSB) | 0.36, 0.44 | 0.22, 0.40 | 0.29, 0.51 |  | none | model |
+| SNDR after calibration, 5th percentile of 200 draws (dB) | 59.4 | 59.6 | 59.2 |  | 57 (59 stretch) | model |
+| DNL and INL after calibration, 200 draws (LSB) | 0.30, 0.35 | 0.23, 0.40 | 0.30, 0.31 |  | none | model |
 | input step of one code (mV) | 2.325 | 2.344 | 2.350 |  | 2.30 to 2.39 (own) | convert |
 | supply, Vref and Vcm power, logic excluded (µW) | 0.697 |  |  |  | 10 at tt (5 stretch), 0.75 at tt (own) | convert |
 | the same by block: comparator, Vref, switches (µW) | 0.348, 0.299, 0.050 |  |  |  | none | convert |
@@ -65,7 +65,7 @@ is five fixed-seed samples at tt. A blank cell is a corner that the row does not
 | comparator energy a decision (pJ) | 0.771 |  |  |  | 0.9 (own) | comparator_hold |
 | comparator decision at 0.5 mV, clock edge to output (ns) |  | 150.6 | 42.2 |  | 350 at ss_cold, at least 27 at ff_hot (own) | comparator_delay |
 | comparator noise at 85 °C, .noise estimate (mV) | 0.134 | 0.119 | 0.146 |  | 0.5, and 0.2 (own) | comparator_noise |
-| comparator offset, 1 sigma of 20 (mV) | 2.16 | 2.10 | 1.98 |  | 3 (own) | model |
+| comparator offset, 1 sigma of 20 (mV) | 2.08 | 2.14 | 2.02 |  | 3 (own) | model |
 | comparator offset without mismatch, centre of the alternating band (mV) | 0.09 | 0.07 | 0.05 |  | −0.5 to 0.5 (own) | model |
 | comparator memory, width of that band (mV) | 0.32 | 0.20 | 0.52 |  | none | model |
 | latch errors in the reset half; wrong or unheld decisions at full scale | 0; 0 | 0; 0 | 0; 0 |  | 0 each (own) | comparator_hold, comparator_overdrive |
@@ -411,40 +411,43 @@ CI must end within 120 minutes on a machine of only two cores, and aims at 25 mi
 and 60 confined to 2. The table gives each run's minutes in clean-clone runs of `.ci/run` with an
 empty HOME on the 8-core development machine, on all 8 cores and confined to cores 0 and 1
 (`taskset -c 0,1 bash .ci/run`): for the previous design on 2026-12-22 (commits 53ddb04 on 8
-cores and c96c36f on 2), and for this design on 2026-12-23 (commit 98ff91a on 8 cores and 758e783
-on 2, whose code is the same). A run's minutes are taken from its folder under `build/signoff/`
-(created to last written), so runs that share the cores with others take longer than alone; the
-block benches' row gives the time from the first one's start to the last one's end, as they run
-in the gaps between the others.
+cores and c96c36f on 2); for the drawn comparator with the model's offset ramp on 2026-12-23
+(commit 98ff91a on 8 cores and 758e783 on 2, whose code is the same); and for this commit, with
+the offset search, on 2026-12-23 (commit fd7e561 on both). A run's minutes are taken from its
+folder under `build/signoff/` (created to last written), so runs that share the cores with others
+take longer than alone; the block benches' row gives the time from the first one's start to the
+last one's end, as they run in the gaps between the others.
 
-| run | previous design, 8 cores | previous design, 2 cores | this design, 8 cores | this design, 2 cores |
-|---|---|---|---|---|
-| convert, tt | 9.8 | 8.8 | 8.8 | 10.3 |
-| convert, ss_cold | 10.1 | 9.3 | 9.5 | 10.4 |
-| convert, ff_hot | 9.9 | 8.3 | 10.0 | 9.6 |
-| convert, tt_sample_1 | 8.0 | 7.1 | 8.9 | 8.3 |
-| convert, tt_sample_2 | 8.2 | 7.0 | 8.3 | 8.7 |
-| convert, tt_sample_3 | 7.9 | 6.8 | 8.5 | 8.4 |
-| convert, tt_sample_4 | 8.7 | 7.9 | 7.8 | 8.0 |
-| convert, tt_sample_5 | 7.7 | 8.3 | 7.6 | 8.7 |
-| model, tt | 4.1 | 3.1 | 5.0 | 6.6 |
-| model, ss_cold | 4.4 | 4.5 | 5.8 | 8.1 |
-| model, ff_hot | 3.6 | 3.0 | 4.6 | 6.0 |
-| flow | 6.9 | 7.4 | 5.3 | 8.9 |
-| logic | 0.0 | 0.0 | 0.0 | 0.0 |
-| block benches, all corners | 4.7 | 2.6 | 2.9 | 15.9 |
-| faults (cdac8 / comparator / logic) | 5.2 / 0.2 / 0.0 | 6.4 / 0.5 / 0.1 | 6.9 / 0.1 / 0.0 | 17.7 / 0.4 / 0.1 |
-| cap_array configuration | 0.1 | 0.3 | 0.2 | 0.4 |
-| comparator configuration |  |  | 0.2 | 0.6 |
-| **`.ci/run` in all** | **20.5** | **50.9** | **21.1** | **72.1** |
+| run | previous design, 8 cores | previous design, 2 cores | offset ramp, 8 cores | offset ramp, 2 cores | this commit, 8 cores | this commit, 2 cores |
+|---|---|---|---|---|---|---|
+| convert, tt | 9.8 | 8.8 | 8.8 | 10.3 | 8.4 | 8.4 |
+| convert, ss_cold | 10.1 | 9.3 | 9.5 | 10.4 | 8.7 | 8.4 |
+| convert, ff_hot | 9.9 | 8.3 | 10.0 | 9.6 | 8.5 | 7.7 |
+| convert, tt_sample_1 | 8.0 | 7.1 | 8.9 | 8.3 | 7.6 | 7.5 |
+| convert, tt_sample_2 | 8.2 | 7.0 | 8.3 | 8.7 | 7.4 | 7.2 |
+| convert, tt_sample_3 | 7.9 | 6.8 | 8.5 | 8.4 | 7.1 | 7.0 |
+| convert, tt_sample_4 | 8.7 | 7.9 | 7.8 | 8.0 | 7.6 | 7.2 |
+| convert, tt_sample_5 | 7.7 | 8.3 | 7.6 | 8.7 | 7.2 | 7.2 |
+| model, tt | 4.1 | 3.1 | 5.0 | 6.6 | 2.5 | 2.5 |
+| model, ss_cold | 4.4 | 4.5 | 5.8 | 8.1 | 2.8 | 3.5 |
+| model, ff_hot | 3.6 | 3.0 | 4.6 | 6.0 | 2.2 | 1.6 |
+| flow | 6.9 | 7.4 | 5.3 | 8.9 | 5.0 | 6.5 |
+| logic | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| block benches, all corners | 4.7 | 2.6 | 2.9 | 15.9 | 2.4 | 7.1 |
+| faults (cdac8 / comparator / logic) | 5.2 / 0.2 / 0.0 | 6.4 / 0.5 / 0.1 | 6.9 / 0.1 / 0.0 | 17.7 / 0.4 / 0.1 | 2.5 / 0.1 / 0.0 | 4.4 / 0.4 / 0.1 |
+| cap_array configuration | 0.1 | 0.3 | 0.2 | 0.4 | 0.2 | 0.3 |
+| comparator configuration |  |  | 0.2 | 0.6 | 0.2 | 0.5 |
+| **`.ci/run` in all** | **20.5** | **50.9** | **21.1** | **72.1** | **15.4** | **45.0** |
 
-This design keeps the aim of 25 minutes on 8 cores (21.1) but misses the aim of 60 minutes on
-2 cores by 12 minutes (72.1), and stays inside the 120 that CI allows. The extracted comparator adds under a minute to each convert run and one to two
-to each model run, but most of the rise is the CDAC8 fault, whose model runs at the three corners
-start only after every other run has ended and then take 17.7 minutes on the two cores alone.
-The block benches' row of the earlier columns was not measured as a span, so it does not
-compare with this one. Nothing was cut for it in this design; aiming the
-CDAC8 fault at a shorter bench than the model's three corners is the next step.
+This commit keeps both aims, 25 minutes on 8 cores (15.4) and 60 confined to 2 (45.0), inside
+the 120 that CI allows. With the drawn comparator and the offset ramp, CI on 2 cores had taken
+72.1 minutes: the extracted comparator added under a minute to each convert run and one to two to
+each model run, and the CDAC8 fault's model runs at the three corners, which start only after
+every other run has ended, took 17.7 minutes on the two cores alone. Most of each model run was
+the ramp over twenty comparators; the binary search of each comparator's input takes 9 clock
+periods where the ramp took 61, and the same fault now takes 4.4 minutes. No row, corner, sample
+or fault was dropped for it. The block benches' row of the earliest columns was not measured as
+a span, so it does not compare with the others.
 
 The previous design's time was cut without dropping a row, corner or sample:
 

@@ -23,10 +23,10 @@ sign-off run (make datasheet after make signoff, 2026-12-23). Corners are tt (1.
 | sample rate | 50 kS/s at a 700 kHz clock, 14 cycles a conversion | |
 | input full scale | ±Vref differential (±1.2 V), common mode Vcm | |
 | LSB | 2.325 mV at tt | transistors |
-| SNDR after calibration, −1 dBFS, 5th percentile of 200 mismatch draws | 59.5 dB at tt, 59.2 dB at the worst corner | model |
-| DNL / INL after calibration, draw 1 | 0.36 / 0.44 LSB at tt | model |
-| DNL / INL with every code at 32 (uncalibrated), C8 1.5 % large | 4.55 / 4.64 LSB at tt | model |
-| offset (untrimmed), 1 sigma | 1.07 LSB at tt | model |
+| SNDR after calibration, −1 dBFS, 5th percentile of 200 mismatch draws | 59.4 dB at tt, 59.2 dB at the worst corner | model |
+| DNL / INL after calibration, draw 1 | 0.30 / 0.35 LSB at tt | model |
+| DNL / INL with every code at 32 (uncalibrated), C8 1.5 % large | 4.61 / 4.67 LSB at tt | model |
+| offset (untrimmed), 1 sigma | 1.03 LSB at tt | model |
 | power, supply, Vref and Vcm, logic excluded | 0.70 µW at tt | transistors |
 | calibration | 132 clock cycles after reset release (189 µs) | RTL |
 | supply | 1.62 V to 1.98 V, −40 °C to 85 °C | |
@@ -126,10 +126,10 @@ LSB, which calibration removes.
 
 | figure (model, draw 1, C8 1.5 % large) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| largest DNL before calibration (LSB) | 4.55 | 4.55 | 4.42 |
-| largest INL before calibration (LSB) | 4.64 | 4.61 | 4.56 |
-| largest DNL after calibration (LSB) | 0.36 | 0.22 | 0.29 |
-| largest INL after calibration (LSB) | 0.44 | 0.40 | 0.51 |
+| largest DNL before calibration (LSB) | 4.61 | 4.55 | 4.42 |
+| largest INL before calibration (LSB) | 4.67 | 4.62 | 4.61 |
+| largest DNL after calibration (LSB) | 0.30 | 0.23 | 0.30 |
+| largest INL after calibration (LSB) | 0.35 | 0.40 | 0.31 |
 | missing codes after calibration | 0 | 0 | 0 |
 
 The figures after calibration include the comparator's noise in the ramp. The capacitors below C5
@@ -147,12 +147,12 @@ draw, as in the calibration rows.
 
 | figure (model) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| SNDR exceeded by 95 % of draws (dB) | 59.5 | 59.6 | 59.2 |
-| median SNDR (dB) | 60.1 | 60.4 | 60.0 |
-| lowest SNDR (dB) | 59.1 | 58.9 | 58.5 |
+| SNDR exceeded by 95 % of draws (dB) | 59.4 | 59.6 | 59.2 |
+| median SNDR (dB) | 60.2 | 60.4 | 60.0 |
+| lowest SNDR (dB) | 59.0 | 59.3 | 58.9 |
 | searches that ended at code 0 or 63, of 2000 | 0 | 0 | 0 |
 | unit capacitor mismatch, 1 sigma (%) | 0.22 | 0.21 | 0.23 |
-| comparator offset at the top plate, 1 sigma (mV) | 2.16 | 2.10 | 1.98 |
+| comparator offset at the top plate, 1 sigma (mV) | 2.08 | 2.14 | 2.02 |
 | comparator noise at the corner's temperature, .noise estimate (mV) | 0.115 | 0.083 | 0.146 |
 
 The model's draws at tt were also run once outside CI with the comparator noise forced to 0.3
@@ -178,9 +178,9 @@ comes from the comparator's input pair.
 
 | figure | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|
-| comparator offset at the top plate, 1 sigma (mV) | 2.16 | 2.10 | 1.98 | transistors, 20 instances with the corner's mismatch |
-| converter offset, 1 sigma over 200 draws (LSB) | 1.07 | 1.04 | 0.98 | model |
-| converter offset, 1 sigma over 200 draws (mV at the input) | 2.49 | 2.44 | 2.31 | model |
+| comparator offset at the top plate, 1 sigma (mV) | 2.08 | 2.14 | 2.02 | transistors, 20 instances with the corner's mismatch, each found by a binary search of its input to 0.0625 mV |
+| converter offset, 1 sigma over 200 draws (LSB) | 1.03 | 1.06 | 1.01 | model |
+| converter offset, 1 sigma over 200 draws (mV at the input) | 2.40 | 2.47 | 2.37 | model |
 | comparator noise at 85 °C, .noise estimate (mV) | 0.134 | 0.119 | 0.146 | transistors (comparator bench) |
 
 ## Power

@@ -540,7 +540,9 @@ Fix: each comparator finds its own offset by a binary search of its input (`mode
 eight trials from 8 mV down to 0.0625 mV after one flush period, the decisions held on capacitors
 that set the next trials. Nine periods took 66 s at tt, and on the same draw (seed 2412) the
 twenty offsets lay within 0.2 mV of the ramp's; the model bench at tt took 75 s on eight cores
-(2026-12-23). The CDAC8 fault stays on `sndr` at every corner.
+(2026-12-23). The CDAC8 fault stays on `sndr` at every corner. Clean-clone runs of `.ci/run` at
+commit fd7e561 (2026-12-23) passed in 45.0 minutes confined to two cores, the CDAC8 fault taking
+4.4 of them, and in 15.4 minutes on eight.
 
 ## Offset search deck failing its operating point at ss_cold
 
