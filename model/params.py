@@ -453,22 +453,36 @@ def systematic_inputs():
     return np.r_[FLUSH_MV * 1e-3, ramp_inputs(SYSTEMATIC_MV, SYSTEMATIC_STEP_MV)]
 
 
-def offset_deck(header, netlist, kit, name, inputs, count):
-    template = (MODEL / "offset_spread.sp").read_text()
-    instances, vectors = [], []
-    for index in range(count):
-        instances += [
-            f"xcmp{index} inp inn ck outp{index} outn{index} avdd 0 comparator",
+def comparator_lines(index, inp, inn):
+    """Comparator index of an offset deck on the inputs inp and inn, with its output buffers."""
+    return [f"xcmp{index} {inp} {inn} ck outp{index} outn{index} avdd 0 comparator",
             f"xlp{index} outp{index} 0 0 avdd avdd dp{index} sky130_fd_sc_hd__buf_1",
             f"xln{index} outn{index} 0 0 avdd avdd dn{index} sky130_fd_sc_hd__buf_1"]
-        vectors += [f"v(dp{index})", f"v(dn{index})"]
-    stop = len(inputs) * PERIOD_NS
+
+
+def comparator_deck(header, netlist, kit, name, stimulus, instances, vectors, count, steps,
+                    start=""):
+    """An offset deck of count comparators over steps clock periods (model/comparator_offset.sp)."""
+    template = (MODEL / "comparator_offset.sp").read_text()
     return fill(template, HEADER=header, NETLIST=netlist, KIT=kit,
                 CLOCK_DELAY=f"{0.25 * PERIOD_NS:.6g}n", CLOCK_HIGH=f"{0.5 * PERIOD_NS - 2:.6g}n",
-                PERIOD=f"{PERIOD_NS:.6g}n", RAMP_P=wrap_points(ramp_points(inputs, 1)),
-                RAMP_N=wrap_points(ramp_points(inputs, -1)), INSTANCES="\n".join(instances),
-                SAVES=" ".join(vectors), VECTORS=" ".join(vectors), COUNT=count, NAME=name,
-                STEPS=len(inputs), STOP=f"{stop:.6g}n", MAXSTEP="50n")
+                PERIOD=f"{PERIOD_NS:.6g}n", STIMULUS="\n".join(stimulus),
+                INSTANCES="\n".join(instances), SAVES=wrap_points(vectors),
+                VECTORS=wrap_points(vectors), COUNT=count, NAME=name, STEPS=steps,
+                STOP=f"{steps * PERIOD_NS:.6g}n", MAXSTEP="50n", START=start)
+
+
+def offset_deck(header, netlist, kit, name, inputs, count):
+    """Count comparators on one differential ramp about vcm, one step a clock period."""
+    stimulus = ["* differential ramp about vcm, one step per clock period",
+                f"vrampp inp 0 pwl({wrap_points(ramp_points(inputs, 1))})",
+                f"vrampn inn 0 pwl({wrap_points(ramp_points(inputs, -1))})"]
+    instances, vectors = [], []
+    for index in range(count):
+        instances += comparator_lines(index, "inp", "inn")
+        vectors += [f"v(dp{index})", f"v(dn{index})"]
+    return comparator_deck(header, netlist, kit, name, stimulus, instances, vectors, count,
+                           len(inputs))
 
 
 def search_steps_mv():
@@ -509,9 +523,7 @@ def search_timing():
 
 def search_instance(index):
     """One comparator of a search deck with its loads, holds and input sources."""
-    lines = [f"xcmp{index} inp{index} inn{index} ck outp{index} outn{index} avdd 0 comparator",
-             f"xlp{index} outp{index} 0 0 avdd avdd dp{index} sky130_fd_sc_hd__buf_1",
-             f"xln{index} outn{index} 0 0 avdd avdd dn{index} sky130_fd_sc_hd__buf_1"]
+    lines = comparator_lines(index, f"inp{index}", f"inn{index}")
     terms = [f"{FLUSH_MV * 1e-3:.6g}*v(fl)"]
     for bit, step in enumerate(search_steps_mv()):
         hold = f"h{index}_{bit}"
@@ -525,19 +537,25 @@ def search_instance(index):
     return lines
 
 
+SEARCH_NOTES = [
+    "* Timing, common to every comparator (0 to 1 V): fl holds the flush input through the first",
+    "* period, strobe<i> samples decision i late in its period, en<i> adds its step from early in",
+    "* the next period. Each comparator has one hold capacitor a decision, which charges through",
+    "* a current of 1 mS times the strobe (0.1 ns with 100 fF) and keeps its charge while the",
+    "* strobe is low; the 1 TOhm keeps the node from floating.",
+    "* The operating point of twenty latches, each at rest between its two states, failed to",
+    "* converge at ss_cold, so the run starts from zero (uic); the flush period settles every",
+    "* latch and hold before the first trial."]
+
+
 def search_deck(header, netlist, kit, name="offset_spread", count=OFFSET_COUNT):
-    template = (MODEL / "offset_search.sp").read_text()
+    """Count comparators, each searching its own input (search_instance), from zero (uic)."""
     instances, vectors = [], []
     for index in range(count):
         instances += search_instance(index)
         vectors += [f"v(dp{index})", f"v(dn{index})", f"v(inp{index})", f"v(inn{index})"]
-    steps = SEARCH_STEPS + 1
-    return fill(template, HEADER=header, NETLIST=netlist, KIT=kit,
-                CLOCK_DELAY=f"{0.25 * PERIOD_NS:.6g}n", CLOCK_HIGH=f"{0.5 * PERIOD_NS - 2:.6g}n",
-                PERIOD=f"{PERIOD_NS:.6g}n", TIMING="\n".join(search_timing()),
-                INSTANCES="\n".join(instances), SAVES=wrap_points(vectors),
-                VECTORS=wrap_points(vectors), COUNT=count, NAME=name, STEPS=steps,
-                STOP=f"{steps * PERIOD_NS:.6g}n", MAXSTEP="50n")
+    return comparator_deck(header, netlist, kit, name, SEARCH_NOTES + search_timing(), instances,
+                           vectors, count, SEARCH_STEPS + 1, start=" uic")
 
 
 def wrap_points(points, width=8):
@@ -743,14 +761,26 @@ def extra_units(down, weight):
     return weight * added / c8
 
 
+def period_ends(first, count):
+    """Moments in s of count period ends from the end of period first, where linearize put its
+    points and where each reading of an offset deck is taken."""
+    return (np.arange(count) + first + 1) * PERIOD_NS * 1e-9
+
+
+def readings(table, name, moments):
+    time = column(table, "time")
+    return np.array([value_at(time, column(table, name), moment) for moment in moments])
+
+
+def decisions_at(table, index, moments, threshold):
+    """Decisions of comparator index of an offset deck at the given moments."""
+    return decisions(readings(table, f"v(dp{index})", moments),
+                     readings(table, f"v(dn{index})", moments), threshold)
+
+
 def ramp_decisions(table, inputs, index, threshold):
     """Decisions of comparator index along a ramp deck's inputs, one a clock period."""
-    time = column(table, "time")
-    # Readings are taken at the end of each period, where linearize put its points.
-    moments = (np.arange(len(inputs)) + 1) * PERIOD_NS * 1e-9
-    high = [value_at(time, column(table, f"v(dp{index})"), moment) for moment in moments]
-    low = [value_at(time, column(table, f"v(dn{index})"), moment) for moment in moments]
-    return decisions(high, low, threshold)
+    return decisions_at(table, index, period_ends(0, len(inputs)), threshold)
 
 
 # Runs
@@ -815,23 +845,21 @@ def searched_offsets_mv(table, count, threshold):
 
     The decisions and the deck's own inputs are read at the end of each trial's period, where
     linearize put its points, and the inputs must be the trials that the decisions give, to
-    SEARCH_TOLERANCE: a deck that does not follow its decisions fails. A search whose decisions all agree ran out of its range.
+    SEARCH_TOLERANCE: a deck that does not follow its decisions fails. A search whose decisions
+    all agree ran out of its range.
     """
-    time = column(table, "time")
-    moments = (np.arange(SEARCH_STEPS) + 2) * PERIOD_NS * 1e-9
+    # Trial 0 is taken in period 1, after the flush period.
+    moments = period_ends(1, SEARCH_STEPS)
     offsets = []
     for index in range(count):
         try:
-            high = [value_at(time, column(table, f"v(dp{index})"), moment) for moment in moments]
-            low = [value_at(time, column(table, f"v(dn{index})"), moment) for moment in moments]
-            record = decisions(high, low, threshold)
+            record = decisions_at(table, index, moments, threshold)
             if np.all(record == record[0]):
                 raise ParamsError(f"every decision is {record[0]}: the threshold lies beyond "
                                   f"the search's {2 * SEARCH_FIRST_MV:g} mV")
             trials, estimate = search_trials(record)
-            applied = np.array([value_at(time, column(table, f"v(inp{index})"), moment)
-                                - value_at(time, column(table, f"v(inn{index})"), moment)
-                                for moment in moments])
+            applied = (readings(table, f"v(inp{index})", moments)
+                       - readings(table, f"v(inn{index})", moments))
             if np.max(np.abs(applied - trials)) > SEARCH_TOLERANCE:
                 raise ParamsError("the deck's inputs did not follow its decisions")
             offsets.append(1e3 * estimate)

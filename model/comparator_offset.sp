@@ -1,4 +1,4 @@
-* comparator offset ramp
+* comparator offset: comparators on a shared ramp, or each searching its own input
 .include @HEADER@
 .include @NETLIST@
 .include @KIT@
@@ -16,9 +16,7 @@ vclk clkin 0 pulse(0 {vdd} @CLOCK_DELAY@ 2n 2n @CLOCK_HIGH@ @PERIOD@)
 * and the clock is common to both sides of a comparator, so its edge moves no offset.
 xck clkin 0 0 avdd avdd ck sky130_fd_sc_hd__clkbuf_2
 
-* differential ramp about vcm, one step per clock period
-vrampp inp 0 pwl(@RAMP_P@)
-vrampn inn 0 pwl(@RAMP_N@)
+@STIMULUS@
 
 * comparators, each with its own output loads
 @INSTANCES@
@@ -29,7 +27,7 @@ set wr_singlescale
 set wr_vecnames
 save @SAVES@
 echo "@NAME@: @COUNT@ comparators, @STEPS@ clock periods"
-tran @PERIOD@ @STOP@ 0 @MAXSTEP@
+tran @PERIOD@ @STOP@ 0 @MAXSTEP@@START@
 linearize @VECTORS@
 wrdata @NAME@.dat @VECTORS@
 .endc

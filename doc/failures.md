@@ -531,22 +531,25 @@ three corners start only after every other run has ended, so their 17.7 minutes 
 the end of the run (the README's table of run times).
 
 Analysis: the model runs were mostly the comparator offset spread. Its ramp stepped twenty
-extracted comparators through 61 clock periods, 0.5 mV a step over plus or minus 15 mV, and took
-215 s of one core at tt in ngspice alone (3.6 of the fault run's 4.7 minutes at tt); the line-step
-and balance decks beside it took about one minute each. Two ramps, a coarse one shared by all
-and a fine one of its own about each coarse flip, took 130 s: 30 periods, each dearer.
+extracted comparators through 61 clock periods, 0.5 mV a step over plus or minus 15 mV. Its deck
+from the 758e783 CI run's model folder at tt, rerun alone in ngspice on 2026-12-23 with
+signoff's start-up file, took 215 s of one core, and in that CI run it took 4.6 of the CDAC8
+fault's 4.7 minutes at tt, beside the line-step and balance decks (about one minute each). Two
+ramps on the same files, a coarse one shared by all and a fine one of its own about each coarse
+flip, took 130 s: 30 periods, each dearer.
 
-Fix: each comparator finds its own offset by a binary search of its input (`model/offset_search.sp`),
+Fix: each comparator finds its own offset by a binary search of its input (`model/comparator_offset.sp`),
 eight trials from 8 mV down to 0.0625 mV after one flush period, the decisions held on capacitors
-that set the next trials. Nine periods took 66 s at tt, and on the same draw (seed 2412) the
-twenty offsets lay within 0.2 mV of the ramp's; the model bench at tt took 75 s on eight cores
-(2026-12-23). The CDAC8 fault stays on `sndr` at every corner. Clean-clone runs of `.ci/run` at
+that set the next trials. On the same files its deck took 66 s, and on the same draw (seed
+2412) the twenty offsets lay within 0.2 mV of the ramp's; `signoff sim` of the model bench at tt
+then took 75 s on eight cores (2026-12-23). The CDAC8 fault stays on `sndr` at every corner. Clean-clone runs of `.ci/run` at
 commit fd7e561 (2026-12-23) passed in 45.0 minutes confined to two cores, the CDAC8 fault taking
 4.4 of them, and in 15.4 minutes on eight.
 
 ## Offset search deck failing its operating point at ss_cold
 
-The first run of the search deck at ss_cold (2026-12-23) failed its operating point: direct
+The first run of the search deck at ss_cold (`signoff sim` of the model bench, 2026-12-23) failed
+its operating point: direct
 Newton, gmin stepping and source stepping all failed, and ngspice reached the operating point
 only through its transient fallback, which the model refuses as a solver fault. The ramp deck
 before it had converged with the same twenty comparators.
@@ -556,5 +559,6 @@ make the operating point fragile; a flush input of -15 mV instead of -20 mV conv
 shows how narrow it was.
 
 Fix: the search deck starts from zero (`uic`) with no operating point, and its flush period
-settles every latch and hold before the first trial. At ss_cold the twenty offsets equalled,
-to the last digit, those of the run that had taken the transient fallback.
+settles every latch and hold before the first trial. At ss_cold the twenty offsets of the deck
+rerun with `uic` in ngspice equalled, to the last digit, those of the failed run, which had taken
+the transient fallback.
