@@ -37,7 +37,9 @@ minutes on two cores"). The figures below come from one run of `.ci/run` on a cl
 empty HOME, confined to cores 0 and 1 (`taskset -c 0,1`), on 2026-12-23 at commit fd7e561, read
 from its `build/signoff/` (the `values.csv` and `post.log` and `command.log` files of each run);
 a clean-clone run of the same commit on all 8 cores passed in 15.4 minutes and gave the same
-figures and the same datasheet. Against the run of the ramp's last commit, 758e783, the offset spreads, the SNDR and the
+figures and the same datasheet. The last code change, commit 6beeba6, only puts both offset decks
+on one template and one reader, and writes the same decks; its clean-clone runs passed in 17.0
+minutes on 8 cores and 53.3 confined to 2, with the same figures and datasheet. Against the run of the ramp's last commit, 758e783, the offset spreads, the SNDR and the
 model's DNL and INL moved with the searched offsets, and every other figure is the same. The run
 ended with `signoff/cap_array.toml` and `signoff/comparator.toml` at SIGNOFF PASS and
 `signoff/daecal.toml` at SIGNOFF OPEN on the row in `signoff/pending` alone, `device_voltage`;
@@ -440,7 +442,10 @@ last one's end, as they run in the gaps between the others.
 | **`.ci/run` in all** | **20.5** | **50.9** | **21.1** | **72.1** | **15.4** | **45.0** |
 
 This commit keeps both aims, 25 minutes on 8 cores (15.4) and 60 confined to 2 (45.0), inside
-the 120 that CI allows. With the drawn comparator and the offset ramp, CI on 2 cores had taken
+the 120 that CI allows. The clean-clone runs of commit 6beeba6, whose decks are the same, took
+17.0 and 53.3 minutes (convert runs 7.7 to 9.2, model runs 2.0 to 5.6 and the CDAC8 fault 5.5 on
+2 cores), which shows how much the same work varies between runs on this machine: the margin to
+60 minutes on 2 cores is 7 to 15 minutes. With the drawn comparator and the offset ramp, CI on 2 cores had taken
 72.1 minutes: the extracted comparator added under a minute to each convert run and one to two to
 each model run, and the CDAC8 fault's model runs at the three corners, which start only after
 every other run has ended, took 17.7 minutes on the two cores alone. Most of each model run was
