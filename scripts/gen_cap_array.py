@@ -8,9 +8,12 @@ UNIT = "sky130_fd_pr__cap_mim_m3_1 w=2 l=2"
 # about 1.5 units heavier than C8, which would otherwise take 7 of CDAC8's 32 steps downwards.
 MAIN = [("8", 257), ("7", 128), ("6", 64), ("5", 32), ("4", 16), ("3", 8),
         ("2", 4), ("1", 2), ("0", 1), ("d", 1)]
-CDACS = ["8", "7", "6", "5"]
-BITS = [5, 4, 3, 2, 1, 0]
-BRIDGE_UNITS = 16
+CDACS = ["8", "7", "6", "5", "4"]
+# CDAC8 takes a seventh bit with its bridge doubled, which keeps its step of 0.2 units and
+# doubles its range for C8's 2% together with the errors that the lower searches pass up.
+BITS = {"8": [6, 5, 4, 3, 2, 1, 0], "7": [5, 4, 3, 2, 1, 0], "6": [5, 4, 3, 2, 1, 0],
+        "5": [5, 4, 3, 2, 1, 0], "4": [5, 4, 3, 2, 1, 0]}
+BRIDGE_UNITS = {"8": 32, "7": 16, "6": 16, "5": 16, "4": 16}
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUTPUT = os.path.join(ROOT, "cells", "cap_array.spice")
@@ -19,7 +22,7 @@ OUTPUT = os.path.join(ROOT, "cells", "cap_array.spice")
 def ports():
     names = ["top"] + ["bp" + name for name, _ in MAIN]
     for k in CDACS:
-        names += ["cd%s_%d" % (k, bit) for bit in BITS]
+        names += ["cd%s_%d" % (k, bit) for bit in BITS[k]]
     names += ["ct" + k for k in CDACS]
     names += ["x" + k for k in CDACS]
     return names + ["vss"]
@@ -46,10 +49,10 @@ def netlist():
     for k in CDACS:
         node = "x" + k
         lines.append("* CDAC%s" % k)
-        for bit in BITS:
+        for bit in BITS[k]:
             lines += units("XK%s_%d" % (k, bit), 2 ** bit, node, "cd%s_%d" % (k, bit))
         lines.append("XT%s_0 %s ct%s %s" % (k, node, k, UNIT))
-        lines += units("XB" + k, BRIDGE_UNITS, "top", node)
+        lines += units("XB" + k, BRIDGE_UNITS[k], "top", node)
         lines.append("")
 
     lines += [".ends", ""]
