@@ -12,7 +12,7 @@ layout: $(LAYOUT_DIR)/cap_array.gds $(LAYOUT_DIR)/comparator.gds
 $(LAYOUT_DIR)/cap_array.gds: layout/cap_array.tcl layout/paint.tcl
 	@mkdir -p $(LAYOUT_DIR)
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/cap_array.tcl > $(LAYOUT_DIR)/cap_array.log 2>&1 </dev/null
-	@grep -q '^cap_array: 952 sites' $(LAYOUT_DIR)/cap_array.log || { tail -n 20 $(LAYOUT_DIR)/cap_array.log; exit 1; }
+	@grep -q '^cap_array: 1122 sites' $(LAYOUT_DIR)/cap_array.log || { tail -n 20 $(LAYOUT_DIR)/cap_array.log; exit 1; }
 
 $(LAYOUT_DIR)/comparator.gds: layout/comparator.tcl layout/paint.tcl
 	@mkdir -p $(LAYOUT_DIR)

@@ -8,8 +8,8 @@ signoff/cap_array.toml` writes, and SCHEMATIC to cells/cap_array.spice. The scri
 Markdown table of:
 - the top plate's parasitic capacitance to ground (vss),
 - each line's capacitance to ground and its coupling to `top`, for the bottom-plate lines and the
-  CDAC nodes x8..x5 (a CDAC node's coupling to `top` adds to its bridge),
-- the ratio error of C8, C7, C6 and C5 against the sum of the capacitors below them (Cd included),
+  CDAC nodes x8..x4 (a CDAC node's coupling to `top` adds to its bridge),
+- the ratio error of C8 down to C4 against the sum of the capacitors below them (Cd included),
   where each main capacitor weighs its MIM units plus its line's coupling to `top`.
 
 A MIM unit counts C = 2 fF/um2 x (w + 0.15 um)(l + 0.15 um), the kit's nominal model.
@@ -25,7 +25,7 @@ MIM = "sky130_fd_pr__cap_mim_m3_1"
 MIM_CA = 2e-15      # F/um2, nominal sw_cap_mim_ca
 MIM_DW = 0.15       # um, nominal sw_cap_mim_dw
 MAIN = ["bp8", "bp7", "bp6", "bp5", "bp4", "bp3", "bp2", "bp1", "bp0", "bpd"]
-CHECKED = ["bp8", "bp7", "bp6", "bp5"]
+CHECKED = ["bp8", "bp7", "bp6", "bp5", "bp4"]
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
           "p": 1e-12, "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?$", re.I)

@@ -14,14 +14,19 @@ COUNTS = {"bp8": 256, "bp7": 128, "bp6": 64, "bp5": 32, "bp4": 16, "bp3": 8, "bp
           "bp1": 2, "bp0": 1, "bpd": 1}
 
 
-def netlist(caps=(), swap_units=False):
-    """A main DAC with exact binary units, the given parasitics and a dummy."""
-    lines = ["* synthetic", ".subckt cap_array top %s vss" % " ".join(COUNTS)]
+def netlist(caps=(), swap_units=False, bridge=0):
+    """A main DAC with exact binary units, the given parasitics and a dummy, and optionally
+    CDAC4's bridge units from `top` to x4."""
+    ports = " ".join(COUNTS) + (" x4" if bridge else "")
+    lines = ["* synthetic", ".subckt cap_array top %s vss" % ports]
     index = 0
     for line, count in COUNTS.items():
         for _ in range(count):
             lines.append("X%d top %s sky130_fd_pr__cap_mim_m3_1 l=2 w=2" % (index, line))
             index += 1
+    for _ in range(bridge):
+        lines.append("X%d top x4 sky130_fd_pr__cap_mim_m3_1 l=2 w=2" % index)
+        index += 1
     lines.append("X%d vss vss sky130_fd_pr__cap_mim_m3_1 l=2 w=2" % index)
     for number, (a, b, farads) in enumerate(caps):
         lines.append("Cw%d %s %s %s" % (number, a, b, farads))
@@ -31,7 +36,7 @@ def netlist(caps=(), swap_units=False):
 
 def test_no_parasitics_no_error():
     figures = extraction_table.figures(netlist())
-    for bit in "8765":
+    for bit in "87654":
         assert figures["c%s_ratio_error" % bit] == pytest.approx(0, abs=1e-12)
     assert figures["top_to_ground"] == 0
 
@@ -49,6 +54,24 @@ def test_coupling_below_lowers_the_ratio():
     assert figures["c8_ratio_error"] == pytest.approx(expected, rel=1e-9)
     assert figures["c8_ratio_error"] < 0
     assert figures["c5_ratio_error"] == pytest.approx(32 * UNIT / (32 * UNIT + 5e-15) - 1, rel=1e-9)
+
+
+def test_c4_against_the_sum_below():
+    # 2 fF on C4's line and 1 fF on Cd's: C4 heavier, C5 lighter, C8 unchanged in sign
+    figures = extraction_table.figures(netlist([("bp4", "top", "2f"), ("bpd", "top", "1f")]))
+    assert figures["c4_ratio_error"] == pytest.approx((16 * UNIT + 2e-15) / (16 * UNIT + 1e-15) - 1,
+                                                      rel=1e-9)
+    assert figures["c5_ratio_error"] == pytest.approx(32 * UNIT / (32 * UNIT + 3e-15) - 1, rel=1e-9)
+    assert figures["c4_ratio_error"] > 0 > figures["c5_ratio_error"]
+
+
+def test_cdac4_node_figures():
+    # Bridge units on x4 weigh no main capacitor, and x4's parasitics are given as its own
+    figures = extraction_table.figures(netlist([("x4", "vss", "3f"), ("top", "x4", "0.5f")],
+                                               bridge=16))
+    assert figures["x4_to_ground"] == pytest.approx(3e-15)
+    assert figures["x4_to_top"] == pytest.approx(0.5e-15)
+    assert figures["c4_ratio_error"] == pytest.approx(0, abs=1e-12)
 
 
 def test_ground_figures():
