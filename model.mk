@@ -23,8 +23,9 @@ $(MODEL_BUILD)/model_bench: $(MODEL_SOURCES)
 
 $(MODEL_BUILD)/single/sar_ctrl.sv: rtl/sar_ctrl.sv
 	mkdir -p $(MODEL_BUILD)/single
-	sed 's/= majority;/= search_up;/' $< > $@
+	sed 's/= majority;/= search_up;/g' $< > $@
 	grep -q '= search_up;' $@
+	! grep -q '= majority;' $@
 
 $(MODEL_BUILD)/single/model_bench: $(MODEL_BUILD)/single/sar_ctrl.sv model/daecal_model.sv model/model_bench.sv
 	$(VERILATOR) --binary --timing -Wno-fatal -Wno-lint -Wno-style -j 2 --top-module model_bench \

@@ -13,9 +13,9 @@
 
 .param vdd=1.8 vref=1.2 vcm=0.6
 .param tclk=1428.6n t0=1u
-.param tmode_on={t0+150.6*tclk} tmode_off={t0+198.6*tclk}
-.param tfirst={t0+202*tclk} tconv={14*tclk}
-.csparam tstop={t0+328*tclk}
+.param tmode_on={t0+176.6*tclk} tmode_off={t0+238.6*tclk}
+.param tfirst={t0+242*tclk} tconv={14*tclk}
+.csparam tstop={t0+368*tclk}
 
 * eight differential inputs, each 16 codes from a C5 transition, then a step to near -full scale
 .param vd1=-0.86133 vd2=-0.63633 vd3=-0.41133 vd4=-0.18633
@@ -57,15 +57,16 @@ rsp sp vinp 1k
 rsn sn vinn 1k
 
 * converter, C8 of both halves made 1.5% large (3.84 units)
-xcore vinp vinn top_p top_n c8_p c8_n trk pre cmpclk up_p9 up_p8 up_p7 up_p6 up_p5
-+ up_p4 up_p3 up_p2 up_p1 up_p0 dn_p9 dn_p8 dn_p7 dn_p6 dn_p5 dn_p4 dn_p3 dn_p2 dn_p1 dn_p0
-+ up_n9 up_n8 up_n7 up_n6 up_n5 up_n4 up_n3 up_n2 up_n1 up_n0 dn_n9 dn_n8 dn_n7 dn_n6 dn_n5
-+ dn_n4 dn_n3 dn_n2 dn_n1 dn_n0 cd_p23 cd_p22 cd_p21 cd_p20 cd_p19 cd_p18 cd_p17 cd_p16 cd_p15
-+ cd_p14 cd_p13 cd_p12 cd_p11 cd_p10 cd_p9 cd_p8 cd_p7 cd_p6 cd_p5 cd_p4 cd_p3 cd_p2 cd_p1 cd_p0
-+ cd_n23 cd_n22 cd_n21 cd_n20 cd_n19 cd_n18 cd_n17 cd_n16 cd_n15 cd_n14 cd_n13 cd_n12 cd_n11
-+ cd_n10 cd_n9 cd_n8 cd_n7 cd_n6 cd_n5 cd_n4 cd_n3 cd_n2 cd_n1 cd_n0 ctu_p3 ctu_p2 ctu_p1 ctu_p0
-+ ctd_p3 ctd_p2 ctd_p1 ctd_p0 ctu_n3 ctu_n2 ctu_n1 ctu_n0 ctd_n3 ctd_n2 ctd_n1 ctd_n0 comp_p
-+ comp_n avdd acmp avref avcm dvdd 0 daecal_core
+xcore vinp vinn top_p top_n c8_p c8_n trk pre cmpclk up_p9 up_p8 up_p7 up_p6 up_p5 up_p4 up_p3
++ up_p2 up_p1 up_p0 dn_p9 dn_p8 dn_p7 dn_p6 dn_p5 dn_p4 dn_p3 dn_p2 dn_p1 dn_p0 up_n9 up_n8
++ up_n7 up_n6 up_n5 up_n4 up_n3 up_n2 up_n1 up_n0 dn_n9 dn_n8 dn_n7 dn_n6 dn_n5 dn_n4 dn_n3
++ dn_n2 dn_n1 dn_n0 cd_p30 cd_p29 cd_p28 cd_p27 cd_p26 cd_p25 cd_p24 cd_p23 cd_p22 cd_p21 cd_p20
++ cd_p19 cd_p18 cd_p17 cd_p16 cd_p15 cd_p14 cd_p13 cd_p12 cd_p11 cd_p10 cd_p9 cd_p8 cd_p7 cd_p6
++ cd_p5 cd_p4 cd_p3 cd_p2 cd_p1 cd_p0 cd_n30 cd_n29 cd_n28 cd_n27 cd_n26 cd_n25 cd_n24 cd_n23
++ cd_n22 cd_n21 cd_n20 cd_n19 cd_n18 cd_n17 cd_n16 cd_n15 cd_n14 cd_n13 cd_n12 cd_n11 cd_n10
++ cd_n9 cd_n8 cd_n7 cd_n6 cd_n5 cd_n4 cd_n3 cd_n2 cd_n1 cd_n0 ctu_p4 ctu_p3 ctu_p2 ctu_p1 ctu_p0
++ ctd_p4 ctd_p3 ctd_p2 ctd_p1 ctd_p0 ctu_n4 ctu_n3 ctu_n2 ctu_n1 ctu_n0 ctd_n4 ctd_n3 ctd_n2
++ ctd_n1 ctd_n0 comp_p comp_n avdd acmp avref avcm dvdd 0 daecal_core
 xmsb_p top_p c8_p sky130_fd_pr__cap_mim_m3_1 w=4.06 l=4.06
 xmsb_n top_n c8_n sky130_fd_pr__cap_mim_m3_1 w=4.06 l=4.06
 

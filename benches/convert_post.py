@@ -13,6 +13,8 @@ INPUTS = 8
 # one more conversion after the eight, on a step to near negative full scale
 CONVERSIONS = INPUTS + 1
 REPLAYS = ["c8", "c7", "c6", "c5", "c0"]
+# C8 to C4 of both halves, 7 + 4 x 6 bits each
+CHAIN_BITS = 62
 BITS = [f"d{bit}" for bit in range(9, -1, -1)]
 # at least the check phase's replays and ten decisions in each of the eight conversions
 MIN_DECISIONS = len(REPLAYS) + 10 * INPUTS
@@ -93,7 +95,8 @@ def figures(folder):
     out["inl_lsb"] = measure.endpoint_inl(inputs[:INPUTS], codes[:INPUTS])
     out["_inputs"], out["_codes"] = inputs[:INPUTS], codes[:INPUTS]
     if "testout" in table:
-        out["_stored"] = measure.shifted_out(time, table["clk"], table["tmode"], table["testout"], logic)
+        out["_stored"] = measure.shifted_out(time, table["clk"], table["tmode"], table["testout"], logic,
+                                            bits=CHAIN_BITS)
     out["lsb_mv"] = 1e3 * measure.endpoint_lsb(inputs[:INPUTS], codes[:INPUTS])
     out |= {f"code{index + 1}": code for index, code in enumerate(codes)}
 

@@ -14,20 +14,28 @@ module daecal_model (
 );
 
   // Half 0 is p, half 1 is n. Main lines are indexed by controller bit (9 is C8, 1 is C0,
-  // 0 is Cd), CDACs by cd field (3 is CDAC8, 0 is CDAC5) and their bits by cd bit.
+  // 0 is Cd), CDACs by cd field (4 is CDAC8, 0 is CDAC4) and their bits by cd bit. CDAC8 has
+  // seven bits and a bridge of 32 units, the others six bits and 16 units.
   localparam int HALVES = 2;
   localparam int LINES  = 10;
-  localparam int CDACS  = 4;
-  localparam int BITS   = 6;
-  localparam real BRIDGE_UNITS = 16.0;
+  localparam int CDACS  = 5;
+  localparam int BITS   = 7;
+
+  function automatic int bits_of(input int k);
+    return k == CDACS - 1 ? 7 : 6;
+  endfunction
+
+  function automatic real bridge_units(input int k);
+    return k == CDACS - 1 ? 32.0 : 16.0;
+  endfunction
 
   // Controller
   logic        comp_p = 1'b0;
   logic        comp_n = 1'b0;
   logic        cmp_clk, trk, pre;
   logic [9:0]  up_p, dn_p, up_n, dn_n;
-  logic [23:0] cd_p, cd_n;
-  logic [3:0]  ctu_p, ctd_p, ctu_n, ctd_n;
+  logic [30:0] cd_p, cd_n;
+  logic [4:0]  ctu_p, ctd_p, ctu_n, ctd_n;
 
   sar_ctrl ctrl (.*);
 
@@ -85,10 +93,11 @@ module daecal_model (
       line_weight[h][0] = parameter_value($sformatf("w_%s_d", half));
       for (int b = 1; b < LINES; b++) line_weight[h][b] = parameter_value($sformatf("w_%s_%0d", half, b - 1));
       for (int k = 0; k < CDACS; k++) begin
-        node_parasitic[h][k] = parameter_value($sformatf("xpar_%s_%0d_ff", half, k + 5));
-        term_weight[h][k]    = parameter_value($sformatf("c_%s_%0d_t", half, k + 5));
+        node_parasitic[h][k] = parameter_value($sformatf("xpar_%s_%0d_ff", half, k + 4));
+        term_weight[h][k]    = parameter_value($sformatf("c_%s_%0d_t", half, k + 4));
         for (int b = 0; b < BITS; b++)
-          cdac_weight[h][k][b] = parameter_value($sformatf("c_%s_%0d_%0d", half, k + 5, b));
+          cdac_weight[h][k][b] = b < bits_of(k) ?
+            parameter_value($sformatf("c_%s_%0d_%0d", half, k + 4, b)) : 0.0;
       end
     end
   endtask
@@ -101,6 +110,9 @@ module daecal_model (
   real node_total [HALVES][CDACS];
   real effective  [HALVES];
   real frozen     [HALVES];
+
+  // CDACs left out of the converter, whose bridges are then open
+  bit absent [CDACS];
 
   // Comparator of this draw
   real offset      = 0.0;
@@ -133,9 +145,10 @@ module daecal_model (
     for (int h = 0; h < HALVES; h++) begin
       for (int b = 0; b < LINES; b++) line_cap[h][b] = units(line_weight[h][b], spread);
       for (int k = 0; k < CDACS; k++) begin
-        for (int b = 0; b < BITS; b++) cdac_cap[h][k][b] = units(cdac_weight[h][k][b], spread);
+        for (int b = 0; b < bits_of(k); b++) cdac_cap[h][k][b] = units(cdac_weight[h][k][b], spread);
         term_cap[h][k]   = units(term_weight[h][k], spread);
-        bridge_cap[h][k] = units(BRIDGE_UNITS, spread);
+        bridge_cap[h][k] = units(bridge_units(k), spread);
+        if (absent[k]) bridge_cap[h][k] = 0.0;
       end
     end
     offset     = spread ? offset_mean + offset_sigma * $dist_normal(draw_state, 0, 1000000) / 1.0e6 : 0.0;
@@ -153,7 +166,7 @@ module daecal_model (
       effective[h] = 0.0;
       for (int k = 0; k < CDACS; k++) begin
         node_total[h][k] = term_cap[h][k] + bridge_cap[h][k] + node_parasitic[h][k];
-        for (int b = 0; b < BITS; b++) node_total[h][k] += cdac_cap[h][k][b];
+        for (int b = 0; b < bits_of(k); b++) node_total[h][k] += cdac_cap[h][k][b];
         total += bridge_cap[h][k];
         effective[h] -= bridge_cap[h][k] * bridge_cap[h][k] / node_total[h][k];
       end
@@ -164,6 +177,15 @@ module daecal_model (
   // Scale one main capacitor of one half, as a test case does
   task automatic scale_line(input int h, input int b, input real factor);
     line_cap[h][b] *= factor;
+    settle();
+  endtask
+
+  // Leave out the CDAC of capacitor cap on both halves, as a converter that calibrates only the
+  // capacitors above it. Its units are still drawn, so that every other capacitor of a seed is
+  // the same with or without it.
+  task automatic without_cdac(input int cap);
+    absent[cap - 4] = 1'b1;
+    for (int h = 0; h < HALVES; h++) bridge_cap[h][cap - 4] = 0.0;
     settle();
   endtask
 
@@ -202,7 +224,7 @@ module daecal_model (
     for (int b = 0; b < LINES; b++) sum += line_cap[h][b] * main_level(h, b);
     for (int k = 0; k < CDACS; k++) begin
       node = term_cap[h][k] * term_level(h, k);
-      for (int b = 0; b < BITS; b++) node += cdac_cap[h][k][b] * cdac_level(h, k, b);
+      for (int b = 0; b < bits_of(k); b++) node += cdac_cap[h][k][b] * cdac_level(h, k, b);
       sum += bridge_cap[h][k] * node / node_total[h][k];
     end
     return sum;

@@ -21,8 +21,9 @@ module model_bench;
   // Run settings
   string params_path, out_path, inputs_path, mode;
   int    draws = 200, first_seed = 1, samples = 512, periods = 53, per_code = 8;
-  real   amplitude = 1.07, extra_c8 = 0.0, noise_mv = -1.0;
-  logic [47:0] forced;
+  real   amplitude = 1.07, extra_c8 = 0.0, noise_mv = -1.0, sigma_scale = 1.0;
+  int    calibrated = 5;
+  logic [61:0] forced;
   bit    force_codes = 1'b0;
   int    out;
 
@@ -47,13 +48,13 @@ module model_bench;
     end
   endtask
 
-  // Shift 48 code bits in through test mode
-  task automatic shift_in(input logic [47:0] pattern);
+  // Shift 62 code bits in through test mode
+  task automatic shift_in(input logic [61:0] pattern);
     @(negedge clk);
     #10;
     test_mode = 1'b1;
-    for (int i = 0; i < 48; i++) begin
-      test_in = pattern[47 - i];
+    for (int i = 0; i < 62; i++) begin
+      test_in = pattern[61 - i];
       @(posedge clk);
       @(negedge clk);
       #10;
@@ -69,13 +70,20 @@ module model_bench;
     #1 code = dout;
   endtask
 
-  // Count codes at either end of their range
-  function automatic int saturated(input logic [47:0] codes, input logic [5:0] null_p, input logic [5:0] null_n);
+  // Count codes at either end of their range, among the capacitors calibrated
+  function automatic int saturated(input logic [61:0] codes, input logic [6:0] null_p, input logic [6:0] null_n);
     int count = 0;
-    for (int i = 0; i < 8; i++)
-      if (codes[6*i +: 6] == 6'd0 || codes[6*i +: 6] == 6'd63) count++;
-    if (null_p == 6'd0 || null_p == 6'd63) count++;
-    if (null_n == 6'd0 || null_n == 6'd63) count++;
+    logic [6:0] code;
+    for (int h = 0; h < 2; h++) begin
+      code = codes[31*h + 24 +: 7];
+      if (code == 7'd0 || code == 7'd127) count++;
+      for (int k = 5 - calibrated; k < 4; k++) begin
+        code = {1'b0, codes[31*h + 6*k +: 6]};
+        if (code == 7'd0 || code == 7'd63) count++;
+      end
+    end
+    if (null_p == 7'd32 || null_p == 7'd95) count++;
+    if (null_n == 7'd32 || null_n == 7'd95) count++;
     return count;
   endfunction
 
@@ -161,13 +169,19 @@ module model_bench;
     void'($value$plusargs("amplitude=%f", amplitude));
     void'($value$plusargs("extra_c8=%f", extra_c8));
     void'($value$plusargs("noise_mv=%f", noise_mv));
+    void'($value$plusargs("sigma_scale=%f", sigma_scale));
+    void'($value$plusargs("calibrated=%d", calibrated));
+    if (calibrated != 4 && calibrated != 5) $fatal(1, "model_bench: +calibrated=%0d, not 4 or 5", calibrated);
     void'($value$plusargs("inputs=%s", inputs_path));
     force_codes = $value$plusargs("force=%h", forced);
 
     model.load(params_path);
+    model.unit_sigma *= sigma_scale;
+    if (calibrated == 4) model.without_cdac(4);
     out = $fopen(out_path, "w");
     if (out == 0) $fatal(1, "model_bench: cannot write %s", out_path);
-    $display("model_bench: %s run, parameters from %s", mode, params_path);
+    $display("model_bench: %s run, parameters from %s, C%0d to C8 calibrated, unit spread %0.3g times the measured",
+             mode, params_path, 9 - calibrated, sigma_scale);
 
     case (mode)
       "sine":   run_sine();

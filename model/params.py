@@ -14,6 +14,7 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
+import gen_cap_array  # noqa: E402
 import gen_core  # noqa: E402
 
 MODEL = ROOT / "model"
@@ -50,13 +51,23 @@ HALVES = gen_core.HALVES
 MEASURED_HALF = "p"
 MAIN_LINES = gen_core.LINES
 CDACS = gen_core.CDACS
-CDAC_BITS = (5, 4, 3, 2, 1, 0)
-IDLE_CODE = 32
 MAIN_UNITS = 511
 ARRAY_UNITS = 512
-CDAC_UNITS = 63
-CDAC_NODE_UNITS = 64
-BRIDGE_UNITS = 16
+BRIDGE_UNITS = gen_cap_array.BRIDGE_UNITS
+
+
+def cdac_bits(cdac):
+    """Bits of one CDAC, highest first."""
+    return tuple(range(gen_core.CDAC_BITS[cdac] - 1, -1, -1))
+
+
+def cdac_units(cdac):
+    """Units of a CDAC's bits, 63 or 127; the node adds the terminating unit."""
+    return 2 ** gen_core.CDAC_BITS[cdac] - 1
+
+
+def idle_code(cdac):
+    return 2 ** (gen_core.CDAC_BITS[cdac] - 1)
 ALPHA_RANGE = (0.05, 0.5)
 
 # Line-step schedule within one slot (ns)
@@ -221,18 +232,18 @@ def step_lines(half):
     """Every controller line of one half, with its idle level (0 or 1) and bottom-plate swing.
 
     Main lines and terminating units move from Vcm to Vref ('half'), CDAC bits between ground
-    and Vref ('up' from ground, 'down' from Vref, by their level at code 32).
+    and Vref ('up' from ground, 'down' from Vref, by their level at the middle code).
     """
     lines = []
     for index, line in enumerate(MAIN_LINES):
         lines.append(Line(f"up_{half}{9 - index}", half, "main", line, 0, "half"))
-    for index, cdac in enumerate(CDACS):
-        for bit in CDAC_BITS:
-            port = f"cd_{half}{23 - 6 * index - (5 - bit)}"
-            idle = 0 if (IDLE_CODE >> bit) & 1 else 1
+    for cdac in CDACS:
+        for bit in cdac_bits(cdac):
+            port = f"cd_{half}{gen_core.cd_index(cdac, bit)}"
+            idle = 0 if (idle_code(cdac) >> bit) & 1 else 1
             lines.append(Line(port, half, "cdac", (cdac, bit), idle, "up" if idle else "down"))
-    for index, cdac in enumerate(CDACS):
-        lines.append(Line(f"ctu_{half}{3 - index}", half, "term", cdac, 0, "half"))
+    for cdac in CDACS:
+        lines.append(Line(f"ctu_{half}{gen_core.ct_index(cdac)}", half, "term", cdac, 0, "half"))
     return lines
 
 
@@ -262,44 +273,46 @@ def main_weights(gains):
     return [MAIN_UNITS * gain / total for gain in gains]
 
 
-def cdac_weights(bit_gains, term_gain):
-    """Bit weights 5..0 of one CDAC scaled to 63, and its terminating unit on that scale."""
-    if len(bit_gains) != len(CDAC_BITS):
-        raise ParamsError(f"expected {len(CDAC_BITS)} CDAC bits, got {len(bit_gains)}")
+def cdac_weights(bit_gains, term_gain, cdac):
+    """Bit weights of one CDAC scaled to its 63 or 127 units, and its terminating unit on that scale."""
+    if len(bit_gains) != len(cdac_bits(cdac)):
+        raise ParamsError(f"expected {len(cdac_bits(cdac))} bits of CDAC{cdac}, got {len(bit_gains)}")
     bit_gains = _positive_finite(bit_gains, "CDAC bits")
     if not math.isfinite(term_gain):
         raise ParamsError("terminating unit: the step is not finite")
     total = sum(bit_gains)
-    return [CDAC_UNITS * gain / total for gain in bit_gains], CDAC_UNITS * term_gain / total
+    units = cdac_units(cdac)
+    return [units * gain / total for gain in bit_gains], units * term_gain / total
 
 
-def bridge_coupling(bit_gains, main_gains):
+def bridge_coupling(bit_gains, main_gains, cdac):
     """Top-plate step of one CDAC unit over that of one main unit, at equal swing."""
     bits = _positive_finite(bit_gains, "CDAC bits")
     main = _positive_finite(main_gains[:9], "main lines")
-    return (sum(bits) / CDAC_UNITS) / (sum(main) / MAIN_UNITS)
+    return (sum(bits) / cdac_units(cdac)) / (sum(main) / MAIN_UNITS)
 
 
-def cdac_parasitic_ff(alpha, unit_ff):
-    """CDAC node to ground beyond its 64 units and bridge, from alpha = Cb / (64 Cu + Cb + Cpx)."""
+def cdac_parasitic_ff(alpha, unit_ff, cdac):
+    """CDAC node to ground beyond its units and bridge, from alpha = Cb / (Cnode + Cb + Cpx)."""
     if not (math.isfinite(alpha) and alpha > 0 and math.isfinite(unit_ff) and unit_ff > 0):
         raise ParamsError("alpha and the unit must be positive and finite")
-    bridge = BRIDGE_UNITS * unit_ff
-    return bridge / alpha - bridge - CDAC_NODE_UNITS * unit_ff
+    bridge = BRIDGE_UNITS[cdac] * unit_ff
+    return bridge / alpha - bridge - (cdac_units(cdac) + 1) * unit_ff
 
 
 def top_parasitic_ff(unit_gain, alphas, unit_ff):
-    """Top plate beyond 512 main units and the four bridges, from one main unit's step per volt.
+    """Top plate beyond 512 main units and the bridges, from one main unit's step per volt.
 
-    The step is Cu / Ceff, with Ceff = Ctot - sum(Cb^2 / Cx) and Cb^2 / Cx = Cb * alpha.
+    alphas maps each CDAC to its coupling. The step is Cu / Ceff, with
+    Ceff = Ctot - sum(Cb^2 / Cx) and Cb^2 / Cx = Cb * alpha.
     """
     if not (math.isfinite(unit_gain) and unit_gain > 0 and math.isfinite(unit_ff) and unit_ff > 0):
         raise ParamsError("the unit step and the unit must be positive and finite")
-    if not alphas or not all(math.isfinite(alpha) and alpha > 0 for alpha in alphas):
+    if not alphas or not all(math.isfinite(alpha) and alpha > 0 for alpha in alphas.values()):
         raise ParamsError("the bridge couplings must be positive and finite")
-    bridge = BRIDGE_UNITS * unit_ff
-    total = unit_ff / unit_gain + sum(bridge * alpha for alpha in alphas)
-    return total - ARRAY_UNITS * unit_ff - len(alphas) * bridge
+    bridges = {cdac: BRIDGE_UNITS[cdac] * unit_ff for cdac in alphas}
+    total = unit_ff / unit_gain + sum(bridges[cdac] * alpha for cdac, alpha in alphas.items())
+    return total - ARRAY_UNITS * unit_ff - sum(bridges.values())
 
 
 def half_parameters(half, steps, vref, vcm, unit_ff):
@@ -315,17 +328,17 @@ def half_parameters(half, steps, vref, vcm, unit_ff):
     for line, weight in zip(MAIN_LINES, main_weights(main)):
         params[f"w_{half}_{line}"] = weight
 
-    alphas = []
+    alphas = {}
     for cdac in CDACS:
-        bits = [gains[("cdac", (cdac, bit))] for bit in CDAC_BITS]
-        weights, term = cdac_weights(bits, gains[("term", cdac)])
-        for bit, weight in zip(CDAC_BITS, weights):
+        bits = [gains[("cdac", (cdac, bit))] for bit in cdac_bits(cdac)]
+        weights, term = cdac_weights(bits, gains[("term", cdac)], cdac)
+        for bit, weight in zip(cdac_bits(cdac), weights):
             params[f"c_{half}_{cdac}_{bit}"] = weight
         params[f"c_{half}_{cdac}_t"] = term
-        alpha = bridge_coupling(bits, main)
-        alphas.append(alpha)
+        alpha = bridge_coupling(bits, main, cdac)
+        alphas[cdac] = alpha
         params[f"alpha_{half}_{cdac}"] = alpha
-        params[f"xpar_{half}_{cdac}_ff"] = cdac_parasitic_ff(alpha, unit_ff)
+        params[f"xpar_{half}_{cdac}_ff"] = cdac_parasitic_ff(alpha, unit_ff, cdac)
 
     unit_gain = sum(main[:9]) / MAIN_UNITS
     params[f"top_{half}_ff"] = top_parasitic_ff(unit_gain, alphas, unit_ff)

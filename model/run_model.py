@@ -21,13 +21,30 @@ PERIODS = 53
 AMPLITUDE_DBFS = -1.0
 # C8 of both halves 1.5% large (3.84 units), as in the calibration rows
 EXTRA_C8_UNITS = 3.84
-ALL_MIDDLE = "820820820820"
+# Every CDAC at its middle code (64 for CDAC8, 32 for the others) on both halves
+HALF_CODES = [("8", 7, 64), ("7", 6, 32), ("6", 6, 32), ("5", 6, 32), ("4", 6, 32)]
+CHAIN_BITS = 2 * sum(width for _, width, _ in HALF_CODES)
 RAMP_SEED = 1
 PER_CODE = 16
 
 
 class ModelError(Exception):
     """The model run cannot give its figures."""
+
+
+def chain_hex(codes):
+    """The code chain as model_bench's +force= takes it, from {half: {cdac: code}}."""
+    value = 0
+    for half in ("p", "n"):
+        for cdac, width, _ in HALF_CODES:
+            code = codes[half][cdac]
+            if not 0 <= code < 2 ** width:
+                raise ModelError(f"code {code} does not fit CDAC{cdac}")
+            value = (value << width) | code
+    return f"{value:0{(CHAIN_BITS + 3) // 4}x}"
+
+
+ALL_MIDDLE = chain_hex({half: {cdac: middle for cdac, _, middle in HALF_CODES} for half in ("p", "n")})
 
 
 def read_params(path):
@@ -138,11 +155,17 @@ def agreement(folder, inputs, codes, stored):
     added = values["extra_c8_units"]
     (folder / "model_inputs.txt").write_text("".join(f"{value:.9f}\n" for value in inputs))
     run_bench(folder / "model_params.txt", folder / "model_codes.txt", "inputs", "+seed=0",
-              f"+extra_c8={added:.6f}", f"+force={stored:012x}", f"+inputs={folder / 'model_inputs.txt'}")
+              f"+extra_c8={added:.6f}", f"+force={stored:0{(CHAIN_BITS + 3) // 4}x}", f"+inputs={folder / 'model_inputs.txt'}")
     model_codes = read_runs(folder / "model_codes.txt")[0]["record"]
     found = {"model_error_lsb": largest_difference(model_codes, codes), "model_extra_c8_units": added}
     found |= {f"model_code{index + 1}": code for index, code in enumerate(model_codes)}
     return found
+
+
+def sine_settings(values, draws):
+    amplitude = 2 * values["vref"] * 10 ** (AMPLITUDE_DBFS / 20) / 2
+    return [f"+draws={draws}", "+seed=1", f"+samples={SAMPLES}", f"+periods={PERIODS}",
+            f"+amplitude={amplitude:.6f}", f"+extra_c8={EXTRA_C8_UNITS}"]
 
 
 def main():
@@ -168,12 +191,9 @@ def main():
         for name in ("unit_sigma", "offset_sigma_mv"):
             if values.get(name, 0.0) <= 0.0:
                 raise ModelError(f"{name} is {values.get(name)}: the spread decks carried no mismatch")
-        amplitude = 2 * values["vref"] * 10 ** (AMPLITUDE_DBFS / 20) / 2
 
         print(f"model: {arguments.draws} draws at {corner}, each calibrated and converting a sine", flush=True)
-        run_bench(params_path, folder / "sine.txt", "sine", f"+draws={arguments.draws}", "+seed=1",
-                  f"+samples={SAMPLES}", f"+periods={PERIODS}", f"+amplitude={amplitude:.6f}",
-                  f"+extra_c8={EXTRA_C8_UNITS}")
+        run_bench(params_path, folder / "sine.txt", "sine", *sine_settings(values, arguments.draws))
         figures, sndr = sine_figures(read_runs(folder / "sine.txt"), arguments.draws)
         (folder / "sndr.txt").write_text("".join(f"{value:.4f}\n" for value in sndr))
 

@@ -50,7 +50,7 @@ def text(value, digits):
     return f"{value:.{digits}f}"
 
 
-def fields(runs, array_values, noise_study, flow_log, run_name):
+def fields(runs, array_values, noise_study, mismatch_study, flow_log, run_name):
     out = {"CI_RUN": run_name}
     sndr = {}
     for key, corner in CORNERS.items():
@@ -102,13 +102,14 @@ def fields(runs, array_values, noise_study, flow_log, run_name):
             raise DatasheetError(f"the capacitor array's values hold no {row} at tt")
         out[key] = text(steps[(row, "tt")], digits)
 
-    lines = noise_study.read_text().splitlines() if noise_study.is_file() else []
-    table = [line for line in lines if line.startswith("|")]
-    runs_line = [line for line in lines if line.startswith("Run:")]
-    if not table or not runs_line:
-        raise DatasheetError(f"{noise_study} is missing or holds no table and run line (make noise-study)")
-    out["NOISE_TABLE"] = "\n".join(table)
-    out["NOISE_RUN"] = runs_line[0][len("Run:"):].strip()
+    for key, study, target in (("NOISE", noise_study, "noise-study"), ("MISMATCH", mismatch_study, "mismatch-study")):
+        lines = study.read_text().splitlines() if study.is_file() else []
+        table = [line for line in lines if line.startswith("|")]
+        runs_line = [line for line in lines if line.startswith("Run:")]
+        if not table or not runs_line:
+            raise DatasheetError(f"{study} is missing or holds no table and run line (make {target})")
+        out[f"{key}_TABLE"] = "\n".join(table)
+        out[f"{key}_RUN"] = runs_line[0][len("Run:"):].strip()
 
     flow = printed(flow_log)
     rows = [("routing, antenna and design-rule violations", "violations", "", 0),
@@ -138,6 +139,7 @@ def main():
     parser.add_argument("--runs", type=pathlib.Path, default=ROOT / "build/signoff/daecal/spec")
     parser.add_argument("--array", type=pathlib.Path, default=ROOT / "build/signoff/cap_array/spec/values.csv")
     parser.add_argument("--noise-study", type=pathlib.Path, default=ROOT / "doc/noise_study.md")
+    parser.add_argument("--mismatch-study", type=pathlib.Path, default=ROOT / "doc/mismatch_study.md")
     parser.add_argument("--flow", type=pathlib.Path, default=None, help="log of the flow bench")
     parser.add_argument("--run-name", required=True, help="words that name the run, for the datasheet")
     parser.add_argument("--template", type=pathlib.Path, default=ROOT / "doc/datasheet.md.in")
@@ -150,7 +152,8 @@ def main():
         with arguments.array.open() as handle:
             array_values = list(csv.DictReader(handle))
         print(f"datasheet: figures from {arguments.runs}")
-        values = fields(arguments.runs, array_values, arguments.noise_study, flow_log, arguments.run_name)
+        values = fields(arguments.runs, array_values, arguments.noise_study, arguments.mismatch_study, flow_log,
+                        arguments.run_name)
         body = fill(arguments.template.read_text(), values)
     except (DatasheetError, OSError, KeyError, ValueError) as error:
         print(f"datasheet: error: {error}", file=sys.stderr)

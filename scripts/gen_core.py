@@ -11,7 +11,9 @@ import pathlib
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 HALVES = ("p", "n")
 LINES = ["8", "7", "6", "5", "4", "3", "2", "1", "0", "d"]  # up/dn index 9..0
-CDACS = ["8", "7", "6", "5"]  # cd index 23..0, ct index 3..0
+CDACS = ["8", "7", "6", "5", "4"]  # ct index 4..0
+CDAC_BITS = {"8": 7, "7": 6, "6": 6, "5": 6, "4": 6}
+CD_WIDTH = sum(CDAC_BITS.values())
 STRENGTH = {"8": 4, "7": 2}  # driver width, in unit drivers, on the largest lines
 
 # Buf_1 output resistance at tt (2.0 kOhm low, 5.7 kOhm high): mean taken.
@@ -22,14 +24,26 @@ def bus(name, width):
     return [f"{name}{index}" for index in range(width - 1, -1, -1)]
 
 
+def cd_index(cdac, bit):
+    """Controller cd bus index of one CDAC bit: CDAC8 at the top, bit 6 first, CDAC4 at 5..0."""
+    below = sum(CDAC_BITS[other] for other in CDACS[CDACS.index(cdac) + 1:])
+    if not 0 <= bit < CDAC_BITS[cdac]:
+        raise ValueError(f"CDAC{cdac} has no bit {bit}")
+    return below + bit
+
+
+def ct_index(cdac):
+    return len(CDACS) - 1 - CDACS.index(cdac)
+
+
 def control_ports():
     ports = ["trk", "pre", "cmpclk"]
     for half in HALVES:
         ports += bus(f"up_{half}", 10) + bus(f"dn_{half}", 10)
     for half in HALVES:
-        ports += bus(f"cd_{half}", 24)
+        ports += bus(f"cd_{half}", CD_WIDTH)
     for half in HALVES:
-        ports += bus(f"ctu_{half}", 4) + bus(f"ctd_{half}", 4)
+        ports += bus(f"ctu_{half}", len(CDACS)) + bus(f"ctd_{half}", len(CDACS))
     return ports
 
 
@@ -61,7 +75,7 @@ def core():
         out += ["", f"* {half} half: sampler, array and CDAC reset"]
         out.append(f"xsamp_{half} {vin} bst_{half} top_{half} trk pre vcm vdd vss sampler")
         array = [f"top_{half}", *(line_node(half, line) for line in LINES)]
-        array += [f"cd{cdac}_{bit}_{half}" for cdac in CDACS for bit in range(5, -1, -1)]
+        array += [f"cd{cdac}_{bit}_{half}" for cdac in CDACS for bit in range(CDAC_BITS[cdac] - 1, -1, -1)]
         array += [f"ct{cdac}_{half}" for cdac in CDACS]
         array += [f"x{cdac}_{half}" for cdac in CDACS] + ["vss"]
         out += wrap(array, f"xarr_{half}")
@@ -79,15 +93,15 @@ def core():
                        f"{line_node(half, line)} vref vcm vdd vss main_driver{width}")
 
         out += ["", f"* {half} half: terminating-unit drivers, idle input switch"]
-        for index, cdac in enumerate(CDACS):
-            bit = 3 - index
+        for cdac in CDACS:
+            bit = ct_index(cdac)
             out.append(f"xtrm_{half}{cdac} ctu_{half}{bit} ctd_{half}{bit} vss vss vcm ct{cdac}_{half} "
                        f"vref vcm vdd vss main_driver")
 
         out += ["", f"* {half} half: CDAC bit drivers"]
-        for index, cdac in enumerate(CDACS):
-            for bit in range(5, -1, -1):
-                line = 23 - 6 * index - (5 - bit)
+        for cdac in CDACS:
+            for bit in range(CDAC_BITS[cdac] - 1, -1, -1):
+                line = cd_index(cdac, bit)
                 out.append(f"xcdd_{half}{cdac}_{bit} cd_{half}{line} cd{cdac}_{bit}_{half} vref vss cdac_driver")
 
     out += ["", "* comparator on a supply of its own, clocked and loaded by kit cells",

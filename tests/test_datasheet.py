@@ -40,13 +40,15 @@ def synthetic(tmp_path, drop=None):
     write(tmp_path / "flow.log", flow)
     noise = tmp_path / "noise_study.md"
     noise.write_text("Run: make noise-study on a day\n\n| a | b |\n|---|---|\n| 0.3 | 58.1 |\n")
+    mismatch = tmp_path / "mismatch_study.md"
+    mismatch.write_text("Run: make mismatch-study on a day\n\n| a | b |\n|---|---|\n| 0.45 (x2) | 57.9 |\n")
     array = [{"row": "cdac_step", "where": "tt", "value": "0.2017"}, {"row": "cdac_range", "where": "tt", "value": "6.19"}]
-    return runs, array, noise, tmp_path / "flow.log"
+    return runs, array, (noise, mismatch), tmp_path / "flow.log"
 
 
 def test_fields_take_each_corner_and_the_worst(tmp_path):
-    runs, array, noise, flow = synthetic(tmp_path)
-    values = datasheet.fields(runs, array, noise, flow, "a run")
+    runs, array, studies, flow = synthetic(tmp_path)
+    values = datasheet.fields(runs, array, *studies, flow, "a run")
     assert values["SNDR_TT"] == "59.0"
     assert values["SNDR_SS"] == "58.0"
     assert values["SNDR_FF"] == "57.0"
@@ -62,27 +64,29 @@ def test_fields_take_each_corner_and_the_worst(tmp_path):
     assert values["CMP_DECISION_FF"] == "90.0"
     assert values["CMP_DECISION_SS"] == "60.0"
     assert "| 0.3 | 58.1 |" in values["NOISE_TABLE"]
+    assert "| 0.45 (x2) | 57.9 |" in values["MISMATCH_TABLE"]
+    assert values["MISMATCH_RUN"] == "make mismatch-study on a day"
     assert "-0.02" in values["FLOW_TABLE"]
 
 
 def test_missing_figure_fails(tmp_path):
-    runs, array, noise, flow = synthetic(tmp_path, drop="sndr_db")
+    runs, array, studies, flow = synthetic(tmp_path, drop="sndr_db")
     with pytest.raises(datasheet.DatasheetError):
-        datasheet.fields(runs, array, noise, flow, "a run")
+        datasheet.fields(runs, array, *studies, flow, "a run")
 
 
 def test_missing_run_fails(tmp_path):
-    runs, array, noise, flow = synthetic(tmp_path)
+    runs, array, studies, flow = synthetic(tmp_path)
     (runs / "convert" / "ss_cold" / "post.log").unlink()
     with pytest.raises(datasheet.DatasheetError):
-        datasheet.fields(runs, array, noise, flow, "a run")
+        datasheet.fields(runs, array, *studies, flow, "a run")
 
 
 def test_missing_comparator_bench_fails(tmp_path):
-    runs, array, noise, flow = synthetic(tmp_path)
+    runs, array, studies, flow = synthetic(tmp_path)
     (runs / "comparator_hold" / "tt" / "run.log").unlink()
     with pytest.raises(datasheet.DatasheetError):
-        datasheet.fields(runs, array, noise, flow, "a run")
+        datasheet.fields(runs, array, *studies, flow, "a run")
 
 
 def test_padded_meas_lines_are_read(tmp_path):
@@ -106,11 +110,19 @@ def test_garbled_figure_is_not_read(tmp_path):
         datasheet.printed(log)
 
 
-def test_missing_noise_study_fails(tmp_path):
-    runs, array, noise, flow = synthetic(tmp_path)
-    noise.unlink()
+@pytest.mark.parametrize("which", [0, 1])
+def test_missing_study_fails(tmp_path, which):
+    runs, array, studies, flow = synthetic(tmp_path)
+    studies[which].unlink()
     with pytest.raises(datasheet.DatasheetError):
-        datasheet.fields(runs, array, noise, flow, "a run")
+        datasheet.fields(runs, array, *studies, flow, "a run")
+
+
+def test_study_without_a_run_line_fails(tmp_path):
+    runs, array, studies, flow = synthetic(tmp_path)
+    studies[1].write_text("| a | b |\n|---|---|\n| 1 | 2 |\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.fields(runs, array, *studies, flow, "a run")
 
 
 def test_fill_refuses_an_unknown_field():

@@ -14,12 +14,17 @@ from params import ParamsError  # noqa: E402
 UNIT_FF = 9.245
 NOMINAL_MAIN = [256, 128, 64, 32, 16, 8, 4, 2, 1, 1]
 NOMINAL_BITS = [32, 16, 8, 4, 2, 1]
+NOMINAL_BITS_8 = [64, 32, 16, 8, 4, 2, 1]
+
+
+def nominal_bits():
+    return {cdac: NOMINAL_BITS_8 if cdac == "8" else NOMINAL_BITS for cdac in params.CDACS}
 
 
 def half_steps(half, main=NOMINAL_MAIN, bits=None, term=1.0, alpha=0.2, gain=1.7e-3,
                vref=1.2, vcm=0.6):
     """Top-plate steps of one half's lines for given weights, in the controller's swings."""
-    bits = bits or {cdac: NOMINAL_BITS for cdac in params.CDACS}
+    bits = bits or nominal_bits()
     cdac_unit = alpha * sum(main[:9]) / 511 * gain
     steps = {}
     for line in params.step_lines(half):
@@ -28,7 +33,7 @@ def half_steps(half, main=NOMINAL_MAIN, bits=None, term=1.0, alpha=0.2, gain=1.7
             weight = main[params.MAIN_LINES.index(line.key)] * gain
         elif line.group == "cdac":
             cdac, bit = line.key
-            weight = bits[cdac][params.CDAC_BITS.index(bit)] * cdac_unit
+            weight = bits[cdac][params.cdac_bits(cdac).index(bit)] * cdac_unit
         else:
             weight = term * cdac_unit
         steps[line.port] = weight * move
@@ -237,11 +242,18 @@ def test_main_weights_scale_to_511():
     assert weights[-1] == pytest.approx(511 * 2 / total)
 
 
-def test_cdac_weights_show_swapped_bits():
-    bits = [16, 32, 8, 4, 2, 1]
-    weights, term = params.cdac_weights([0.5 * bit for bit in bits], 0.5)
+@pytest.mark.parametrize("cdac, bits", [("7", [16, 32, 8, 4, 2, 1]), ("8", [64, 16, 32, 8, 4, 2, 1])])
+def test_cdac_weights_show_swapped_bits(cdac, bits):
+    weights, term = params.cdac_weights([0.5 * bit for bit in bits], 0.5, cdac)
     assert weights == pytest.approx(bits)
     assert term == pytest.approx(1)
+
+
+def test_cdac_weights_refuse_the_wrong_bit_count():
+    with pytest.raises(ParamsError):
+        params.cdac_weights([1.0] * 6, 0.5, "8")
+    with pytest.raises(ParamsError):
+        params.cdac_weights([1.0] * 7, 0.5, "4")
 
 
 @pytest.mark.parametrize("gains", [[1, 2, 3], [0] * 10, [math.nan] + [1] * 9])
@@ -253,26 +265,38 @@ def test_main_weights_refuse_bad_input(gains):
 def test_bridge_coupling_and_parasitic():
     main = [weight * 1e-3 for weight in NOMINAL_MAIN]
     bits = [bit * 0.2e-3 for bit in NOMINAL_BITS]
-    alpha = params.bridge_coupling(bits, main)
+    alpha = params.bridge_coupling(bits, main, "7")
     assert alpha == pytest.approx(0.2)
     # alpha = 16 Cu / (64 Cu + 16 Cu + Cpx) = 0.2 puts 0 fF on the node
-    assert params.cdac_parasitic_ff(0.2, UNIT_FF) == pytest.approx(0, abs=1e-9)
-    assert params.cdac_parasitic_ff(16 / (80 + 10 / UNIT_FF), UNIT_FF) == pytest.approx(10)
+    assert params.cdac_parasitic_ff(0.2, UNIT_FF, "7") == pytest.approx(0, abs=1e-9)
+    assert params.cdac_parasitic_ff(16 / (80 + 10 / UNIT_FF), UNIT_FF, "4") == pytest.approx(10)
+
+
+def test_bridge_coupling_and_parasitic_of_cdac8():
+    main = [weight * 1e-3 for weight in NOMINAL_MAIN]
+    bits = [bit * 0.2e-3 for bit in NOMINAL_BITS_8]
+    assert params.bridge_coupling(bits, main, "8") == pytest.approx(0.2)
+    # alpha = 32 Cu / (128 Cu + 32 Cu + Cpx): the doubled bridge keeps the step
+    assert params.cdac_parasitic_ff(0.2, UNIT_FF, "8") == pytest.approx(0, abs=1e-9)
+    assert params.cdac_parasitic_ff(32 / (160 + 10 / UNIT_FF), UNIT_FF, "8") == pytest.approx(10)
+    # the same coupling on a 16-unit bridge means half the parasitic
+    assert params.cdac_parasitic_ff(32 / (160 + 10 / UNIT_FF), UNIT_FF, "7") == pytest.approx(5)
 
 
 def test_top_parasitic_round_trip():
     top_ff = 120.0
-    bridge = 16 * UNIT_FF
-    alphas = [bridge / (80 * UNIT_FF + extra) for extra in (5.0, 5.0, 10.0, 12.0)]
-    total = 512 * UNIT_FF + 4 * bridge + top_ff
-    effective = total - sum(bridge ** 2 / (bridge / alpha) for alpha in alphas)
+    bridges = {cdac: params.BRIDGE_UNITS[cdac] * UNIT_FF for cdac in params.CDACS}
+    extras = dict(zip(params.CDACS, (5.0, 5.0, 10.0, 12.0, 7.0)))
+    alphas = {cdac: bridges[cdac] / (bridges[cdac] * 5 + extras[cdac]) for cdac in params.CDACS}
+    total = 512 * UNIT_FF + sum(bridges.values()) + top_ff
+    effective = total - sum(bridges[cdac] * alpha for cdac, alpha in alphas.items())
     gain = UNIT_FF / effective
     assert params.top_parasitic_ff(gain, alphas, UNIT_FF) == pytest.approx(top_ff)
     assert params.top_parasitic_ff(gain / 2, alphas, UNIT_FF) > top_ff + 4000
 
 
-@pytest.mark.parametrize("gain, alphas", [(0, [0.2]), (-1e-3, [0.2]), (1e-3, []),
-                                          (1e-3, [0.2, math.nan]), (math.inf, [0.2])])
+@pytest.mark.parametrize("gain, alphas", [(0, {"8": 0.2}), (-1e-3, {"8": 0.2}), (1e-3, {}),
+                                          (1e-3, {"8": 0.2, "7": math.nan}), (math.inf, {"8": 0.2})])
 def test_top_parasitic_refuses_bad_input(gain, alphas):
     with pytest.raises(ParamsError):
         params.top_parasitic_ff(gain, alphas, UNIT_FF)
@@ -282,16 +306,16 @@ def test_half_parameters_nominal():
     result = params.half_parameters("p", half_steps("p"), 1.2, 0.6, UNIT_FF)
     for line, weight in zip(params.MAIN_LINES, NOMINAL_MAIN):
         assert result[f"w_p_{line}"] == pytest.approx(weight)
-    for cdac in params.CDACS:
-        for bit, weight in zip(params.CDAC_BITS, NOMINAL_BITS):
+    for cdac, bits in nominal_bits().items():
+        for bit, weight in zip(params.cdac_bits(cdac), bits):
             assert result[f"c_p_{cdac}_{bit}"] == pytest.approx(weight)
         assert result[f"c_p_{cdac}_t"] == pytest.approx(1)
         assert result[f"alpha_p_{cdac}"] == pytest.approx(0.2)
 
 
 def test_half_parameters_show_cdac8_bits_4_and_5_swapped():
-    bits = {cdac: NOMINAL_BITS for cdac in params.CDACS}
-    bits["8"] = [16, 32, 8, 4, 2, 1]
+    bits = nominal_bits()
+    bits["8"] = [64, 16, 32, 8, 4, 2, 1]
     result = params.half_parameters("n", half_steps("n", bits=bits), 1.2, 0.6, UNIT_FF)
     assert result["c_n_8_5"] == pytest.approx(16)
     assert result["c_n_8_4"] == pytest.approx(32)
@@ -301,18 +325,20 @@ def test_half_parameters_show_cdac8_bits_4_and_5_swapped():
 def test_half_parameters_account_for_the_terminating_swing():
     # A terminating unit of 1 moves half as far as a bit, so its raw step is half a bit 0's.
     steps = half_steps("p", term=1.0)
-    assert steps["ctu_p3"] == pytest.approx(steps["cd_p18"] / 2)
+    assert steps["ctu_p4"] == pytest.approx(steps["cd_p24"] / 2)
     result = params.half_parameters("p", half_steps("p", term=1.25), 1.2, 0.6, UNIT_FF)
     assert result["c_p_8_t"] == pytest.approx(1.25)
 
 
-def test_half_parameters_follow_the_bit_5_sign():
-    # Bit 5 idles at Vref (code 32), so its step is negative, yet its weight is positive.
+def test_half_parameters_follow_the_top_bit_sign():
+    # The top bit idles at Vref (code 64 or 32), so its step is negative, yet its weight is positive.
     steps = half_steps("p")
+    assert steps["cd_p30"] < 0 < steps["cd_p29"]
     assert steps["cd_p23"] < 0 < steps["cd_p22"]
     result = params.half_parameters("p", steps, 1.2, 0.6, UNIT_FF)
-    assert result["c_p_8_5"] == pytest.approx(32)
-    for port in ("cd_p23", "cd_p18"):
+    assert result["c_p_8_6"] == pytest.approx(64)
+    assert result["c_p_7_5"] == pytest.approx(32)
+    for port in ("cd_p30", "cd_p24", "cd_p5"):
         flipped = dict(steps, **{port: -steps[port]})
         with pytest.raises(ParamsError):
             params.check_bounds(params.half_parameters("p", flipped, 1.2, 0.6, UNIT_FF), True)
@@ -327,13 +353,14 @@ def test_half_parameters_refuse_a_missing_line():
 
 def test_top_parasitic_from_steps():
     top_ff = 100.0
-    bridge = 16 * UNIT_FF
-    alpha = bridge / (80 * UNIT_FF)
-    effective = 512 * UNIT_FF + 4 * bridge + top_ff - 4 * bridge * alpha
+    bridges = sum(params.BRIDGE_UNITS.values()) * UNIT_FF
+    alpha = 0.2
+    effective = 512 * UNIT_FF + bridges + top_ff - bridges * alpha
     result = params.half_parameters("p", half_steps("p", alpha=alpha, gain=UNIT_FF / effective),
                                     1.2, 0.6, UNIT_FF)
     assert result["top_p_ff"] == pytest.approx(top_ff)
     assert result["xpar_p_8_ff"] == pytest.approx(0, abs=1e-9)
+    assert result["xpar_p_4_ff"] == pytest.approx(0, abs=1e-9)
 
 
 def test_line_steps_take_off_the_drift():
@@ -369,7 +396,7 @@ def test_mirrored_steps_give_the_other_half_the_same_steps():
     steps = {line.port: 1e-4 * (index + 1) for index, line in enumerate(params.step_lines("p"))}
     result = params.mirrored_steps(steps)
     assert result["up_n9"] == steps["up_p9"] and result["cd_n0"] == steps["cd_p0"]
-    assert result["ctu_n0"] == steps["ctu_p0"] != steps["ctu_p3"]
+    assert result["ctu_n0"] == steps["ctu_p0"] != steps["ctu_p4"]
     assert len(result) == 2 * len(steps)
 
 
@@ -390,11 +417,13 @@ def test_line_steps_refuse_a_schedule_without_a_quiet_slot():
 def test_step_lines_map_the_controller_bits():
     lines = {line.port: line for line in params.step_lines("p")}
     assert lines["up_p9"].key == "8" and lines["up_p0"].key == "d"
-    assert lines["cd_p23"].key == ("8", 5) and lines["cd_p23"].idle == 0
-    assert lines["cd_p18"].key == ("8", 0) and lines["cd_p18"].idle == 1
-    assert lines["cd_p0"].key == ("5", 0)
-    assert lines["ctu_p3"].key == "8" and lines["ctu_p0"].key == "5"
-    assert len(lines) == 38
+    assert lines["cd_p30"].key == ("8", 6) and lines["cd_p30"].idle == 0
+    assert lines["cd_p29"].key == ("8", 5) and lines["cd_p29"].idle == 1
+    assert lines["cd_p24"].key == ("8", 0) and lines["cd_p24"].idle == 1
+    assert lines["cd_p23"].key == ("7", 5) and lines["cd_p23"].idle == 0
+    assert lines["cd_p0"].key == ("4", 0)
+    assert lines["ctu_p4"].key == "8" and lines["ctu_p0"].key == "4"
+    assert len(lines) == 46
 
 
 # bounds

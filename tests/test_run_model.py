@@ -81,3 +81,34 @@ def test_bench_extra_fails_without_the_deck_or_the_capacitor(tmp_path):
     (tmp_path / "run.sp").write_text("* convert\n.end\n")
     with pytest.raises(run_model.ModelError):
         run_model.bench_extra(tmp_path)
+
+
+def test_chain_places_each_code_in_its_field():
+    codes = {half: {cdac: 0 for cdac in "87654"} for half in "pn"}
+    assert run_model.chain_hex(codes) == "0" * 16
+    codes["p"]["8"] = 1
+    assert int(run_model.chain_hex(codes), 16) == 1 << (62 - 7)
+    codes["p"]["8"] = 0
+    codes["n"]["4"] = 63
+    assert int(run_model.chain_hex(codes), 16) == 63
+    codes["n"]["4"] = 0
+    codes["n"]["8"] = 127
+    assert int(run_model.chain_hex(codes), 16) == 127 << 24
+
+
+def test_chain_of_middle_codes():
+    value = int(run_model.ALL_MIDDLE, 16)
+    half = (64 << 24) | (32 << 18) | (32 << 12) | (32 << 6) | 32
+    assert value == (half << 31) | half
+    assert len(run_model.ALL_MIDDLE) == 16
+
+
+def test_chain_refuses_a_code_too_wide():
+    codes = {half: {cdac: 32 for cdac in "87654"} for half in "pn"}
+    codes["n"]["7"] = 64
+    with pytest.raises(run_model.ModelError):
+        run_model.chain_hex(codes)
+    codes["n"]["7"] = 32
+    codes["p"]["8"] = 128
+    with pytest.raises(run_model.ModelError):
+        run_model.chain_hex(codes)

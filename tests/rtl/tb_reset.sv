@@ -12,22 +12,22 @@ module tb_reset;
 
   wire        cmp_clk, trk, pre, valid, cal_done, test_out;
   wire [9:0]  up_p, dn_p, up_n, dn_n, dout;
-  wire [23:0] cd_p, cd_n;
-  wire [3:0]  ctu_p, ctd_p, ctu_n, ctd_n;
+  wire [30:0] cd_p, cd_n;
+  wire [4:0]  ctu_p, ctd_p, ctu_n, ctd_n;
 
   always #(HALF_PERIOD) clk = ~clk;
 
   sar_ctrl dut (.*);
 
-  wire [119:0] outputs = {cmp_clk, trk, pre, up_p, dn_p, up_n, dn_n, cd_p, cd_n,
+  wire [137:0] outputs = {cmp_clk, trk, pre, up_p, dn_p, up_n, dn_n, cd_p, cd_n,
                           ctu_p, ctd_p, ctu_n, ctd_n, dout, valid, cal_done, test_out};
 
   int reset_unknowns = 0;
   int checks = 0;
 
-  function automatic int unknown_bits(input logic [119:0] value);
+  function automatic int unknown_bits(input logic [137:0] value);
     int count = 0;
-    for (int i = 0; i < 120; i++) if (value[i] !== 1'b0 && value[i] !== 1'b1) count++;
+    for (int i = 0; i < 138; i++) if (value[i] !== 1'b0 && value[i] !== 1'b1) count++;
     return count;
   endfunction
 

@@ -30,17 +30,21 @@ module tb_sar_ctrl;
   wire [9:0]  dn_p    = model.dn_p;
   wire [9:0]  up_n    = model.up_n;
   wire [9:0]  dn_n    = model.dn_n;
-  wire [23:0] cd_p    = model.cd_p;
-  wire [23:0] cd_n    = model.cd_n;
-  wire [3:0]  ctu_p   = model.ctu_p;
-  wire [3:0]  ctd_p   = model.ctd_p;
-  wire [3:0]  ctu_n   = model.ctu_n;
-  wire [3:0]  ctd_n   = model.ctd_n;
+  wire [30:0] cd_p    = model.cd_p;
+  wire [30:0] cd_n    = model.cd_n;
+  wire [4:0]  ctu_p   = model.ctu_p;
+  wire [4:0]  ctd_p   = model.ctd_p;
+  wire [4:0]  ctu_n   = model.ctu_n;
+  wire [4:0]  ctd_n   = model.ctd_n;
   wire        comp_n  = model.comp_n;
 
-  wire [119:0] outputs = {cmp_clk, trk, pre, up_p, dn_p, up_n, dn_n, cd_p, cd_n,
+  wire [137:0] outputs = {cmp_clk, trk, pre, up_p, dn_p, up_n, dn_n, cd_p, cd_n,
                           ctu_p, ctd_p, ctu_n, ctd_n, dout, valid, cal_done, test_out};
-  wire [116:0] drivers = {trk, up_p, dn_p, up_n, dn_n, cd_p, cd_n, ctu_p, ctd_p, ctu_n, ctd_n};
+  wire [122:0] drivers = {trk, up_p, dn_p, up_n, dn_n, cd_p, cd_n, ctu_p, ctd_p, ctu_n, ctd_n};
+
+  // Every CDAC at its middle code: 64 for CDAC8, 32 for CDAC7 to CDAC4
+  localparam logic [30:0] HALF_MIDDLE = {7'd64, {4{6'd32}}};
+  localparam logic [61:0] ALL_MIDDLE  = {2{HALF_MIDDLE}};
 
   real test_points [0:6] = '{-0.9, -0.51, -0.1234, 0.0011, 0.2468, 0.6, 0.9};
 
@@ -51,15 +55,15 @@ module tb_sar_ctrl;
   int readout_errors = 0;
   int reset_unknowns = 0;
 
-  function automatic int unknown_bits(input logic [119:0] value);
+  function automatic int unknown_bits(input logic [137:0] value);
     int count = 0;
-    for (int i = 0; i < 120; i++) if (value[i] !== 1'b0 && value[i] !== 1'b1) count++;
+    for (int i = 0; i < 138; i++) if (value[i] !== 1'b0 && value[i] !== 1'b1) count++;
     return count;
   endfunction
 
-  function automatic int differing_bits(input logic [47:0] first, input logic [47:0] second);
+  function automatic int differing_bits(input logic [61:0] first, input logic [61:0] second);
     int count = 0;
-    for (int i = 0; i < 48; i++) if (first[i] !== second[i]) count++;
+    for (int i = 0; i < 62; i++) if (first[i] !== second[i]) count++;
     return count;
   endfunction
 
@@ -85,7 +89,7 @@ module tb_sar_ctrl;
   endfunction
 
   // Model set-up: nominal array, C8 of each half scaled, and a comparator offset
-  logic [47:0] expected_codes;
+  logic [61:0] expected_codes;
 
   task automatic set_model(input real c8_p, input real c8_n, input real offset_volts);
     model.draw(0);
@@ -99,8 +103,40 @@ module tb_sar_ctrl;
   endfunction
 
   // Expected results, in fF and volts of the model
-  function automatic logic [5:0] code_of(input logic [47:0] codes, input bit n_half, input int cap);
-    return n_half ? codes[6*(cap - 5) +: 6] : codes[24 + 6*(cap - 5) +: 6];
+  // CDAC8 has seven bits and its middle at 64, CDAC7 to CDAC4 six bits and 32
+  function automatic int bits_of(input int cap);
+    return cap == 8 ? 7 : 6;
+  endfunction
+
+  function automatic int top_code(input int cap);
+    return (1 << bits_of(cap)) - 1;
+  endfunction
+
+  function automatic int middle(input int cap);
+    return 1 << (bits_of(cap) - 1);
+  endfunction
+
+  // Field of one CDAC in a half of the code chain or of a cd bus, both laid out alike
+  function automatic int field_of(input logic [30:0] half, input int cap);
+    if (cap == 8) return int'(half[30:24]);
+    return int'(half[6*(cap - 4) +: 6]);
+  endfunction
+
+  function automatic logic [30:0] with_field(input logic [30:0] half, input int cap, input int value);
+    if (cap == 8) half[30:24] = 7'(value);
+    else          half[6*(cap - 4) +: 6] = 6'(value);
+    return half;
+  endfunction
+
+  function automatic int code_of(input logic [61:0] codes, input bit n_half, input int cap);
+    return field_of(n_half ? codes[30:0] : codes[61:31], cap);
+  endfunction
+
+  function automatic logic [61:0] with_code(input logic [61:0] codes, input bit n_half, input int cap,
+                                            input int code);
+    if (n_half) codes[30:0] = with_field(codes[30:0], cap, code);
+    else        codes[61:31] = with_field(codes[61:31], cap, code);
+    return codes;
   endfunction
 
   function automatic real capacitor(input bit n_half, input int index);
@@ -110,47 +146,56 @@ module tb_sar_ctrl;
   // Charge of one CDAC step at the top plate, as a main capacitance
   function automatic real cdac_step(input bit n_half, input int cap);
     real bits = 0.0;
-    for (int b = 0; b < 6; b++) bits += model.cdac_cap[n_half][cap - 5][b];
-    return model.bridge_cap[n_half][cap - 5] / model.node_total[n_half][cap - 5] * bits / 63.0;
+    for (int b = 0; b < bits_of(cap); b++) bits += model.cdac_cap[n_half][cap - 4][b];
+    return model.bridge_cap[n_half][cap - 4] / model.node_total[n_half][cap - 4] * bits / real'(top_code(cap));
   endfunction
 
   // Level of a CDAC code from its bits' own capacitances, in mean steps
   function automatic real level_of(input bit n_half, input int cap, input int code);
     real sum = 0.0, bits = 0.0;
-    for (int b = 0; b < 6; b++) begin
-      bits += model.cdac_cap[n_half][cap - 5][b];
-      if ((code >> b) & 1) sum += model.cdac_cap[n_half][cap - 5][b];
+    for (int b = 0; b < bits_of(cap); b++) begin
+      bits += model.cdac_cap[n_half][cap - 4][b];
+      if ((code >> b) & 1) sum += model.cdac_cap[n_half][cap - 4][b];
     end
-    return 63.0 * sum / bits;
+    return real'(top_code(cap)) * sum / bits;
   endfunction
 
-  // Largest code whose level does not pass the target: the code that a search truncates to
-  function automatic int floor_code(input bit n_half, input int cap, input real target);
-    int found = 0;
-    for (int code = 0; code < 64; code++) if (level_of(n_half, cap, code) <= target) found = code;
+  // Largest code from first to last whose level does not pass the target, else first: the code
+  // that a search truncates to
+  function automatic int floor_code(input bit n_half, input int cap, input real target,
+                                    input int first = 0, input int last = -1);
+    int found;
+    if (last < 0) last = top_code(cap);
+    found = first;
+    for (int code = first; code <= last; code++) if (level_of(n_half, cap, code) <= target) found = code;
     return found;
   endfunction
 
+  // The null search is a 6-bit search over CDAC8 codes 32 to 95
+  localparam int NULL_BOTTOM = 32;
+  localparam int NULL_TOP    = 95;
+
   // Top-plate move of a CDAC8 null code away from the middle
-  function automatic real null_move(input bit n_half, input logic [5:0] code);
-    return cdac_step(n_half, 8) * (level_of(n_half, 8, code) - level_of(n_half, 8, 32)) * model.vref
+  function automatic real null_move(input bit n_half, input int code);
+    return cdac_step(n_half, 8) * (level_of(n_half, 8, code) - level_of(n_half, 8, middle(8))) * model.vref
            / model.effective[n_half];
   endfunction
 
   // Comparator threshold left over by the other half's held null, as top-plate volts
-  function automatic real leftover(input bit n_half, input logic [5:0] null_p, input logic [5:0] null_n);
+  function automatic real leftover(input bit n_half, input int null_p, input int null_n);
     if (n_half) return null_move(0, null_p) - model.offset;
     return model.offset + null_move(1, null_n);
   endfunction
 
   // Level at which a capacitor's search nulls its residual, in mean steps of its CDAC
-  function automatic real ideal_level(input bit n_half, input int cap, input logic [47:0] codes,
+  function automatic real ideal_level(input bit n_half, input int cap, input logic [61:0] codes,
                                       input real threshold);
     real lower = 0.0;
     for (int i = 0; i <= cap; i++) lower += capacitor(n_half, i);
-    for (int j = 5; j < cap; j++)
-      lower -= cdac_step(n_half, j) * (level_of(n_half, j, code_of(codes, n_half, j)) - level_of(n_half, j, 32));
-    return level_of(n_half, cap, 32) + (capacitor(n_half, cap + 1) - lower) / cdac_step(n_half, cap)
+    for (int j = 4; j < cap; j++)
+      lower -= cdac_step(n_half, j) *
+               (level_of(n_half, j, code_of(codes, n_half, j)) - level_of(n_half, j, middle(j)));
+    return level_of(n_half, cap, middle(cap)) + (capacitor(n_half, cap + 1) - lower) / cdac_step(n_half, cap)
            + threshold * model.effective[n_half] / (cdac_step(n_half, cap) * model.vref);
   endfunction
 
@@ -158,20 +203,21 @@ module tb_sar_ctrl;
   function automatic real ideal_null(input bit n_half);
     real move;
     move = model.offset * model.effective[n_half] / (cdac_step(n_half, 8) * model.vref);
-    return level_of(n_half, 8, 32) + (n_half ? -move : move);
+    return level_of(n_half, 8, middle(8)) + (n_half ? -move : move);
   endfunction
 
-  // Null as the controller holds it: one above the search's result, and 63 at most
+  // Null as the controller holds it: one above the search's result, and 95 at most
   function automatic int held_null(input bit n_half);
     int found;
-    found = floor_code(n_half, 8, ideal_null(n_half));
-    return found == 63 ? 63 : found + 1;
+    found = floor_code(n_half, 8, ideal_null(n_half), NULL_BOTTOM, NULL_TOP);
+    return found == NULL_TOP ? NULL_TOP : found + 1;
   endfunction
 
   // Weight of a capacitor in conversion, with its CDAC moving half the code
-  function automatic real weight(input bit n_half, input int index, input logic [47:0] codes);
+  function automatic real weight(input bit n_half, input int index, input logic [61:0] codes);
     real value = capacitor(n_half, index);
-    if (index >= 6) value -= cdac_step(n_half, index - 1) * (real'(code_of(codes, n_half, index - 1)) - 32.0);
+    if (index >= 5)
+      value -= cdac_step(n_half, index - 1) * real'(code_of(codes, n_half, index - 1) - middle(index - 1));
     return value;
   endfunction
 
@@ -190,14 +236,26 @@ module tb_sar_ctrl;
     return $rtoi($floor(residue / lsb + 512.0));
   endfunction
 
+  // C8 against C7 to C0 in CDAC steps, from the codes alone
+  // Every CDAC step is 0.2 units, so each lower code's distance from its middle adds to C8's. The
+  // searches truncate, and each truncation passes on to every capacitor above, so C8's own code
+  // can sit well below what its error alone would give.
+  function automatic int c8_excess(input logic [61:0] codes, input bit n_half);
+    int excess;
+    excess = code_of(codes, n_half, 8) - middle(8);
+    for (int cap = 4; cap < 8; cap++) excess -= code_of(codes, n_half, cap) - middle(cap);
+    return excess;
+  endfunction
+
   // CDAC level and termination expected for a moving capacitor
-  function automatic logic [7:0] expected_move(input logic [5:0] code, input logic rise);
-    real target, part;
+  function automatic logic [8:0] expected_move(input int cap, input int code, input logic rise);
+    real centre, target, part;
     int  whole;
-    target = rise ? 32.0 - (real'(code) - 32.0) / 2.0 : 32.0 + (real'(code) - 32.0) / 2.0;
-    whole  = $rtoi(target - 32.0);
-    part   = target - 32.0 - real'(whole);
-    return {6'(32 + whole), part > 0.0, part < 0.0};
+    centre = real'(middle(cap));
+    target = rise ? centre - (real'(code) - centre) / 2.0 : centre + (real'(code) - centre) / 2.0;
+    whole  = $rtoi(target - centre);
+    part   = target - centre - real'(whole);
+    return {7'(middle(cap) + whole), part > 0.0, part < 0.0};
   endfunction
 
   // Edge and level rules
@@ -238,14 +296,15 @@ module tb_sar_ctrl;
 
   // Conversion monitor
   logic [9:0]  up_p_exp, dn_p_exp, up_n_exp, dn_n_exp, decisions_seen, last_word;
-  logic [23:0] cd_p_exp, cd_n_exp;
-  logic [3:0]  ctu_p_exp, ctd_p_exp, ctu_n_exp, ctd_n_exp;
+  logic [30:0] cd_p_exp, cd_n_exp;
+  logic [4:0]  ctu_p_exp, ctd_p_exp, ctu_n_exp, ctd_n_exp;
+  logic [6:0]  level_exp;
   logic        pre_before, decision, aborted = 1'b0, word_ready = 1'b0;
   int          phase = 99, pulses_at_sample, move_errors = 0, word_errors = 0, conversions = 0;
 
   task automatic expect_idle(input logic track);
     up_p_exp = '0; dn_p_exp = '0; up_n_exp = '0; dn_n_exp = '0;
-    cd_p_exp = ~{4{6'd32}}; cd_n_exp = ~{4{6'd32}};
+    cd_p_exp = ~HALF_MIDDLE; cd_n_exp = ~HALF_MIDDLE;
     ctu_p_exp = '0; ctd_p_exp = '0; ctu_n_exp = '0; ctd_n_exp = '0;
     if (trk !== track) move_errors++;
   endtask
@@ -279,12 +338,12 @@ module tb_sar_ctrl;
         dn_p_exp[bit_index] = !decision;
         up_n_exp[bit_index] = !decision;
         dn_n_exp[bit_index] = decision;
-        if (bit_index >= 6) begin
-          k = bit_index - 6;
-          {cd_p_exp[6*k +: 6], ctu_p_exp[k], ctd_p_exp[k]} = expected_move(code_of(expected_codes, 0, k + 5), decision);
-          {cd_n_exp[6*k +: 6], ctu_n_exp[k], ctd_n_exp[k]} = expected_move(code_of(expected_codes, 1, k + 5), !decision);
-          cd_p_exp[6*k +: 6] = ~cd_p_exp[6*k +: 6];
-          cd_n_exp[6*k +: 6] = ~cd_n_exp[6*k +: 6];
+        if (bit_index >= 5) begin
+          k = bit_index - 5;
+          {level_exp, ctu_p_exp[k], ctd_p_exp[k]} = expected_move(k + 4, code_of(expected_codes, 0, k + 4), decision);
+          cd_p_exp = with_field(cd_p_exp, k + 4, ~level_exp);
+          {level_exp, ctu_n_exp[k], ctd_n_exp[k]} = expected_move(k + 4, code_of(expected_codes, 1, k + 4), !decision);
+          cd_n_exp = with_field(cd_n_exp, k + 4, ~level_exp);
         end
         if (trk !== 1'b0) move_errors++;
       end else begin
@@ -305,26 +364,69 @@ module tb_sar_ctrl;
   end
 
   // Calibration cycle count and check-phase steps
+  // Release takes 2 cycles, the null searches 12 each, C8's searches 13 each and the other eight
+  // 12 each, so the check phase starts at rising edge 149 and ends at 158. Each search compares
+  // in all but its first two cycles, 122 comparisons in all.
+  localparam int CAL_CYCLES  = 158;
+  localparam int CHECK_START = 149;
+  localparam int CAL_PULSES  = 122;
+
   int  cycle = 0;
   real check_step [0:4];
+  int  replay_errors = 0;
 
   always @(posedge clk) cycle++;
 
+  // Drivers of one check-phase move: C8 to C5 each against the capacitors below it, with every
+  // CDAC at or below it moving, then C0 alone
+  function automatic bit replay_matches(input int item, input logic [61:0] codes);
+    logic [9:0]  up_p_want, dn_p_want, up_n_want, dn_n_want;
+    logic [30:0] level_p_want, level_n_want;
+    logic [4:0]  ctu_p_want, ctd_p_want, ctu_n_want, ctd_n_want;
+    logic [6:0]  level;
+    int          cap;
+    {up_p_want, dn_p_want, up_n_want, dn_n_want} = '0;
+    {ctu_p_want, ctd_p_want, ctu_n_want, ctd_n_want} = '0;
+    level_p_want = HALF_MIDDLE;
+    level_n_want = HALF_MIDDLE;
+    if (item == 4) begin
+      up_p_want[1] = 1'b1;
+      dn_n_want[1] = 1'b1;
+    end else begin
+      cap = 8 - item;
+      up_p_want = 10'd1 << (cap + 1);
+      dn_p_want = up_p_want - 10'd1;
+      up_n_want = dn_p_want;
+      dn_n_want = up_p_want;
+      for (int k = 4; k <= cap; k++) begin
+        {level, ctu_p_want[k - 4], ctd_p_want[k - 4]} = expected_move(k, code_of(codes, 0, k), k == cap);
+        level_p_want = with_field(level_p_want, k, level);
+        {level, ctu_n_want[k - 4], ctd_n_want[k - 4]} = expected_move(k, code_of(codes, 1, k), k != cap);
+        level_n_want = with_field(level_n_want, k, level);
+      end
+    end
+    return {up_p, dn_p, up_n, dn_n, cd_p, cd_n, ctu_p, ctd_p, ctu_n, ctd_n} ===
+           {up_p_want, dn_p_want, up_n_want, dn_n_want, ~level_p_want, ~level_n_want,
+            ctu_p_want, ctd_p_want, ctu_n_want, ctd_n_want};
+  endfunction
+
   always @(negedge clk) begin
     #2;
-    if (!cal_done && cycle >= 123 && cycle <= 132 && cycle % 2 == 0)
-      check_step[(cycle - 124) / 2] = top(0) - top(1);
+    if (rst_n === 1'b1 && !cal_done && cycle > CHECK_START && cycle <= CAL_CYCLES && cycle % 2 == 0) begin
+      check_step[(cycle - CHECK_START - 1) / 2] = top(0) - top(1);
+      if (!replay_matches((cycle - CHECK_START - 1) / 2, model.ctrl.codes)) replay_errors++;
+    end
   end
 
   // Calibrate from reset and check the codes against the model
-  logic [47:0] calibrated;
+  logic [61:0] calibrated;
   real         worst_residual;
 
   task automatic calibrate(input string name, input int disturb_from, input int disturb_to,
                            input int reset_at = -1);
     int pulses_before, pulses_in_check, cal_cycles, expected_null, expected_code;
-    logic [47:0] stored;
-    logic [5:0]  null_p, null_n;
+    int null_p, null_n;
+    logic [61:0] stored;
     real level, error_steps, worst, residue, threshold;
 
     $display("[tb] %s: calibrating", name);
@@ -357,15 +459,16 @@ module tb_sar_ctrl;
       #1;
       if (cycle == disturb_from) test_mode = 1'b1;
       if (cycle == disturb_to) test_mode = 1'b0;
-      if (cycle == 123) pulses_in_check = cmp_pulses;
+      if (cycle == CHECK_START) pulses_in_check = cmp_pulses;
       if (cycle > 400) break;
     end
     cal_cycles = cycle - 1;
     if (cal_cycles > cal_cycles_worst) cal_cycles_worst = cal_cycles;
     $display("[tb] %s: cal_done at rising edge %0d after release, %0d cycles", name, cycle, cal_cycles);
-    check(cal_cycles == 132, {name, ": calibration takes 132 cycles"});
+    check(cal_cycles == CAL_CYCLES, $sformatf("%s: calibration takes %0d cycles", name, CAL_CYCLES));
     check(cal_cycles < 160, {name, ": calibration within 160 cycles"});
-    check(cmp_pulses - pulses_before == 100, {name, ": 100 comparisons in calibration"});
+    check(cmp_pulses - pulses_before == CAL_PULSES,
+          $sformatf("%s: %0d comparisons in calibration (%0d)", name, CAL_PULSES, cmp_pulses - pulses_before));
     check(cmp_pulses == pulses_in_check, {name, ": comparator idle in the check phase"});
 
     // Null codes, saturated where the offset lies beyond the null range
@@ -376,11 +479,11 @@ module tb_sar_ctrl;
       expected_null = held_null(h);
       $display("[tb] %s: null %s %0d, expected %0d (null level %0.2f)", name, h ? "n" : "p",
                h ? null_n : null_p, expected_null, level);
-      if (level < level_of(h, 8, 0) || level >= level_of(h, 8, 63))
+      if (level < level_of(h, 8, NULL_BOTTOM) || level >= level_of(h, 8, NULL_TOP))
         check((h ? null_n : null_p) == expected_null,
               $sformatf("%s: null %s saturated at %0d", name, h ? "n" : "p", expected_null));
       else
-        check(magnitude(real'(h ? null_n : null_p) - real'(expected_null)) <= 1.0,
+        check(magnitude(real'((h ? null_n : null_p) - expected_null)) <= 1.0,
               $sformatf("%s: null %s within one step of one above the null", name, h ? "n" : "p"));
     end
 
@@ -389,12 +492,12 @@ module tb_sar_ctrl;
     worst = 0.0;
     for (int h = 0; h < 2; h++) begin
       threshold = leftover(h, null_p, null_n);
-      for (int cap = 5; cap <= 8; cap++) begin
+      for (int cap = 4; cap <= 8; cap++) begin
         level = ideal_level(h, cap, stored, threshold);
         expected_code = floor_code(h, cap, level);
-        error_steps = magnitude(real'(code_of(stored, h, cap)) - real'(expected_code));
+        error_steps = magnitude(real'(code_of(stored, h, cap) - expected_code));
         if (error_steps > worst) worst = error_steps;
-        if (level < level_of(h, cap, 0) || level >= level_of(h, cap, 63) + 1.0)
+        if (level < level_of(h, cap, 0) || level >= level_of(h, cap, top_code(cap)) + 1.0)
           $display("[tb] %s: C%0d %s code %0d, expected %0d (level %0.2f, beyond the range)", name, cap,
                    h ? "n" : "p", code_of(stored, h, cap), expected_code, level);
         else
@@ -437,8 +540,8 @@ module tb_sar_ctrl;
     check(code - ideal <= 1 && ideal - code <= 1, $sformatf("%s: code of %0.4f V within 1 LSB", name, vd));
   endtask
 
-  // Shift the 48 code bits through test mode, reading test_out before each shift
-  task automatic shift_chain(input bit loop, input logic [47:0] pattern, output logic [47:0] read,
+  // Shift the 62 code bits through test mode, reading test_out before each shift
+  task automatic shift_chain(input bit loop, input logic [61:0] pattern, output logic [61:0] read,
                              input bit check_abort);
     int pulses_before, valid_seen;
     @(negedge clk);
@@ -448,16 +551,16 @@ module tb_sar_ctrl;
     aborted = 1'b1;
     pulses_before = cmp_pulses;
     valid_seen = 0;
-    for (int i = 0; i < 48; i++) begin
-      forced_in = pattern[47 - i];
+    for (int i = 0; i < 62; i++) begin
+      forced_in = pattern[61 - i];
       @(posedge clk);
-      read[47 - i] = test_out;
+      read[61 - i] = test_out;
       @(negedge clk);
       #10;
       if (valid) valid_seen++;
       if (i == 0 && check_abort) begin
         check(!trk && pre && up_p == 0 && dn_p == 0 && up_n == 0 && dn_n == 0 &&
-              cd_p == ~{4{6'd32}} && cd_n == ~{4{6'd32}} &&
+              cd_p == ~HALF_MIDDLE && cd_n == ~HALF_MIDDLE &&
               ctu_p == 0 && ctd_p == 0 && ctu_n == 0 && ctd_n == 0,
               "abort: drivers back to Vcm at the next falling edge");
       end
@@ -474,22 +577,21 @@ module tb_sar_ctrl;
   task automatic adverse_lower_errors(input bit n_half);
     real level, target;
     int  code;
-    logic [47:0] predicted;
-    predicted = {8{6'd32}};
-    for (int cap = 5; cap <= 7; cap++) begin
+    logic [61:0] predicted;
+    predicted = ALL_MIDDLE;
+    for (int cap = 4; cap <= 7; cap++) begin
       level = ideal_level(n_half, cap, predicted, 0.0);
       code = floor_code(n_half, cap, level);
       target = level_of(n_half, cap, code + 1) - 0.05 * (level_of(n_half, cap, code + 1) - level_of(n_half, cap, code));
       model.scale_line(n_half, cap + 1, 1.0 + (target - level) * cdac_step(n_half, cap) / capacitor(n_half, cap + 1));
-      if (n_half) predicted[6*(cap - 5) +: 6] = 6'(code);
-      else        predicted[24 + 6*(cap - 5) +: 6] = 6'(code);
+      predicted = with_code(predicted, n_half, cap, code);
     end
   endtask
 
   // Sequence
   initial begin
     int code;
-    logic [47:0] read, pattern, nominal;
+    logic [61:0] read, pattern, nominal;
     real sample_time, exit_time;
     string params;
 
@@ -504,8 +606,10 @@ module tb_sar_ctrl;
     // Nominal array with C8 1.5% large
     calibrate("nominal", -1, -1);
     // 1.5% of C8 is 19 steps of CDAC8
-    check(code_of(calibrated, 0, 8) >= 42, "nominal: C8 p code shows the 1.5% error");
-    check(code_of(calibrated, 1, 8) >= 42, "nominal: C8 n code shows the 1.5% error");
+    for (int h = 0; h < 2; h++) begin
+      $display("[tb] nominal: C8 %s stands %0d steps above C7 to C0", h ? "n" : "p", c8_excess(calibrated, h));
+      check(c8_excess(calibrated, h) >= 10, $sformatf("nominal: C8 %s code shows the 1.5%% error", h ? "n" : "p"));
+    end
     for (int i = 0; i < 7; i++) convert_and_check("nominal", test_points[i]);
 
     // Inputs beyond full scale
@@ -525,7 +629,7 @@ module tb_sar_ctrl;
     exit_time = $realtime;
     readout_errors += differing_bits(read, calibrated);
     check(read === calibrated, "test mode: readout equals the stored codes");
-    check(model.ctrl.codes === calibrated, "test mode: 48 looped shifts leave the codes unchanged");
+    check(model.ctrl.codes === calibrated, "test mode: 62 looped shifts leave the codes unchanged");
     @(negedge pre);
     sample_time = $realtime;
     check(magnitude(sample_time - exit_time - 6.0 * HALF_PERIOD) < 1.0,
@@ -536,7 +640,7 @@ module tb_sar_ctrl;
           $sformatf("test mode: first conversion after exit (code %0d, ideal %0d)", last_word, ideal_code(0.4)));
 
     // Force a pattern and see it applied in conversion
-    pattern = {6'd40, 6'd20, 6'd33, 6'd31, 6'd63, 6'd0, 6'd45, 6'd17};
+    pattern = {7'd80, 6'd20, 6'd33, 6'd31, 6'd5, 7'd0, 6'd63, 6'd45, 6'd17, 6'd58};
     $display("[tb] test mode: force pattern %h", pattern);
     shift_chain(1'b0, pattern, read, 1'b0);
     readout_errors += differing_bits(read, calibrated);
@@ -549,9 +653,9 @@ module tb_sar_ctrl;
     readout_errors += differing_bits(read, pattern);
     check(read === pattern, "test mode: pattern reads back");
 
-    // All codes at 32 give the uncalibrated converter
-    shift_chain(1'b0, {8{6'd32}}, read, 1'b0);
-    expected_codes = {8{6'd32}};
+    // All codes at their middle give the uncalibrated converter
+    shift_chain(1'b0, ALL_MIDDLE, read, 1'b0);
+    expected_codes = ALL_MIDDLE;
     convert(0.004, code);
     $display("[tb] uncalibrated: vd = 0.0040 V, code %0d, ideal %0d", code, ideal_code(0.004));
     check(code - ideal_code(0.004) <= -2, "uncalibrated: C8 error shows at midscale");
@@ -593,6 +697,25 @@ module tb_sar_ctrl;
     calibrate("lower errors", -1, -1);
     for (int i = 0; i < 7; i++) convert_and_check("lower errors", test_points[i]);
 
+    // C4 2% large on one half and 2% small on the other, with an offset and C8 1.5% large
+    for (int sign = 1; sign >= -1; sign -= 2) begin
+      string name;
+      name = $sformatf("C4 %s2%%/%s2%%, offset %s5 mV", sign > 0 ? "+" : "-", sign > 0 ? "-" : "+",
+                       sign > 0 ? "+" : "-");
+      set_model(0.015, 0.015, sign * 5.0e-3);
+      model.scale_line(0, 5, 1.0 + 0.02 * sign);
+      model.scale_line(1, 5, 1.0 - 0.02 * sign);
+      calibrate(name, -1, -1);
+      // 4% of C4 between the halves is 3.2 steps of CDAC4
+      check(sign * (code_of(calibrated, 0, 4) - code_of(calibrated, 1, 4)) >= 2,
+            $sformatf("%s: C4 codes %0d and %0d show the errors", name, code_of(calibrated, 0, 4),
+                      code_of(calibrated, 1, 4)));
+      $display("[tb] %s: C4 codes %0d and %0d, C8 codes %0d and %0d, residual %0.3f LSB", name,
+               code_of(calibrated, 0, 4), code_of(calibrated, 1, 4), code_of(calibrated, 0, 8),
+               code_of(calibrated, 1, 8), worst_residual);
+      for (int i = 0; i < 7; i++) convert_and_check(name, test_points[i]);
+    end
+
     // C8 2% large and 2% small, with every lower search leaving almost a step: CDAC8's range
     for (int sign = 1; sign >= -1; sign -= 2) begin
       string name;
@@ -600,10 +723,7 @@ module tb_sar_ctrl;
       set_model(0.02 * sign, 0.02 * sign, 0.0);
       adverse_lower_errors(0);
       adverse_lower_errors(1);
-      // With C8 2% small, CDAC8 runs out of range by about 2 steps on the extracted array
-      listed = (sign < 0);
       calibrate(name, -1, -1);
-      listed = 1'b0;
       $display("[tb] %s: C8 codes %0d and %0d, residual %0.3f LSB", name, code_of(calibrated, 0, 8),
                code_of(calibrated, 1, 8), worst_residual);
       convert_and_check(name, -0.45);
@@ -619,6 +739,7 @@ module tb_sar_ctrl;
     check(unknown_errors == 0, $sformatf("no unknown output (%0d)", unknown_errors));
     check(track_errors == 0, $sformatf("3 cycles of precharge and 2 of tracking per sample, top plates held at each track start (%0d)", track_errors));
     check(move_errors == 0, $sformatf("conversion moves follow the stored codes (%0d)", move_errors));
+    check(replay_errors == 0, $sformatf("check-phase moves follow the stored codes (%0d)", replay_errors));
     check(word_errors == 0, $sformatf("dout equals the decisions (%0d of %0d words)", word_errors, conversions));
 
     $display("cal_cycles = %0d", cal_cycles_worst);

@@ -2,8 +2,8 @@
 
 daecal is a 10-bit, 50 kS/s fully differential SAR ADC hard IP for SKY130 (sky130A). It is the
 readout converter of low-power sensor chips and draws about 0.7 µW at typical (figure below). At power-up it
-measures its four most significant capacitors against the capacitors below them (Lee-Hodges
-self-calibration) and stores one 6-bit code per capacitor and half. Each code drives a small
+measures its five most significant capacitors against the capacitors below them (Lee-Hodges
+self-calibration) and stores one code per capacitor and half (7 bits for C8, 6 bits for C7 to C4). Each code drives a small
 calibration DAC (CDAC) that is coupled to the top plate through a bridge capacitor and moves with
 its capacitor in every conversion. A production tester can shift the codes out and force new ones
 through a test mode.
@@ -17,7 +17,7 @@ conversion takes 14 cycles of the 700 kHz clock.
  vinp ── input switches (bootstrapped gate) ──► bottom plates p ─┐
                                                                  ├─ cap_array_p ── top_p ──┐
  vcm ─── top-plate switch (sampler_p) ──────────────────────────-┘    C8..C0, Cd            │
-                                                                      CDAC8..CDAC5, bridges ├── comparator ──► sar_ctrl
+                                                                      CDAC8..CDAC4, bridges ├── comparator ──► sar_ctrl
  vinn ── input switches (bootstrapped gate) ──► bottom plates n ─┐                          │   (StrongARM,    (SystemVerilog)
                                                                  ├─ cap_array_n ── top_n ──┘    NOR latch)        │
  vcm ─── top-plate switch (sampler_n) ──────────────────────────-┘                                                │
@@ -196,26 +196,27 @@ against inputs of up to 0.66 mV (`make signoff` on the extracted array, 2026-12-
 
 ![drawn capacitor array](doc/cap_array.png)
 
-One half of the array is drawn by `layout/cap_array.tcl` and used for both halves: 833 units of
-2 um x 2 um in a 28 x 34 map with a ring of 119 dummies, 188.6 um x 135.8 um. C8 has 257 units,
+One half of the array is drawn by `layout/cap_array.tcl` and used for both halves: 993 units of
+2 um x 2 um in a 33 x 34 map with a ring of 129 dummies, 222.6 um x 136.4 um (30,363 um2). C8 has 257 units,
 one above binary, which centres CDAC8's range on the drawn array's own ratio errors. The document
 *Capacitor array layout* describes the placement and wiring. The table below comes from the
 extracted netlist (`python3 layout/extraction_table.py` after `signoff extract
-signoff/cap_array.toml`). The schematic array holds only the MIM units, so every figure is zero
+signoff/cap_array.toml`, 2026-12-23, on the drawing of commit 88d478e). The schematic array holds only the MIM units, so every figure is zero
 there; before the layout it carried estimated loads of 5 % of the array on the top plate and
 0.2 fF a unit on each line.
 
 | figure | schematic | extracted |
 |---|---|---|
-| top plate to ground (fF) | 0 | 55.82 |
+| top plate to ground (fF) | 0 | 57.33 |
 | C8 over the sum of the capacitors below it, error (%) | 0.391 | 0.245 |
 | C7 over the sum of the capacitors below it, error (%) | 0 | -0.144 |
 | C6 over the sum of the capacitors below it, error (%) | 0 | -0.287 |
 | C5 over the sum of the capacitors below it, error (%) | 0 | -0.359 |
+| C4 over the sum of the capacitors below it, error (%) | 0 | -0.971 |
 
 | line | to ground (fF) | to top (fF) |
 |---|---|---|
-| bp8 | 137.25 | 203.13 |
+| bp8 | 137.28 | 203.13 |
 | bp7 | 67.17 | 102.11 |
 | bp6 | 37.72 | 51.06 |
 | bp5 | 16.07 | 25.87 |
@@ -225,19 +226,20 @@ there; before the layout it carried estimated loads of 5 % of the array on the t
 | bp1 | 5.85 | 1.82 |
 | bp0 | 0.96 | 1.07 |
 | bpd | 2.90 | 1.21 |
-| cd8_5 / cd7_5 / cd6_5 / cd5_5 | 20.55 / 20.62 / 21.34 / 21.41 | 1.35 / 1.35 / 0.42 / 0.42 |
-| cd8_4 / cd7_4 / cd6_4 / cd5_4 | 10.11 / 10.17 / 10.11 / 10.17 | 0.87 / 0.87 / 0.87 / 0.87 |
-| cd8_3 / cd7_3 / cd6_3 / cd5_3 | 4.53 / 4.55 / 4.53 / 4.55 | 0.25 / 0.25 / 0.25 / 0.25 |
-| cd8_2 / cd7_2 / cd6_2 / cd5_2 | 3.94 / 3.93 / 3.93 / 3.93 | 0.18 / 0.18 / 0.18 / 0.18 |
-| cd8_1 / cd7_1 / cd6_1 / cd5_1 | 3.62 / 3.62 / 3.08 / 3.13 | 0.15 / 0.14 / 0.09 / 0.10 |
-| cd8_0 / cd7_0 / cd6_0 / cd5_0 | 0.71 / 0.89 / 0.86 / 1.13 | 0.09 / 0.10 / 0.00 / 0.00 |
-| ct8 / ct7 / ct6 / ct5 | 1.84 / 1.85 / 2.26 / 2.14 | 0.00 / 0.00 / 0.15 / 0.14 |
-| x8 / x7 / x6 / x5 | 15.34 / 15.35 / 14.65 / 14.65 | 13.80 / 13.80 / 13.80 / 13.80 |
+| cd8_6 | 37.13 | 2.29 |
+| cd8_5 / cd7_5 / cd6_5 / cd5_5 / cd4_5 | 18.27 / 19.00 / 19.03 / 21.36 / 21.45 | 1.15 / 0.42 / 0.42 / 0.42 / 0.42 |
+| cd8_4 / cd7_4 / cd6_4 / cd5_4 / cd4_4 | 7.42 / 10.13 / 10.17 / 10.13 / 10.17 | 0.70 / 0.87 / 0.87 / 0.87 / 0.87 |
+| cd8_3 / cd7_3 / cd6_3 / cd5_3 / cd4_3 | 6.02 / 4.54 / 4.55 / 4.54 / 4.55 | 0.38 / 0.25 / 0.25 / 0.25 / 0.25 |
+| cd8_2 / cd7_2 / cd6_2 / cd5_2 / cd4_2 | 5.97 / 3.94 / 3.93 / 3.94 / 3.93 | 0.35 / 0.18 / 0.18 / 0.18 / 0.18 |
+| cd8_1 / cd7_1 / cd6_1 / cd5_1 / cd4_1 | 3.52 / 3.09 / 3.13 / 3.09 / 3.13 | 0.11 / 0.09 / 0.10 / 0.09 / 0.10 |
+| cd8_0 / cd7_0 / cd6_0 / cd5_0 / cd4_0 | 0.71 / 0.91 / 1.13 / 0.91 / 1.13 | 0.05 / 0.00 / 0.00 / 0.00 / 0.00 |
+| ct8 / ct7 / ct6 / ct5 / ct4 | 4.59 / 2.28 / 2.14 / 2.28 / 2.14 | 0.03 / 0.15 / 0.14 / 0.15 / 0.14 |
+| x8 / x7 / x6 / x5 / x4 | 29.35 / 13.68 / 13.77 / 14.04 / 14.13 | 27.09 / 13.80 / 13.80 / 13.47 / 13.47 |
 
 A main capacitor's weight is its units plus its line's coupling to the top plate, and the ratio
-error is C8, C7, C6 or C5 over the sum of everything below it, Cd included. These errors, with the
+error is C8, C7, C6, C5 or C4 over the sum of everything below it, Cd included. These errors, with the
 1.5 % MIM on C8, are what the calibration must absorb; the residual after calibration (first row of
-the results) shows that it does. C5, C6 and C7 come out light, so their codes sit below 32, and
+the results) shows that it does. C4 comes out almost 1 % light, which its own CDAC now corrects. C4, C5, C6 and C7 come out light, so their codes sit below 32, and
 C8 is matched to the corrected sum below it, which carries their corrections. With 256 units C8
 needed about 7 of CDAC8's 32 steps downwards for that alone, and an MSB 2 % small saturated
 CDAC8; the unit above binary gives 5 of them back (*Design failures*).
@@ -280,9 +282,9 @@ starts from about 700 violations rather than 2,400. The flow uses the cores that
 | comparator | `cells/comparator.spice`, `layout/comparator.tcl` | integrating comparator: `pfet_01v8_lvt` input pair as a cross-coupled quad on 45 fF MIM capacitors, latch, NOR latch, a tail stopped once the latch has decided; drawn and extracted |
 | main_driver | `cells/main_driver.spice` | bottom-plate driver to Vref, Vcm or ground, input switch; k widens every device for the C8 and C7 lines |
 | cdac_driver | `cells/cdac_driver.spice` | inverter from Vref to ground |
-| cap_array | `cells/cap_array.spice`, `layout/cap_array.tcl` | one half: 513 main units (C8 of 257), four CDACs with 16-unit bridges; drawn and extracted |
-| cdac_reset | `cells/cdac_reset.spice` | the four switches from the CDAC nodes x8..x5 to Vcm, closed with `pre` |
-| daecal_core | `cells/daecal_core.spice` | both halves, 28 main and terminating-unit drivers (the C8 and C7 drivers four and two times the unit width), 48 CDAC drivers, comparator |
+| cap_array | `cells/cap_array.spice`, `layout/cap_array.tcl` | one half: 513 main units (C8 of 257), CDAC8 of 7 bits with a 32-unit bridge, CDAC7 to CDAC4 of 6 bits with 16-unit bridges; drawn and extracted |
+| cdac_reset | `cells/cdac_reset.spice` | the five switches from the CDAC nodes x8..x4 to Vcm, closed with `pre` |
+| daecal_core | `cells/daecal_core.spice` | both halves, 30 main and terminating-unit drivers (the C8 and C7 drivers four and two times the unit width), 62 CDAC drivers, comparator |
 | sar_ctrl | `rtl/sar_ctrl.sv` | conversion, calibration, check phase, code registers, test mode |
 
 `cells/cap_array.spice` is written by `scripts/gen_cap_array.py`, and `cells/daecal_core.spice` and
@@ -299,8 +301,8 @@ starts from about 700 violations rather than 2,400. The flow uses the cores that
 | pre | in | top plates to Vcm and CDAC nodes reset (tracking and calibration precharge) |
 | cmpclk | in | comparator clock, buffered by a `sky130_fd_sc_hd__clkbuf_2` |
 | up_p/n[9:0], dn_p/n[9:0] | in | C8..C0 and Cd (index 0) to Vref or ground; neither means Vcm |
-| cd_p/n[23:0] | in | CDAC8..CDAC5 bits, active low (the capacitor sits at Vref while its bit is 0) |
-| ctu_p/n[3:0], ctd_p/n[3:0] | in | CDAC terminating units to Vref or ground; neither means Vcm |
+| cd_p/n[30:0] | in | CDAC bits, active low (the capacitor sits at Vref while its bit is 0): CDAC8 bits 6..0 at [30:24], then CDAC7, CDAC6, CDAC5 and CDAC4 (6 bits each) down to [5:0] |
+| ctu_p/n[4:0], ctd_p/n[4:0] | in | CDAC terminating units (index 4 CDAC8 to 0 CDAC4) to Vref or ground; neither means Vcm |
 | comp_p, comp_n | out | comparator decision through a `sky130_fd_sc_hd__buf_1` (comp_p high: top_p above top_n) |
 | vdd, vref, vcm | supply | 1.8 V analog supply, 1.2 V reference, 0.6 V common mode (Vref and Vcm as in *Reference* above) |
 | vdc | supply | 1.8 V supply of the comparator alone, so that its power can be measured; tie it to vdd |
@@ -314,12 +316,13 @@ decisions are taken at the falling edge, and `pre` changes at the rising edge.
 | phase | cycles | what happens |
 |---|---|---|
 | reset release | 2 | reset synchroniser |
-| null search, n half | 12 | offset nulled on the n half's CDAC8, all bottom plates at Vcm |
-| p half, C5 to C8 | 48 | precharge, swap, 6-bit search, majority of three on the last two bits |
+| null search, n half | 12 | offset nulled on the n half's CDAC8 by a 6-bit search over codes 32 to 95, all bottom plates at Vcm |
+| p half, C4 to C7 | 48 | precharge, swap, 6-bit search, majority of three on the last two bits |
+| p half, C8 | 13 | precharge, swap, 7-bit search, majority of three on the last two bits |
 | null search, p half | 12 | offset nulled on the p half's CDAC8 |
-| n half, C5 to C8 | 48 | as for the p half |
+| n half, C4 to C8 | 61 | as for the p half |
 | check phase | 10 | conversion moves of C8, C7, C6, C5 and C0 replayed with the stored codes |
-| total | 132 | `cal_done` rises at the 133rd rising edge after reset release |
+| total | 158 | `cal_done` rises at the 159th rising edge after reset release |
 
 A conversion closes the top-plate switch at a rising edge and starts tracking half a cycle later,
 so that the top plates are held whenever the bottom plates slew to the input. It opens the
@@ -327,11 +330,11 @@ top-plate switch 3 cycles after closing it (the sampling instant), returns the b
 half a cycle later, makes 10 decisions and registers the word with a one-cycle `valid`. Each CDAC moves by half its code, and the half unit of an odd code
 goes to the terminating unit, which swings Vref/2.
 
-In test mode, which is honoured only after `cal_done`, the 48 code bits form one shift register
+In test mode, which is honoured only after `cal_done`, the 62 code bits form one shift register
 clocked at the falling edge. A conversion aborted by test mode first returns its lines to Vcm for
 one cycle, and tracking starts a cycle later, so that no line catches up with the input from a
-rail while the top plates are held. `test_out` carries the p half's C8 bit 5 first, then the rest of the p
-half (C8 to C5, bit 5 first) and the n half. `test_in` enters at the far end. A conversion in flight
+rail while the top plates are held. `test_out` carries the p half's C8 bit 6 first, then the rest of the p
+half (C8 to C4, each code's highest bit first) and the n half. `test_in` enters at the far end. A conversion in flight
 is aborted, and the first conversion after test mode starts with a fresh track.
 
 ### Model
