@@ -145,13 +145,14 @@ unless another configuration is named.
      - C8 is matched to the corrected sum below it, which carries up to seven inherited search
        steps, so a 2 % MSB error can saturate CDAC8 on adverse draws.
      - minor
-     - On the extracted array, adverse lower searches push C8's code down. With C8 2 % large the
-       codes are 59 and 48 and the residual 0.22 LSB. With C8 2 % small, CDAC8 saturates about 2.4
-       steps short on one half and the check phase reads 0.58 LSB (``make logic-bench``, as for T4),
-       so a 2 % small MSB with adverse searches needs a seventh bit. No seventh bit was added, because the specification's rows hold
-       C8 1.5 % large and the range of CDAC8 alone (``cdac_range``, 6.2 units) meets its limit.
-     - The logic bench's cases with C8 2 % large (checked) and 2 % small (a listed miss,
-       ``listed_misses``); ``saturated_searches`` of the model bench.
+     - CDAC8 has a seventh bit with its bridge doubled (32 units), which keeps its step at 0.2 units
+       and doubles its range to 12.4 units (``cdac_range``, extracted array). With C8 2 % small and
+       adverse lower searches the C8 codes are 38 and 14 of 0 to 127 and the check phase reads
+       0.354 LSB; with C8 2 % large they are 89 and 66, 0.354 LSB (``make logic-bench`` with the
+       parameters of the model bench at tt on the extracted array of commit 88d478e, 2026-12-23).
+       Before the seventh bit the 2 % small case saturated about 2.4 steps short and read 0.58 LSB.
+     - The logic bench's cases with C8 2 % large and 2 % small under adverse lower searches, both
+       checked (``logic_bench``, no listed miss); ``saturated_searches`` of the model bench.
    * - T6
      - Read literally, the plan raised CDAC8 with a code above 32 when C8 rose, which doubles the
        error instead of cancelling it.
@@ -197,10 +198,14 @@ unless another configuration is named.
        6-bit nulls and 162 with 7-bit ones, and the convert bench's test-mode window would open
        before ``cal_done`` and shift only part of a 62-bit chain.
      - serious
-     - Planned for the calibration of C4: the nulls stay at 6 bits and C4 stays out of the check
-       phase (158 cycles), and the test-mode window moves after ``cal_done``. Not built yet.
-     - ``calibration_cycles`` (logic bench, 132 cycles as built) and ``readout`` once the seventh bit
-       exists.
+     - The nulls stay 6-bit searches on CDAC8 (codes 32 to 95) and C4 stays out of the check
+       phase, so calibration takes 2 + 24 + 2 x 13 + 8 x 12 + 5 x 2 = 158 cycles. The convert
+       bench's test-mode window opens at cycle 176.6, 13.6 cycles after ``cal_done``, and lasts
+       62 cycles.
+     - ``calibration_cycles`` and ``readout`` (``make logic-bench``, 158 cycles in every case and
+       no readout error over the 62 bits, 2026-12-23); ``model_agreement`` of the convert bench,
+       whose post-processing reads exactly 62 bits while test mode is high and forces them into
+       the model (clean-clone CI run named in the README).
    * - W2
      - Without its integration capacitors the comparator still takes 0.81 of its 1.67 pJ, and the
        dynamic candidates that could reach 0.6 pJ have no DC tail bias, so the held ``.noise``

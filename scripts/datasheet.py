@@ -97,7 +97,8 @@ def fields(runs, array_values, noise_study, mismatch_study, flow_log, run_name):
     out["P_VREF_FS"] = text(figure(convert, "power_fullscale_vref_uw", "convert at tt"), 4)
 
     steps = {(row["row"], row["where"]): float(row["value"]) for row in array_values}
-    for key, row, digits in (("CDAC_STEP", "cdac_step", 3), ("CDAC_RANGE", "cdac_range", 2)):
+    for key, row, digits in (("CDAC_STEP", "cdac_step", 3), ("CDAC_RANGE", "cdac_range", 2),
+                             ("CDAC4_STEP", "cdac4_step", 3), ("CDAC4_RANGE", "cdac4_range", 2)):
         if (row, "tt") not in steps:
             raise DatasheetError(f"the capacitor array's values hold no {row} at tt")
         out[key] = text(steps[(row, "tt")], digits)

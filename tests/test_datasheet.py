@@ -42,7 +42,8 @@ def synthetic(tmp_path, drop=None):
     noise.write_text("Run: make noise-study on a day\n\n| a | b |\n|---|---|\n| 0.3 | 58.1 |\n")
     mismatch = tmp_path / "mismatch_study.md"
     mismatch.write_text("Run: make mismatch-study on a day\n\n| a | b |\n|---|---|\n| 0.45 (x2) | 57.9 |\n")
-    array = [{"row": "cdac_step", "where": "tt", "value": "0.2017"}, {"row": "cdac_range", "where": "tt", "value": "6.19"}]
+    array = [{"row": "cdac_step", "where": "tt", "value": "0.2017"}, {"row": "cdac_range", "where": "tt", "value": "12.4"},
+             {"row": "cdac4_step", "where": "tt", "value": "0.1941"}, {"row": "cdac4_range", "where": "tt", "value": "6.13"}]
     return runs, array, (noise, mismatch), tmp_path / "flow.log"
 
 
@@ -58,6 +59,8 @@ def test_fields_take_each_corner_and_the_worst(tmp_path):
     assert values["OFFSET_INMV_FF"] == "9.00"
     assert values["NOISE85_TT"] == "0.123"
     assert values["CDAC_STEP"] == "0.202"
+    assert values["CDAC4_STEP"] == "0.194"
+    assert values["CDAC4_RANGE"] == "6.13"
     assert values["SYSOFF_FF"] == "-0.03"
     assert values["MEMORY_SS"] == "0.10"
     assert values["CMP_ENERGY_TT"] == "0.40"

@@ -363,11 +363,13 @@ forced in, and prints the largest difference of the codes.
 
 The logic bench (`make logic-bench`, Icarus) runs the controller around the same model with the
 parameters measured at tt (`tests/cases/model_typical.txt`): offsets of ±12 mV with C8 ±2 % on
-each half, C8 2 % large and small with adverse lower searches, test mode at decision 5 and during
-a search, forced codes read back, reset in mid-calibration and inputs beyond full scale. It
-expects each stored code from the CDAC bits' own weights. The case with C8 2 % small and adverse
-lower searches is a listed miss: CDAC8 runs out about 2 steps short there and the check phase
-reads 0.58 LSB (the logic bench of the CI run in *Results*). `tests/rtl/tb_reset.sv` holds reset with every other input unknown and fails on
+each half, C4 2 % large on one half and 2 % small on the other (both ways round), C8 2 % large and
+small with adverse lower searches, test mode at decision 5 and during a search, forced codes read
+back, reset in mid-calibration and inputs beyond full scale. It expects each stored code from the
+CDAC bits' own weights and each check-phase move from the stored codes. With CDAC8's seventh bit
+the case with C8 2 % small and adverse lower searches is checked: the C8 codes are 38 and 14 of 0
+to 127 and the check phase reads 0.354 LSB (`make logic-bench`, 2026-12-23); with six bits it was
+a listed miss at 0.58 LSB. `tests/rtl/tb_reset.sv` holds reset with every other input unknown and fails on
 any unknown output.
 
 ### Comparator
@@ -403,6 +405,7 @@ from PyPI. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off;
 | `make model` | builds the model bench in Verilator (`build/model/model_bench`) |
 | `make datasheet` | redraws the datasheet's plots and writes `doc/datasheet.md` from the runs of the last `make signoff` |
 | `make noise-study` | the model's SNDR at 0.3 and 0.5 mV of comparator noise, with and without the majorities, into `doc/noise_study.md`; outside CI |
+| `make mismatch-study` | the model's SNDR with the unit's mismatch scaled 1, 2, 4 and 8 times, with C8 to C5 and with C8 to C4 calibrated, into `doc/mismatch_study.md` and `doc/mismatch_study.png`; outside CI |
 | `make layout` | draws the capacitor array and the comparator in Magic (`layout/cap_array.tcl`, `layout/comparator.tcl`) into `build/layout/` |
 | `make layout-png` | redraws `doc/cap_array.png` and `doc/comparator.png` from those GDS files |
 | `signoff extract signoff/cap_array.toml`, then `python3 layout/extraction_table.py` | the array's extracted netlist, and its parasitics and ratio errors beside the schematic's |

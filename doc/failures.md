@@ -562,3 +562,18 @@ Fix: the search deck starts from zero (`uic`) with no operating point, and its f
 settles every latch and hold before the first trial. At ss_cold the twenty offsets of the deck
 rerun with `uic` in ngspice equalled, to the last digit, those of the failed run, which had taken
 the transient fallback.
+
+## CDAC8's terminating unit over its limit in the first seven-bit drawing
+
+The first drawing of the array with a seven-bit CDAC8 placed CDAC8's bit 0 and its terminating
+unit in the middle rows of their columns, beside the `top` bar. On the extracted array CDAC8's
+step came out at 0.218 to 0.225 units and the terminating unit at 0.1100 units, just over the
+0.11 of `cdac_half_step` at ff_hot (`signoff run signoff/cap_array.toml`, 2026-12-23).
+
+Cause: the one-unit lines of bit 0 and the terminating unit ran past the `top` bar and coupled
+about 0.2 fF each straight to the top plate, which is a fifth of a CDAC unit's own effect through
+the bridge.
+
+Fix: bit 0 moved to the top row of its column and the terminating unit to the mirrored bottom
+row, still point-symmetric about the group's centre. The step is now 0.1995 to 0.1997 units and
+the terminating unit 0.1034 to 0.1048 (the same run after the change).
