@@ -577,3 +577,43 @@ the bridge.
 Fix: bit 0 moved to the top row of its column and the terminating unit to the mirrored bottom
 row, still point-symmetric about the group's centre. The step is now 0.1995 to 0.1997 units and
 the terminating unit 0.1034 to 0.1048 (the same run after the change).
+
+## Converter power over its budget with C4 calibrated and a seven-bit CDAC8
+
+The convert run at tt of the array with CDAC4 and a seven-bit CDAC8 gave 0.802 uW against the
+power budget of 0.75 uW: comparator 0.346, Vref 0.405, switches 0.051 uW. The run before the
+change gave 0.697 uW, with Vref at 0.299 uW (`signoff sim signoff/daecal.toml convert --corner tt
+--samples 0`, 2026-12-23, commit b3d81d9).
+
+Cause: the Vref charge of the CDAC moves, as found for the final comparator above. A CDAC whose
+code lies two or more steps from its middle moves every conversion, and half of those moves go
+below the middle, which turns its top bit off and every bit below on, and turns the top bit on
+again on the return. That costs about the middle code's worth of units a conversion, 32 units
+for a six-bit CDAC and 64 for CDAC8 (0.021 and 0.042 uW at tt and 50 kS/s). The run stored
+C8 to C4 codes of 90, 34, 33, 33, 32 on the p half and 69, 23, 27, 29, 30 on the n half, so
+seven CDACs moved, against two (both CDAC8s, codes 58 and 49) in the run before. The estimate,
+0.19 against 0.084 uW, matches the 0.106 uW by which Vref rose. The p half's codes sit above the
+n half's by about the doubling of a two-step null error (review finding Z1).
+
+Attempts, each judged by the logic bench with the parameters of the model bench at tt on the
+extracted array (`make rtl-test`, 2026-12-23), whose check phase replays the conversion moves:
+
+1. Each CDAC rests through a conversion at the middle of the smallest aligned block above its
+   middle code that holds both half-distance moves, so a move switches only that block's bits.
+   The check-phase residual of the nominal case rose from 0.127 to 0.607 LSB and four cases
+   failed 0.5 LSB. Not kept.
+2. Every correction made upwards: a half whose CDAC would move down raises the other half's CDAC
+   by the same amount instead, which gives the comparator the same difference. Residual 0.572
+   LSB in the nominal case, four cases over 0.5 LSB. Not kept.
+3. The second attempt on CDAC7 to CDAC4 alone, CDAC8 moving as before: every case within 0.5 LSB,
+   but the nominal residual 0.408 LSB against 0.127. With the moves as built the transistor run
+   at tt already reads 0.351 LSB, 0.22 LSB above the model's nominal case, so the third attempt
+   would leave the residual row no margin. Not kept.
+
+Every attempt lost accuracy because the CDACs are not binary at their middle code. On the
+extracted array the top bit of each CDAC weighs 0.6 % less than the bits below it plus one code
+(CDAC8: 63.62 against 63.37 + 1 of 127 units), so the step across the middle is a quarter of a
+code. The search measures each correction across that step, and the old moves cross it in one
+direction too; moves that avoid it no longer match what was measured. The row stands open in
+`signoff/pending`, and a CDAC that is binary across its middle code, drawn so, is the next thing
+to try, together with the null's rounding (review finding Z1).
