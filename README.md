@@ -28,9 +28,84 @@ conversion takes 14 cycles of the 700 kHz clock.
 
 ### This commit
 
-The comparator is redesigned for energy and drawn (*Comparator* below), and every bench of
-`signoff/daecal.toml` simulates its extracted netlist beside the extracted capacitor array; the
-sampler, drivers and CDAC reset switches are schematics with junction areas. The model now finds
+The calibration now covers C4 as well, with a CDAC4 and bridge on each half, and CDAC8 has a
+seventh bit with its bridge doubled, which keeps its step of 0.2 units and doubles its range to
+12.4 units. Calibration takes 158 cycles and the code chain is 62 bits long (*Controller* below);
+the array is redrawn with both (*Capacitor array* below). The figures below come from one run of
+`.ci/run` on a clean clone with an empty HOME, confined to cores 0 and 1 (`taskset -c 0,1`), on
+2026-12-23 at commit d6c8745, read from its `build/signoff/` (the `values.csv`, `post.log` and
+`command.log` files of each run). A clean-clone run on all 8 cores of commit 533b722, whose code
+is the same, gave the same figures. The run ended with `signoff/cap_array.toml` and
+`signoff/comparator.toml` at SIGNOFF PASS and `signoff/daecal.toml` at SIGNOFF OPEN on the two
+rows in `signoff/pending`, `device_voltage` (*Terminal voltages* below) and `power_budget`, which
+this change took over its 0.75 µW (below); every other row and all four planted faults passed.
+Corners: tt (1.8 V, 27 °C), ss_cold (1.62 V, −40 °C, passives high), ff_hot (1.98 V, 85 °C,
+passives low); mismatch is five fixed-seed samples at tt. A blank cell is a corner that the row
+does not run. Rows marked (own) are the project's; the others are the specification's. The
+[datasheet](doc/datasheet.md) was written from the same run.
+
+| figure | tt | ss_cold | ff_hot | mismatch, worst of 5 | limit | bench |
+|---|---|---|---|---|---|---|
+| MSB residual after calibration (LSB) | 0.351 | 0.274 | 0.309 | 0.428 | 0.5 | convert |
+| INL of eight DC inputs, endpoint line (LSB) | 0.61 | 0.57 | 0.70 | 1.09 | 1 at tt, 2 elsewhere and with mismatch | convert |
+| model against transistor codes, eight inputs (LSB) | 0 | 0 | 0 |  | 1 | convert |
+| SNDR after calibration, 5th percentile of 200 draws (dB) | 59.6 | 59.8 | 59.2 |  | 57 (59 stretch) | model |
+| DNL and INL after calibration, draw 1 (LSB) | 0.40, 0.51 | 0.23, 0.32 | 0.36, 0.36 |  | none | model |
+| input step of one code (mV) | 2.334 | 2.363 | 2.383 |  | 2.30 to 2.39 (own) | convert |
+| supply, Vref and Vcm power, logic excluded (µW) | **0.802** |  |  |  | 10 at tt (5 stretch), 0.75 at tt (own), open | convert |
+| the same by block: comparator, Vref, switches (µW) | 0.346, 0.405, 0.051 |  |  |  | none | convert |
+| worst input decided against its sign, all decisions (mV) | 0.22 | 0.17 | 0.20 |  | 0.5 (own) | convert |
+| top plates' distance from the rails, nine conversions (mV) | 62 | 95 | 99 |  | at least 0 (own) | convert |
+| comparator energy a decision (pJ) | 0.771 |  |  |  | 0.9 (own) | comparator_hold |
+| comparator decision at 0.5 mV, clock edge to output (ns) |  | 150.6 | 42.2 |  | 350 at ss_cold, at least 27 at ff_hot (own) | comparator_delay |
+| comparator noise at 85 °C, .noise estimate (mV) | 0.134 | 0.119 | 0.146 |  | 0.5, and 0.2 (own) | comparator_noise |
+| comparator offset, 1 sigma of 20 (mV) | 2.08 | 2.14 | 2.02 |  | 3 (own) | model |
+| comparator offset without mismatch, centre of the alternating band (mV) | 0.09 | 0.07 | 0.05 |  | −0.5 to 0.5 (own) | model |
+| latch errors in the reset half; wrong or unheld decisions at full scale | 0; 0 | 0; 0 | 0; 0 |  | 0 each (own) | comparator_hold, comparator_overdrive |
+| C8 line settling to 1/8 LSB, switches' gate from the sampler (ns) | 74 | 200 | 56 |  | 714 (own) | main_driver |
+| bottom-plate tracking error; first track after power-up (mV) | 0.0001; 0 | 0.00001; 0 | 0.0067; 0.004 |  | 0.59 each (own) | sampler |
+| input switches' largest terminal voltage, held 1 ns (V) | 1.68 | 1.52 | 1.92 |  | 1.98 (own) | device_voltage |
+| largest terminal voltage of the sampler and drivers, held 1 ns (V) | 1.85 | 1.81 | **2.03** |  | 1.98 (own), open | device_voltage |
+| CDAC8 step at the top plate, extracted array (LSB) | 0.200 | 0.200 | 0.200 |  | 0.25 | cap_array |
+| CDAC8 range, half of codes 0 to 127, extracted array (units) | 12.43 | 12.47 | 12.38 |  | at least 5.12 | cap_array |
+| CDAC8 terminating-unit step, extracted array (units) | 0.104 | 0.103 | 0.105 |  | 0.09 to 0.11 (own) | cap_array |
+| CDAC4 step at the top plate, extracted array (LSB) | 0.194 | 0.195 | 0.193 |  | 0.25 (own) | cap_array |
+| CDAC4 range, half of codes 0 to 63, extracted array (units) | 6.13 | 6.16 | 6.09 |  | at least 0.32 (own) | cap_array |
+| calibration length (cycles) | 158 |  |  |  | 160 | logic (RTL) |
+| test-mode readout errors, failed checks, listed misses, unknown outputs after reset | 0, 0, 0, 0 |  |  |  | 0 each | logic (RTL) |
+| routed controller: violations; setup and hold slack, slow and fast (ns) | 0; 45.74 and 0.704 slow, 48.65 and 0.211 fast |  |  |  | 0; at least 0 | flow (routed) |
+
+Every convert and model figure is of the extracted array and the extracted comparator, and so
+are the comparator benches' figures; the sampler and driver figures are of their schematics. The
+calibration stored C8 to C4 codes of 90, 34, 33, 33, 32 on the p half and 69, 23, 27, 29, 30 on
+the n half at tt (read from the 62 bits that the convert run shifted out). The codes at tt are
+143, 239, 336, 432, 593, 689, 785 and 882 for the eight inputs of −0.861 to +0.864 V
+differential, and 11 for the ninth, −1.17 V, after a step of −2.03 V; the model forced with the
+same codes gave the same codes at every corner. The convert runs also printed the power at
+ss_cold and ff_hot, where no row judges it: 0.772 µW (Vref 0.445 µW) and 1.597 µW (switches
+0.705 µW).
+
+Against the previous design (below), the residual at tt rose from 0.239 to 0.351 LSB and the
+power from 0.697 to 0.802 µW, over the 0.75 µW budget of the comparator's redesign. Both follow
+the stored codes. Seven of the ten CDACs now rest two or more steps from their middle code, and
+every such CDAC moves in every conversion; half its moves cross its middle code, which switches
+about its middle code's worth of units from Vref, so Vref rose from 0.299 to 0.405 µW. Three move
+schemes that avoid the middle code each lost check-phase accuracy in the model, because each
+CDAC's top bit is 0.6 % light across its middle code, so `power_budget` stands open in
+`signoff/pending` (*Design failures*, "Converter power over its budget with C4 calibrated and a
+seven-bit CDAC8"). The p half's codes sit above the n half's by the doubling of about a two-step
+null error through five searches, the tie of review finding Z1. The logic bench's case of C8 2 %
+small with adverse lower searches, a listed miss before, is now checked and met (*Model* below),
+and the model's 200 draws at tt with four and with five capacitors calibrated are in the
+datasheet (*Unit mismatch*). The block benches were not run at the corner crossings for this
+change. The offset is untrimmed.
+
+### The previous design
+
+In the previous design the comparator was redesigned for energy and drawn (*Comparator* below), and every bench of
+`signoff/daecal.toml` simulated its extracted netlist beside the extracted capacitor array, which
+had four calibrated capacitors and a six-bit CDAC8; the
+sampler, drivers and CDAC reset switches are schematics with junction areas. The model then found
 each comparator's offset by a binary search of its own input instead of a ramp (*Model* below),
 which took CI confined to two cores from 72.1 to 45.0 minutes (*Design failures*, "CI over its 60
 minutes on two cores"). The figures below come from one run of `.ci/run` on a clean clone with an
@@ -89,77 +164,14 @@ convert runs also printed the power at ss_cold and ff_hot, where no row judges i
 238, 334, 431, 593, 690, 786 and 883 for the eight inputs of −0.861 to +0.864 V differential, and
 8 for the ninth, −1.17 V, after a step of −2.03 V.
 
-Against the previous design (below), the comparator takes 0.77 pJ a decision where it took
-1.67 pJ, and the converter 0.70 µW at tt where it took 1.12 µW. The Vref share moves with the
+Against the design before it, the comparator took 0.77 pJ a decision where it had taken 1.67 pJ,
+and the converter 0.70 µW at tt where it had taken 1.12 µW. The Vref share moves with the
 codes that the calibration stores: a CDAC that moves below its middle code turns its 32-unit bit
 off and back on in every conversion (*Design failures*, "Converter power over its budget on the
 final comparator"). The comparator's figures at the corner crossings, with those of the other
 blocks and a convert run at slow and cold, are in *Corner crossings*; every row but the energy,
-which is held at tt, was met there. The logic bench also prints one listed miss, C8 2 % small
-with adverse lower searches (*Model* below). The offset is untrimmed.
-
-### The previous design
-
-The figures below come from one run of `.ci/run` on a clean clone with an empty HOME (`signoff
-run` on `signoff/daecal.toml` and `signoff/cap_array.toml`), on 2026-12-22 at commit c96c36f.
-`signoff/cap_array.toml` ends SIGNOFF PASS. `signoff/daecal.toml` ends SIGNOFF OPEN, because the
-row `device_voltage` misses its 1.98 V at ff_hot and stands in `signoff/pending`; every other row,
-and every planted fault, passes. The capacitor array is the drawn layout, extracted by Magic (capacitance only), in
-every bench that holds it; the other blocks are schematics with junction areas. The
-whole-converter figures come from the `convert` bench: the controller in d_cosim (Icarus), every
-analog block as transistors, C8 of both halves made 1.5 % large, the codes shifted out and back in
-through test mode, eight DC inputs converted and then a ninth after a step to −1.17 V. The SNDR
-comes from the model's 200 draws at each corner (*Model* below). Corners: tt (1.8 V, 27 °C),
-ss_cold (1.62 V, −40 °C, passives high), ff_hot (1.98 V, 85 °C, passives low); mismatch is five
-fixed-seed samples at tt. The [datasheet](doc/datasheet.md) gives the rest: DNL and INL before
-and after calibration, offset, power by block, the SNDR distributions and the pins.
-
-| figure | tt | ss_cold | ff_hot | mismatch, worst of 5 | limit | bench |
-|---|---|---|---|---|---|---|
-| MSB residual after calibration (LSB) | 0.180 | 0.152 | 0.077 | 0.361 | 0.5 | convert |
-| INL of eight DC inputs, endpoint line (LSB) | 0.65 | 0.43 | 0.74 | 0.70 | 1 at tt, 2 elsewhere | convert |
-| model against transistor codes, eight inputs (LSB) | 1 | 0 | 1 |  | 1 | convert |
-| SNDR after calibration, 5th percentile of 200 draws (dB) | 59.5 | 59.7 | 59.3 |  | 57 (59 stretch) | model |
-| input step of one code (mV) | 2.325 | 2.325 | 2.337 |  | 2.30 to 2.39 (own) | convert |
-| supply, Vref and Vcm power, logic excluded (µW) | 1.12 |  |  |  | 10 at tt (5 stretch) | convert |
-| the same over one conversion at −0.975 of full scale (µW) | 1.05 |  |  |  | none | convert |
-| worst input decided against its sign, all 200 decisions (mV) | 0.037 | 0.0000 | 0.13 |  | 0.5 (own) | convert |
-| top plates' distance from the rails, nine conversions (mV) | 64 | 60 | 73 |  | at least 0 (own) | convert |
-| comparator noise at 85 °C, .noise estimate (mV) | 0.123 | 0.108 | 0.135 |  | 0.5 | comparator_noise |
-| comparator decision at 0.5 mV (ns) |  | 112.7 |  |  | 350 (own) | comparator_delay |
-| latch errors in the reset half |  | 0 | 0 |  | 0 (own) | comparator_hold |
-| C8 line settling to 1/8 LSB, switches' gate from the sampler (ns) | 74 | 200 | 56 |  | 714 (own) | main_driver |
-| bottom-plate tracking error (mV) | 0.00012 | 1.2e-05 | 0.0067 |  | 0.59 (own) | sampler |
-| input switches' largest terminal voltage, held 1 ns (V) | 1.68 | 1.52 | 1.92 |  | 1.98 (own) | device_voltage |
-| largest terminal voltage of the sampler and drivers, held 1 ns (V) | 1.85 | 1.81 | **2.03** |  | 1.98 (own), open | device_voltage |
-| CDAC8 step at the top plate, extracted array (LSB) | 0.202 | 0.201 | 0.202 |  | 0.25 | cap_array |
-| CDAC8 range, extracted array (units) | 6.19 | 6.20 | 6.16 |  | at least 5.12 | cap_array |
-| terminating-unit step, extracted array (units) | 0.0976 | 0.0979 | 0.0971 |  | 0.09 to 0.11 (own) | cap_array |
-| calibration length (cycles) | 132 |  |  |  | 160 | logic (RTL) |
-| test-mode readout errors, failed checks, unknown outputs after reset | 0, 0, 0 |  |  |  | 0 each | logic (RTL) |
-| routed controller: violations; setup and hold slack, slow and fast (ns) | 0; 45.81 and 0.704 slow, 48.71 and 0.211 fast |  |  |  | 0; at least 0 | flow (routed) |
-
-A blank cell is a corner that the row does not run. Rows marked (own) are the project's; the others
-are the specification's. The codes at tt are 141, 238, 335, 432, 592, 689, 786 and 883 for the eight inputs of −0.861 to +0.864 V
-differential, each 16 codes away from a C5 transition, and 8 for the ninth, −1.17 V, after a
-step of −2.03 V. The model gave the same eight codes at ss_cold and differed by one code at tt
-(the model 593 where the transistors gave 592, for +0.189 V) and at ff_hot (689 where they gave
-688, for +0.414 V). In the same run the transistor comparator decided against the sign of its
-own input by up to 0.037 mV at tt and 0.13 mV at ff_hot, under the kick of its clock edge, which
-the charge-only model cannot follow. The analysis in *Design failures*, made on the previous CI
-run's waveforms, traced such one-code differences to those decisions; it was not repeated for
-this run. The
-logic bench also prints one listed miss, C8 2 % small with adverse lower searches (*Model*
-below). `signoff/pending` holds one row, `device_voltage` (*Terminal voltages* below).
-
-The block benches also ran once, outside CI, at the crossings of the supply, temperature and
-process ranges (slow and cold, fast and hot at 1.62 V, slow transistors with low passives, fast
-ones with high passives), on the extracted capacitor array with 256 units on C8, with convert runs
-at slow and cold with typical and with low passives. Every row was met. The document *Corner
-crossings* gives those figures and what was not run. They were not run again after C8 gained its
-257th unit.
-
-The offset is untrimmed.
+which is held at tt, was met there. The logic bench also printed one listed miss, C8 2 % small
+with adverse lower searches.
 
 ### Terminal voltages
 
@@ -417,48 +429,45 @@ CI runs `.ci/run`, which checks the tools and calls `make test`; `make test` ins
 PyPI where it is missing, and ends by repeating any item that failed outside `signoff/pending`.
 CI must end within 120 minutes on a machine of only two cores, and aims at 25 minutes on 8 cores
 and 60 confined to 2. The table gives each run's minutes in clean-clone runs of `.ci/run` with an
-empty HOME on the 8-core development machine, on all 8 cores and confined to cores 0 and 1
-(`taskset -c 0,1 bash .ci/run`): for the previous design on 2026-12-22 (commits 53ddb04 on 8
-cores and c96c36f on 2); for the drawn comparator with the model's offset ramp on 2026-12-23
-(commit 98ff91a on 8 cores and 758e783 on 2, whose code is the same); and for this commit, with
-the offset search, on 2026-12-23 (commit fd7e561 on both). A run's minutes are taken from its
-folder under `build/signoff/` (created to last written), so runs that share the cores with others
-take longer than alone; the block benches' row gives the time from the first one's start to the
-last one's end, as they run in the gaps between the others.
+empty HOME, on all 8 cores and confined to cores 0 and 1 (`taskset -c 0,1 bash .ci/run`): for
+the drawn comparator with the model's offset ramp (commit 98ff91a on 8 cores and 758e783 on 2,
+whose code is the same) and with the offset search (commit fd7e561 on both), on the development
+machine of 2026-12-23, and for this commit, with C4 calibrated, on the development machine of
+this change, also 2026-12-23 (commit 533b722 on 8 cores and d6c8745 on 2, whose code is the same).
+A run's minutes run from its command's start to its last file, so runs that share the cores with
+others take longer than alone; the block benches' row gives the time from the first one's start
+to the last one's end, as they run in the gaps between the others.
 
-| run | previous design, 8 cores | previous design, 2 cores | offset ramp, 8 cores | offset ramp, 2 cores | this commit, 8 cores | this commit, 2 cores |
+| run | offset ramp, 8 cores | offset ramp, 2 cores | offset search, 8 cores | offset search, 2 cores | C4 calibrated, 8 cores | C4 calibrated, 2 cores |
 |---|---|---|---|---|---|---|
-| convert, tt | 9.8 | 8.8 | 8.8 | 10.3 | 8.4 | 8.4 |
-| convert, ss_cold | 10.1 | 9.3 | 9.5 | 10.4 | 8.7 | 8.4 |
-| convert, ff_hot | 9.9 | 8.3 | 10.0 | 9.6 | 8.5 | 7.7 |
-| convert, tt_sample_1 | 8.0 | 7.1 | 8.9 | 8.3 | 7.6 | 7.5 |
-| convert, tt_sample_2 | 8.2 | 7.0 | 8.3 | 8.7 | 7.4 | 7.2 |
-| convert, tt_sample_3 | 7.9 | 6.8 | 8.5 | 8.4 | 7.1 | 7.0 |
-| convert, tt_sample_4 | 8.7 | 7.9 | 7.8 | 8.0 | 7.6 | 7.2 |
-| convert, tt_sample_5 | 7.7 | 8.3 | 7.6 | 8.7 | 7.2 | 7.2 |
-| model, tt | 4.1 | 3.1 | 5.0 | 6.6 | 2.5 | 2.5 |
-| model, ss_cold | 4.4 | 4.5 | 5.8 | 8.1 | 2.8 | 3.5 |
-| model, ff_hot | 3.6 | 3.0 | 4.6 | 6.0 | 2.2 | 1.6 |
-| flow | 6.9 | 7.4 | 5.3 | 8.9 | 5.0 | 6.5 |
-| logic | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| block benches, all corners | 4.7 | 2.6 | 2.9 | 15.9 | 2.4 | 7.1 |
-| faults (cdac8 / comparator / logic) | 5.2 / 0.2 / 0.0 | 6.4 / 0.5 / 0.1 | 6.9 / 0.1 / 0.0 | 17.7 / 0.4 / 0.1 | 2.5 / 0.1 / 0.0 | 4.4 / 0.4 / 0.1 |
-| cap_array configuration | 0.1 | 0.3 | 0.2 | 0.4 | 0.2 | 0.3 |
-| comparator configuration |  |  | 0.2 | 0.6 | 0.2 | 0.5 |
-| **`.ci/run` in all** | **20.5** | **50.9** | **21.1** | **72.1** | **15.4** | **45.0** |
+| convert, tt | 8.8 | 10.3 | 8.4 | 8.4 | 24.4 | 17.9 |
+| convert, ss_cold | 9.5 | 10.4 | 8.7 | 8.4 | 23.4 | 18.8 |
+| convert, ff_hot | 10.0 | 9.6 | 8.5 | 7.7 | 23.8 | 18.4 |
+| convert, tt_sample_1 | 8.9 | 8.3 | 7.6 | 7.5 | 20.4 | 17.5 |
+| convert, tt_sample_2 | 8.3 | 8.7 | 7.4 | 7.2 | 20.4 | 19.3 |
+| convert, tt_sample_3 | 8.5 | 8.4 | 7.1 | 7.0 | 21.2 | 19.5 |
+| convert, tt_sample_4 | 7.8 | 8.0 | 7.6 | 7.2 | 19.1 | 14.6 |
+| convert, tt_sample_5 | 7.6 | 8.7 | 7.2 | 7.2 | 21.3 | 15.1 |
+| model, tt | 5.0 | 6.6 | 2.5 | 2.5 | 5.3 | 6.2 |
+| model, ss_cold | 5.8 | 8.1 | 2.8 | 3.5 | 5.6 | 8.1 |
+| model, ff_hot | 4.6 | 6.0 | 2.2 | 1.6 | 4.6 | 3.9 |
+| flow | 5.3 | 8.9 | 5.0 | 6.5 | 6.5 | 9.5 |
+| logic | 0.0 | 0.0 | 0.0 | 0.0 | 0.1 | 0.0 |
+| block benches, all corners | 2.9 | 15.9 | 2.4 | 7.1 | 5.6 | 14.7 |
+| faults (cdac8 / comparator / logic) | 6.9 / 0.1 / 0.0 | 17.7 / 0.4 / 0.1 | 2.5 / 0.1 / 0.0 | 4.4 / 0.4 / 0.1 | 4.1 / 0.2 / 0.0 | 10.8 / 0.5 / 0.1 |
+| cap_array configuration | 0.2 | 0.4 | 0.2 | 0.3 | 0.3 | 0.5 |
+| comparator configuration | 0.2 | 0.6 | 0.2 | 0.5 | 0.4 | 0.7 |
+| **`.ci/run` in all** | **21.1** | **72.1** | **15.4** | **45.0** | **32.5** | **100.0** |
 
-This commit keeps both aims, 25 minutes on 8 cores (15.4) and 60 confined to 2 (45.0), inside
-the 120 that CI allows. The clean-clone runs of commit 6beeba6, whose decks are the same, took
-17.0 and 53.3 minutes (convert runs 7.7 to 9.2, model runs 2.0 to 5.6 and the CDAC8 fault 5.5 on
-2 cores), which shows how much the same work varies between runs on this machine: the margin to
-60 minutes on 2 cores is 7 to 15 minutes. With the drawn comparator and the offset ramp, CI on 2 cores had taken
-72.1 minutes: the extracted comparator added under a minute to each convert run and one to two to
-each model run, and the CDAC8 fault's model runs at the three corners, which start only after
-every other run has ended, took 17.7 minutes on the two cores alone. Most of each model run was
-the ramp over twenty comparators; the binary search of each comparator's input takes 9 clock
-periods where the ramp took 61, and the same fault now takes 4.4 minutes. No row, corner, sample
-or fault was dropped for it. The block benches' row of the earliest columns was not measured as
-a span, so it does not compare with the others.
+This commit misses both aims: 32.5 minutes on 8 cores against 25, and 100.0 confined to 2 against
+60 (and the 70 that the longer calibration may take), inside the 120 that CI allows. The 8-core
+run of commit 533b722 ended SIGNOFF FAIL on `power_budget` alone, which the next commit put in
+`signoff/pending`; the 2-core run of d6c8745 ended green. Each convert run now takes 17 to 19
+minutes on two cores: the run is 368 cycles where it was 328, and each cycle costs more, since
+each half of the array has 1,122 kit MIM units where it had 952 and each unit brings two inner
+nodes. The same first 200 cycles of the convert run at tt took 607 s on this machine against
+427 s for the commit before the change. The machines differ between the columns, so only the
+ratio within a run compares (*Design failures*, "CI over its budget with C4 calibrated").
 
 The previous design's time was cut without dropping a row, corner or sample:
 

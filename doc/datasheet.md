@@ -2,10 +2,10 @@
 # daecal datasheet
 
 daecal is a 10-bit, 50 kS/s fully differential SAR ADC hard IP for SKY130 (sky130A). It samples on
-the bottom plates of two binary MIM arrays, switches them around Vcm, and calibrates its four
+the bottom plates of two binary MIM arrays, switches them around Vcm, and calibrates its five
 most significant capacitors on each half when reset is released (Lee-Hodges self-calibration). A
-production tester can read the eight 6-bit codes through a test mode and force others. The offset
-is not trimmed.
+production tester can read the ten codes (7 bits for C8, 6 bits for C7 to C4) through a test mode
+and force others. The offset is not trimmed.
 
 Every figure below names its source. *Transistors* means a whole-converter ngspice run with every
 analog block as transistors and the capacitor array extracted from its layout (Magic, capacitance
@@ -22,13 +22,13 @@ sign-off run (make datasheet after make signoff, 2026-12-23). Corners are tt (1.
 | resolution | 10 bits | |
 | sample rate | 50 kS/s at a 700 kHz clock, 14 cycles a conversion | |
 | input full scale | ±Vref differential (±1.2 V), common mode Vcm | |
-| LSB | 2.325 mV at tt | transistors |
-| SNDR after calibration, −1 dBFS, 5th percentile of 200 mismatch draws | 59.4 dB at tt, 59.2 dB at the worst corner | model |
-| DNL / INL after calibration, draw 1 | 0.30 / 0.35 LSB at tt | model |
-| DNL / INL with every code at 32 (uncalibrated), C8 1.5 % large | 4.61 / 4.67 LSB at tt | model |
-| offset (untrimmed), 1 sigma | 1.03 LSB at tt | model |
-| power, supply, Vref and Vcm, logic excluded | 0.70 µW at tt | transistors |
-| calibration | 132 clock cycles after reset release (189 µs) | RTL |
+| LSB | 2.334 mV at tt | transistors |
+| SNDR after calibration, −1 dBFS, 5th percentile of 200 mismatch draws | 59.6 dB at tt, 59.2 dB at the worst corner | model |
+| DNL / INL after calibration, draw 1 | 0.40 / 0.51 LSB at tt | model |
+| DNL / INL with every code at its middle (uncalibrated), C8 1.5 % large | 4.48 / 4.52 LSB at tt | model |
+| offset (untrimmed), 1 sigma | 1.04 LSB at tt | model |
+| power, supply, Vref and Vcm, logic excluded | 0.80 µW at tt | transistors |
+| calibration | 158 clock cycles after reset release (226 µs) | RTL |
 | supply | 1.62 V to 1.98 V, −40 °C to 85 °C | |
 
 ## Pins
@@ -59,8 +59,9 @@ The top plates are held at Vcm while the bottom plates of all main units track t
 two cycles. The top-plate switch opens at a rising edge, which is the sampling instant, and the
 bottom plates return to Vcm half a cycle later. The comparator then makes ten decisions, one a
 cycle, and after each of the first nine one capacitor of each half moves from Vcm to ground on the
-higher side and to Vref on the lower side. Each of C8 to C5 moves its calibration DAC (CDAC) with
-it by half of (32 − c), where c is its stored code. The result is registered in the last cycle and
+higher side and to Vref on the lower side. Each of C8 to C4 moves its calibration DAC (CDAC) with
+it by half of (m − c), where c is its stored code and m the middle code (64 for CDAC8, 32 for the
+others). The result is registered in the last cycle and
 `valid` is high for one cycle. One conversion takes 14 cycles, so the rate is 50 kS/s at 700 kHz.
 
 | event | clock edge |
@@ -72,33 +73,52 @@ it by half of (32 − c), where c is its stored code. The result is registered i
 
 ### Calibration
 
-Calibration runs once after reset is released and takes 132 cycles. For each of C5 to C8 of the
+Calibration runs once after reset is released and takes 158 cycles. For each of C4 to C8 of the
 p half and then of the n half, the top plates are precharged with that capacitor at Vref and the
-capacitors below it at ground, the bottom plates are swapped, and a 6-bit search on the capacitor's
-CDAC nulls the residual. The comparator's offset is nulled beforehand on CDAC8 of the other half
-and held there through the searches, so that it takes none of the CDAC range. The last two
-decisions of every search are majorities of three. `cal_done` rises at the 133rd rising edge after
-reset release, and conversions start at once. Keep `test_mode` low during calibration. It is
-ignored until `cal_done` is high.
+capacitors below it at ground, the bottom plates are swapped, and a search on the capacitor's
+CDAC nulls the residual: 7 bits for CDAC8 (13 cycles), 6 bits for the others (12 cycles). The
+comparator's offset is nulled beforehand by a 6-bit search on CDAC8 of the other half (codes 32
+to 95 about the middle 64, one CDAC8 step a code) and held there through the searches, so that it
+takes none of the CDAC range. The last two decisions of every search are majorities of three.
+A check phase then replays C8, C7, C6, C5 and C0 (10 cycles). `cal_done` rises at the 159th
+rising edge after reset release, and conversions start at once. Keep `test_mode` low during
+calibration. It is ignored until `cal_done` is high.
+
+| phase | cycles |
+|---|---|
+| reset release | 2 |
+| two offset nulls, 6 bits | 2 × 12 |
+| C8 of each half, 7 bits | 2 × 13 |
+| C7 to C4 of each half, 6 bits | 8 × 12 |
+| check phase | 5 × 2 |
+| total | 158 |
 
 ### Test mode
 
-The eight codes (C8, C7, C6 and C5 of the p half, then of the n half, bit 5 first) form one
-48-bit shift register. While `test_mode` is high after `cal_done`, the register shifts at every
-falling edge of `clk`. Read `test_out` before each falling edge, and change `test_in` after it.
-`test_out` gives bit 5 of the p half's C8 code first, and `test_in` enters at the far end, so 48
-cycles read the codes out and, with `test_in` driven, replace them. Loop `test_out` to `test_in`
+The ten codes form one 62-bit shift register: C8 (7 bits), C7, C6, C5 and C4 (6 bits each) of
+the p half, then of the n half, each code's highest bit first. While `test_mode` is high after
+`cal_done`, the register shifts at every falling edge of `clk`. Read `test_out` before each
+falling edge, and change `test_in` after it. `test_out` gives bit 6 of the p half's C8 code first,
+and `test_in` enters at the far end, so 62 cycles (89 µs) read the codes out and, with `test_in`
+driven, replace them. Loop `test_out` to `test_in`
 to read them without change. Raising `test_mode` aborts a conversion in flight, whose lines
 return to Vcm for one cycle before the inputs are tracked, so that no input switch or top-plate
 switch sees more than the supply. The first conversion after `test_mode` is lowered starts with
-a fresh track of three cycles. Forcing every code to 32
+a fresh track of three cycles. Forcing every code to its middle (64 for C8, 32 for the others)
 gives the uncalibrated converter.
+
+| chain bits | code |
+|---|---|
+| 61 to 55 | p half, C8, bit 6 first |
+| 54 to 31 | p half, C7, C6, C5, C4 |
+| 30 to 24 | n half, C8 |
+| 23 to 0 | n half, C7, C6, C5, C4 |
 
 | step | what you do |
 |---|---|
 | 1 | wait for `cal_done` |
 | 2 | raise `test_mode` after a falling edge of `clk` |
-| 3 | 48 times: read `test_out` while `clk` is high, set `test_in` after the falling edge |
+| 3 | 62 times: read `test_out` while `clk` is high, set `test_in` after the falling edge |
 | 4 | lower `test_mode`; conversions resume three cycles later |
 
 ## Reference and input
@@ -111,14 +131,14 @@ transistor runs feed every pin so.
 
 | figure | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|
-| LSB, endpoint line of eight inputs (mV) | 2.325 | 2.344 | 2.350 | transistors |
-| INL of eight DC inputs, codes forced in (LSB) | 0.57 | 0.00 | 0.78 | transistors |
-| model and transistor codes, largest difference (LSB) | 0 | 0 | 1 | model against transistors |
+| LSB, endpoint line of eight inputs (mV) | 2.334 | 2.363 | 2.383 | transistors |
+| INL of eight DC inputs, codes forced in (LSB) | 0.61 | 0.57 | 0.70 | transistors |
+| model and transistor codes, largest difference (LSB) | 0 | 0 | 0 | model against transistors |
 
 ## Linearity
 
 The plots show DNL and INL over every code at tt from a ramp of 16 conversions a code, before
-calibration (every code forced to 32) and after it, for draw 1 of the model with C8 1.5 % large on
+calibration (every code forced to its middle) and after it, for draw 1 of the model with C8 1.5 % large on
 both halves. The uncalibrated converter has a wide code at midscale and an INL bow of about 4.5
 LSB, which calibration removes.
 
@@ -126,13 +146,13 @@ LSB, which calibration removes.
 
 | figure (model, draw 1, C8 1.5 % large) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| largest DNL before calibration (LSB) | 4.61 | 4.55 | 4.42 |
-| largest INL before calibration (LSB) | 4.67 | 4.62 | 4.61 |
-| largest DNL after calibration (LSB) | 0.30 | 0.23 | 0.30 |
-| largest INL after calibration (LSB) | 0.35 | 0.40 | 0.31 |
+| largest DNL before calibration (LSB) | 4.48 | 4.48 | 4.42 |
+| largest INL before calibration (LSB) | 4.52 | 4.57 | 4.52 |
+| largest DNL after calibration (LSB) | 0.40 | 0.23 | 0.36 |
+| largest INL after calibration (LSB) | 0.51 | 0.32 | 0.36 |
 | missing codes after calibration | 0 | 0 | 0 |
 
-The figures after calibration include the comparator's noise in the ramp. The capacitors below C5
+The figures after calibration include the comparator's noise in the ramp. The capacitors below C4
 are not calibrated, and their extracted wiring makes Cd and C0 about 3 % to 4 % heavy (C1 and C2
 under 1 %), which sets most of what remains.
 
@@ -147,29 +167,58 @@ draw, as in the calibration rows.
 
 | figure (model) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| SNDR exceeded by 95 % of draws (dB) | 59.4 | 59.6 | 59.2 |
-| median SNDR (dB) | 60.2 | 60.4 | 60.0 |
-| lowest SNDR (dB) | 59.0 | 59.3 | 58.9 |
-| searches that ended at code 0 or 63, of 2000 | 0 | 0 | 0 |
+| SNDR exceeded by 95 % of draws (dB) | 59.6 | 59.8 | 59.2 |
+| median SNDR (dB) | 60.3 | 60.5 | 60.1 |
+| lowest SNDR (dB) | 58.7 | 59.3 | 58.5 |
+| searches that ended at either end of their range, of 2400 | 0 | 0 | 0 |
 | unit capacitor mismatch, 1 sigma (%) | 0.22 | 0.21 | 0.23 |
 | comparator offset at the top plate, 1 sigma (mV) | 2.08 | 2.14 | 2.02 |
 | comparator noise at the corner's temperature, .noise estimate (mV) | 0.115 | 0.083 | 0.146 |
 
 The model's draws at tt were also run once outside CI with the comparator noise forced to 0.3
 and 0.5 mV, with the majorities of three and with one decision on each of the last two bits
-(make noise-study on 2026-12-22, with the parameters of the model bench at tt):
+(make noise-study on 2026-12-23, with the parameters of the model bench at tt):
 
 | noise (mV) | decisions on the last two bits | SNDR, 5th percentile (dB) | median (dB) | saturated searches |
 |---|---|---|---|---|
-| 0.3 | majority of three | 58.52 | 59.36 | 1 |
-| 0.3 | one | 58.29 | 59.21 | 6 |
-| 0.5 | majority of three | 56.52 | 57.89 | 14 |
-| 0.5 | one | 56.15 | 57.72 | 25 |
+| 0.3 | majority of three | 58.30 | 59.21 | 0 |
+| 0.3 | one | 58.06 | 59.22 | 0 |
+| 0.5 | majority of three | 56.46 | 57.63 | 2 |
+| 0.5 | one | 56.18 | 57.58 | 5 |
 
 The comparator's own noise is about 0.1 mV, where the draws keep the SNDR above 59 dB. At 0.5 mV,
 the specification's limit for the comparator alone, the 5th percentile falls below 57 dB, so the
 converter needs a comparator well inside that limit. The majorities gain a few tenths of a dB and
 end fewer searches at a code limit.
+
+### Unit mismatch
+
+The unit capacitor's mismatch sets how far the unit could shrink. The model's 200 draws at tt
+were run once outside CI with the unit's mismatch scaled 1, 2, 4 and 8 times, once with C8 to C5
+calibrated (the model without CDAC4 and its bridge) and once with C8 to C4, as built
+(make mismatch-study on 2026-12-23, with the parameters of the model bench at tt (unit mismatch 0.224 %)):
+
+| unit mismatch (%) | calibrated | SNDR, 5th percentile (dB) | median (dB) | saturated searches |
+|---|---|---|---|---|
+| 0.22 (x1) | C8 to C5 | 59.46 | 60.07 | 0 |
+| 0.22 (x1) | C8 to C4 | 59.63 | 60.26 | 0 |
+| 0.45 (x2) | C8 to C5 | 59.37 | 60.14 | 0 |
+| 0.45 (x2) | C8 to C4 | 59.56 | 60.24 | 0 |
+| 0.89 (x4) | C8 to C5 | 59.30 | 60.18 | 0 |
+| 0.89 (x4) | C8 to C4 | 59.65 | 60.27 | 0 |
+| 1.79 (x8) | C8 to C5 | 59.24 | 60.16 | 0 |
+| 1.79 (x8) | C8 to C4 | 59.55 | 60.29 | 0 |
+
+![SNDR against the unit's mismatch](mismatch_study.png)
+
+Each main unit weighs one LSB, so even at eight times the measured mismatch the capacitors below
+the calibrated ones stay within a few hundredths of an LSB of their weights, and the calibrated
+ones are corrected. The fifth calibrated capacitor gains 0.17 to 0.35 dB in the 5th percentile at every scale; on the
+drawn array it corrects C4's ratio error of −0.97 %, which the extraction gives. Mismatch falls
+with the square root of the unit's area, so eight times the mismatch stands for a unit of a
+sixty-fourth of the area. The study holds the comparator's noise and offset and the array's
+parasitics at those of the drawn unit; a smaller unit would also raise the sampled noise and the
+wiring's share of each capacitor, which the table does not include.
 
 ## Offset
 
@@ -179,8 +228,8 @@ comes from the comparator's input pair.
 | figure | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|
 | comparator offset at the top plate, 1 sigma (mV) | 2.08 | 2.14 | 2.02 | transistors, 20 instances with the corner's mismatch, each found by a binary search of its input to 0.0625 mV |
-| converter offset, 1 sigma over 200 draws (LSB) | 1.03 | 1.06 | 1.01 | model |
-| converter offset, 1 sigma over 200 draws (mV at the input) | 2.40 | 2.47 | 2.37 | model |
+| converter offset, 1 sigma over 200 draws (LSB) | 1.04 | 1.07 | 1.01 | model |
+| converter offset, 1 sigma over 200 draws (mV at the input) | 2.42 | 2.53 | 2.41 | model |
 | comparator noise at 85 °C, .noise estimate (mV) | 0.134 | 0.119 | 0.146 | transistors (comparator bench) |
 
 ## Power
@@ -190,13 +239,21 @@ included.
 
 | rail or block | power (µW) |
 |---|---|
-| vdd: sampler bootstrap and bottom-plate drivers | 0.0498 |
-| vdc: comparator | 0.3479 |
-| vref: DAC switching | 0.2989 |
-| vcm | 0.0001 |
-| total | 0.70 |
+| vdd: sampler bootstrap and bottom-plate drivers | 0.0507 |
+| vdc: comparator | 0.3460 |
+| vref: DAC switching | 0.4049 |
+| vcm | 0.0007 |
+| total | 0.80 |
 
-Near full scale the converter draws 0.55 µW, of which 0.1664 µW from Vref, taken over
+The Vref share follows the codes that the calibration stored. A CDAC whose code lies two or
+more steps from its middle moves in every conversion, and when its move goes below the middle
+code it switches its top bit off and every bit below it on, and back again at the end of the
+conversion, which takes about the middle code's worth of units from Vref: 0.021 µW at 50 kS/s
+for a six-bit CDAC and 0.042 µW for CDAC8, at tt. With the codes of this run seven of the ten
+CDACs moved, and the total exceeds the 0.75 µW budget of the project's own row (*Design
+failures*).
+
+Near full scale the converter draws 0.62 µW, of which 0.2333 µW from Vref, taken over
 the ninth conversion of the same run, whose input is −1.17 V differential (−0.975 of full scale).
 A positive input of the same size was not simulated. Merged-capacitor switching moves the two
 halves as mirror images, so it is expected to draw the same.
@@ -205,12 +262,13 @@ halves as mirror images, so it is expected to draw the same.
 
 ![drawn capacitor array](cap_array.png)
 
-One half of the array is drawn and used for both halves: 833 units of 2 um x 2 um
-`sky130_fd_pr__cap_mim_m3_1` (C8 to C0 of 257, 128, ..., 1 units, the dummy Cd, four CDACs of 64
-units with 16-unit bridges) and 119 dummies, 188.6 um x 135.8 um. C8 has one unit above binary,
-which centres CDAC8's range on the array's own ratio errors (*Capacitor array layout*). Each CDAC
-moves the top plate by 0.202 LSB a code over a range of 6.19 units of C8's unit
-(extracted array, `signoff/cap_array.toml`).
+One half of the array is drawn and used for both halves: 993 units of 2 um x 2 um
+`sky130_fd_pr__cap_mim_m3_1` (C8 to C0 of 257, 128, ..., 1 units, the dummy Cd, CDAC8 of 128
+units with a 32-unit bridge, CDAC7 to CDAC4 of 64 units with 16-unit bridges) and 129 dummies,
+222.6 um x 136.4 um. C8 has one unit above binary, which centres CDAC8's range on the array's own
+ratio errors (*Capacitor array layout*). CDAC8 moves the top plate by 0.200 LSB a code over a
+range of 12.43 units of C8's unit, and CDAC4 by 0.194 LSB a code over 6.13
+units (extracted array, `signoff/cap_array.toml`).
 
 ## Comparator
 
@@ -256,7 +314,7 @@ OpenROAD flow (`make flow`).
 | figure (routed) | value |
 |---|---|
 | routing, antenna and design-rule violations | 0 |
-| setup slack, slow corner, 5 % derate (ns) | 45.81 |
+| setup slack, slow corner, 5 % derate (ns) | 45.74 |
 | hold slack, slow corner (ns) | 0.70 |
-| setup slack, fast corner (ns) | 48.71 |
+| setup slack, fast corner (ns) | 48.65 |
 | hold slack, fast corner (ns) | 0.21 |

@@ -617,3 +617,24 @@ code. The search measures each correction across that step, and the old moves cr
 direction too; moves that avoid it no longer match what was measured. The row stands open in
 `signoff/pending`, and a CDAC that is binary across its middle code, drawn so, is the next thing
 to try, together with the null's rounding (review finding Z1).
+
+## CI over its budget with C4 calibrated
+
+With CDAC4 and the seven-bit CDAC8, `.ci/run` on a clean clone took 32.5 minutes on 8 cores
+(commit 533b722) and 100.0 minutes confined to two cores (commit d6c8745), against the
+budget of 25 and 60 minutes (the longer calibration may take it to 70 on two cores). Each convert
+run took 17 to 19 minutes on two cores, where the run before the change took 7 to 8.5 on the
+machine of that run.
+
+Cause: the convert run is longer and each of its cycles costs more. Calibration takes 26 more
+cycles and the test-mode shift 14 more, so the run is 368 cycles instead of 328. Each kit MIM
+unit is a capacitor and two series resistors with two inner nodes, and each half of the array
+now holds 1,122 units where it held 952 (993 active units and 129 dummies), so the two halves add
+about 680 nodes. The CDAC drivers grew from 48 to 62. On this machine the first 200 cycles of the
+convert run at tt took 607 s against 427 s for the commit before the change, side by side
+(`signoff sim signoff/daecal.toml convert --corner tt --samples 0` with the stop moved to cycle
+200, 2026-12-23); the first 60 cycles took 145 s against 129 s.
+
+Not fixed yet. The dummy ring is 258 MIM units that the simulation evaluates with both plates on
+vss, and the cycles between `cal_done` and test mode run a conversion that test mode aborts; both
+are candidates, with the convert bench's quiet stretches.
