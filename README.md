@@ -320,6 +320,10 @@ starts from about 700 violations rather than 2,400. The flow uses the cores that
 | vdc | supply | 1.8 V supply of the comparator alone, so that its power can be measured; tie it to vdd |
 | vdl, vss | supply | logic supply of the kit cells, ground |
 
+In ngspice 45, a node on the daecal_core instance line whose name is also a `.param` name is
+silently disconnected, so name the bench's nodes otherwise (the convert bench uses avdd, avref and
+avcm).
+
 ### Controller
 
 The controller runs at the bench clock. Driver outputs change at the falling edge, comparator

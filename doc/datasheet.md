@@ -161,7 +161,9 @@ under 1 %), which sets most of what remains.
 Each of 200 draws of the model takes its own unit capacitors and comparator offset from the
 spreads measured at that corner, calibrates with comparator noise on every decision, and converts
 a coherent sine of 53 periods in 512 samples at −1 dBFS. C8 is 1.5 % large on both halves in every
-draw, as in the calibration rows.
+draw, as in the calibration rows. The model's comparator has no memory of its last decision, so
+these figures leave out the memory of the drawn comparator (*Comparator*) and do not show
+whether the 59 dB stretch holds with it.
 
 ![SNDR of 200 draws at each corner](datasheet_sndr.png)
 
@@ -255,8 +257,9 @@ failures*).
 
 Near full scale the converter draws 0.62 µW, of which 0.2333 µW from Vref, taken over
 the ninth conversion of the same run, whose input is −1.17 V differential (−0.975 of full scale).
-A positive input of the same size was not simulated. Merged-capacitor switching moves the two
-halves as mirror images, so it is expected to draw the same.
+A positive input of the same size was not simulated. It can draw more from Vref, because each
+half's CDACs move by their own stored codes in the direction that the decisions set, so the
+halves are not mirror images in Vref charge.
 
 ## Capacitor array
 
