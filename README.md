@@ -466,8 +466,10 @@ to the last one's end, as they run in the gaps between the others.
 This commit misses both aims: 32.5 minutes on 8 cores against 25, and 100.0 confined to 2 against
 60 (and the 70 that the longer calibration may take), inside the 120 that CI allows. The 8-core
 run of commit 533b722 ended SIGNOFF FAIL on `power_budget` alone, which the next commit put in
-`signoff/pending`; the 2-core run of d6c8745 ended green, and so did a clean-clone run of commit 5d8da25, which changes documents only, on 8 cores in 34.6 minutes, with the same figures and the same datasheet. Each convert run now takes 17 to 19
-minutes on two cores: the run is 368 cycles where it was 328, and each cycle costs more, since
+`signoff/pending`; the 2-core run of d6c8745 ended green, and so did a clean-clone run of commit 5d8da25, which changes documents only, on 8 cores in 34.6 minutes, with the same figures and the same datasheet. On the development machine of 2026-12-24 the same
+code took 56.9 minutes on 8 cores and 165.3 confined to 2, over the 120 that CI allows (*Design
+failures*, "CI over its budget with C4 calibrated"). On the machine of 2026-12-23 each convert run took 17
+to 19 minutes on two cores: the run is 368 cycles where it was 328, and each cycle costs more, since
 each half of the array has 1,122 kit MIM units where it had 952 and each unit brings two inner
 nodes. The same first 200 cycles of the convert run at tt took 607 s on this machine against
 427 s for the commit before the change. The machines differ between the columns, so only the

@@ -635,6 +635,11 @@ convert run at tt took 607 s against 427 s for the commit before the change, sid
 (`signoff sim signoff/daecal.toml convert --corner tt --samples 0` with the stop moved to cycle
 200, 2026-12-23); the first 60 cycles took 145 s against 129 s.
 
+On the development machine of 2026-12-24 the same code (commit 039847d, which changes documents
+only) took 56.9 minutes on 8 cores and 165.3 minutes confined to two, over the 120 that CI allows,
+with the same figures and datasheet; each convert run took 29 to 36 minutes on two cores and 36 to
+46 on 8, where the eight runs share the cores with the rest.
+
 Not fixed yet. The dummy ring is 258 MIM units that the simulation evaluates with both plates on
 vss, and the cycles between `cal_done` and test mode run a conversion that test mode aborts; both
 are candidates, with the convert bench's quiet stretches.
