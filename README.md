@@ -471,7 +471,7 @@ code took 56.9 minutes on 8 cores and 165.3 confined to 2, over the 120 that CI 
 failures*, "CI over its budget with C4 calibrated"). On the machine of 2026-12-23 each convert run took 17
 to 19 minutes on two cores: the run is 368 cycles where it was 328, and each cycle costs more, since
 each half of the array has 1,122 kit MIM units where it had 952 and each unit brings two inner
-nodes. The same first 200 cycles of the convert run at tt took 607 s on this machine against
+nodes. The same first 200 cycles of the convert run at tt took 607 s on the machine of 2026-12-23 against
 427 s for the commit before the change. The machines differ between the columns, so only the
 ratio within a run compares (*Design failures*, "CI over its budget with C4 calibrated").
 
